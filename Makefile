@@ -1,0 +1,33 @@
+# ascr2r build, tests and sign-off
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: setup build test typical signoff stimulus clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# Compile the logic for ngspice's d_cosim
+build: build/ascr2r_logic_cosim
+
+build/ascr2r_logic_cosim: rtl/ascr2r_logic.sv benches/cosim/ascr2r_logic_cosim.sv
+	mkdir -p build
+	iverilog -g2012 -Wall -o $@ $^
+
+# Regenerate the whole-circuit bench's sources
+stimulus:
+	$(PYTHON) -m ascr2r.stimulus --output benches/dac_stimulus.spice
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# Run the whole DAC at the typical corner and print its figures
+typical: setup build
+	signoff sim signoff/ascr2r.toml dac --corner tt_27C_1v80
+
+signoff: setup build
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build spec

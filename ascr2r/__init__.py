@@ -1,0 +1,1 @@
+"""ascr2r measurement, stimulus and model code."""

@@ -1,0 +1,160 @@
+"""Measurements of DAC records"""
+
+import math
+
+import numpy as np
+
+CODES = 1024
+FULL_SCALE_CODE = CODES - 1
+
+
+class BadRecord(ValueError):
+    """A record that is truncated, garbled or does not hold what the measurement needs."""
+
+
+def read_table(path, names):
+    """Read a whitespace table with a header line (ngspice wrdata with wr_vecnames and wr_singlescale)."""
+    with open(path) as stream:
+        lines = [line.split() for line in stream if line.strip()]
+    if len(lines) < 3:
+        raise BadRecord(f"{path}: {len(lines)} lines, too short to be a record")
+    header = [word.lower() for word in lines[0]]
+    missing = [name for name in names if name.lower() not in header]
+    if missing:
+        raise BadRecord(f"{path}: no column {', '.join(missing)} in {' '.join(header)}")
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(header):
+            raise BadRecord(f"{path}:{number}: {len(words)} fields where the header has {len(header)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise BadRecord(f"{path}:{number}: not a number in {' '.join(words)}") from None
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise BadRecord(f"{path}: a value is not finite")
+    return {name: table[:, header.index(name.lower())] for name in names}
+
+
+def check_time(time):
+    """Refuse a time axis that is not strictly increasing."""
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or len(time) < 2 or not np.all(np.isfinite(time)):
+        raise BadRecord("the time axis is empty or not finite")
+    if np.any(np.diff(time) <= 0):
+        raise BadRecord("the time axis does not increase")
+    return time
+
+
+def sample(time, value, instants):
+    """Values at the given instants, by linear interpolation inside the record."""
+    time = check_time(time)
+    instants = np.asarray(instants, dtype=float)
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise BadRecord(f"a sample instant lies outside the record ({time[0]:.4g} to {time[-1]:.4g} s)")
+    return np.interp(instants, time, np.asarray(value, dtype=float))
+
+
+def worst(values):
+    """The value of largest magnitude and its index; the first one on a tie."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise BadRecord("no finite values to pick from")
+    index = int(np.argmax(np.abs(values)))
+    return float(values[index]), index
+
+
+def endpoint_line(codes, volts):
+    """Offset and LSB of the line through the samples at code 0 and code 1023."""
+    codes = np.asarray(codes)
+    volts = np.asarray(volts, dtype=float)
+    if codes.shape != volts.shape:
+        raise BadRecord("codes and values differ in length")
+    if not np.all(np.isfinite(volts)):
+        raise BadRecord("a sample is not finite")
+    ends = []
+    for end in (0, FULL_SCALE_CODE):
+        picked = volts[codes == end]
+        if picked.size == 0:
+            raise BadRecord(f"no sample at code {end}")
+        ends.append(picked.mean())
+    lsb = (ends[1] - ends[0]) / FULL_SCALE_CODE
+    return ends[0], lsb
+
+
+def endpoint_errors(codes, volts):
+    """Error of each sample from the endpoint line, in LSB of that line."""
+    start, lsb = endpoint_line(codes, volts)
+    if lsb == 0:
+        raise BadRecord("the endpoints are equal, so there is no LSB")
+    return (np.asarray(volts, dtype=float) - start - lsb * np.asarray(codes)) / lsb
+
+
+def span_fault(span, ideal, tolerance=0.02):
+    """Why a measured span is refused (wrong sign or outside the tolerance of its ideal), or an empty string."""
+    if not math.isfinite(span):
+        return f"the span is not finite ({span})"
+    if span * ideal <= 0:
+        return f"the span {span:.6g} V has the wrong sign against the ideal {ideal:.6g} V"
+    if abs(span / ideal - 1) > tolerance:
+        return f"the span {span:.6g} V is {100 * (span / ideal - 1):+.2f}% from the ideal {ideal:.6g} V"
+    return ""
+
+
+def transfer(volts):
+    """Check a whole 1024-code record and return it as an array."""
+    volts = np.asarray(volts, dtype=float)
+    if volts.shape != (CODES,):
+        raise BadRecord(f"a transfer record has {CODES} codes, this one {volts.size}")
+    if not np.all(np.isfinite(volts)):
+        raise BadRecord("a code's value is not finite")
+    return volts
+
+
+def inl(volts):
+    """Integral nonlinearity of every code against the endpoint line, in LSB."""
+    volts = transfer(volts)
+    return endpoint_errors(np.arange(CODES), volts)
+
+
+def dnl(volts):
+    """Differential nonlinearity of every step, code k-1 to k for k = 1..1023, in LSB of the endpoint line."""
+    volts = transfer(volts)
+    lsb = (volts[-1] - volts[0]) / FULL_SCALE_CODE
+    if lsb == 0:
+        raise BadRecord("the endpoints are equal, so there is no LSB")
+    return np.diff(volts) / lsb - 1
+
+
+def worst_step(volts):
+    """The code whose step from the code below has the largest DNL, and that DNL with its sign."""
+    value, index = worst(dnl(volts))
+    return index + 1, value
+
+
+def settling_time(time, value, edge, tolerance):
+    """Time from the edge until the value last enters the band of +-tolerance around its final value.
+
+    The final value is the mean of the record's last tenth after the edge, which must itself lie inside the band.
+    """
+    time = check_time(time)
+    value = np.asarray(value, dtype=float)
+    if value.shape != time.shape or not np.all(np.isfinite(value)):
+        raise BadRecord("the values do not match the time axis or are not finite")
+    if not time[0] <= edge < time[-1]:
+        raise BadRecord("the edge lies outside the record")
+    after = time >= edge
+    tail = time >= time[-1] - 0.1 * (time[-1] - edge)
+    final = value[tail].mean()
+    error = np.abs(value - final)
+    if np.any(error[tail] > tolerance):
+        raise BadRecord("the record ends before the value has settled")
+    outside = np.nonzero(after & (error > tolerance))[0]
+    if outside.size == 0:
+        return 0.0, final
+    last = outside[-1]
+    # interpolate the crossing back into the band
+    t0, t1 = time[last], time[last + 1]
+    e0, e1 = error[last], error[last + 1]
+    crossing = t0 + (e0 - tolerance) / (e0 - e1) * (t1 - t0)
+    return crossing - edge, final

@@ -1,0 +1,44 @@
+* ascr2r full-scale settling
+.include top_fixture.spice
+
+.param rise=50n fall=450n edge=0.5n stop=850n
+
+* every bit steps together through 50 Ohm, so code 0 goes to 1023 and back
+Vcode code_source 0 pwl(0 0 {rise} 0 {rise+edge} {vdd} {fall} {vdd} {fall+edge} 0)
+Vcomplement complement_source 0 pwl(0 {vdd} {rise} {vdd} {rise+edge} 0 {fall} 0 {fall+edge} {vdd})
+Rd9 code_source d9 50
+Rd8 code_source d8 50
+Rd7 code_source d7 50
+Rd6 code_source d6 50
+Rd5 code_source d5 50
+Rd4 code_source d4 50
+Rd3 code_source d3 50
+Rd2 code_source d2 50
+Rd1 code_source d1 50
+Rd0 code_source d0 50
+Rn9 complement_source dn9 50
+Rn8 complement_source dn8 50
+Rn7 complement_source dn7 50
+Rn6 complement_source dn6 50
+Rn5 complement_source dn5 50
+Rn4 complement_source dn4 50
+Rn3 complement_source dn3 50
+Rn2 complement_source dn2 50
+Rn1 complement_source dn1 50
+Rn0 complement_source dn0 50
+
+.tran 0.1n {stop}
+
+* input edges at half swing
+.meas tran edge_up when v(code_source)={vdd/2} rise=1
+.meas tran edge_down when v(code_source)={vdd/2} fall=1
+
+.control
+save v(outp) v(outm) v(code_source)
+run
+print edge_up edge_down > settle_edges.txt
+set wr_singlescale
+set wr_vecnames
+wrdata settle_outputs.txt v(outp) v(outm)
+.endc
+.end

@@ -1,0 +1,164 @@
+"""Measurement code against records with known answers"""
+
+import math
+
+import numpy as np
+import pytest
+
+from ascr2r import measure
+
+LSB = 2.34375e-3
+
+
+def ideal_transfer():
+    return LSB * np.arange(measure.CODES) - 1.2
+
+
+def test_wrong_step_is_flagged_at_its_code_with_its_sign():
+    volts = ideal_transfer()
+    volts[512:] += 0.4 * LSB
+    code, value = measure.worst_step(volts)
+    assert code == 512
+    assert value == pytest.approx(0.4, abs=0.005)
+
+
+def test_short_step_reads_negative():
+    volts = ideal_transfer()
+    volts[256:] -= 0.3 * LSB
+    code, value = measure.worst_step(volts)
+    assert code == 256
+    assert value == pytest.approx(-0.3, abs=0.005)
+
+
+def test_bowed_transfer_gives_its_inl():
+    codes = np.arange(measure.CODES)
+    bow = 1.0 * (1 - ((codes - 511.5) / 511.5) ** 2)
+    volts = ideal_transfer() + bow * LSB
+    inl = measure.inl(volts)
+    value, index = measure.worst(inl)
+    assert value == pytest.approx(1.0, abs=1e-3)
+    assert index in (511, 512)
+    assert inl[0] == pytest.approx(0) and inl[-1] == pytest.approx(0)
+
+
+def test_inverted_transfer_keeps_inl_but_flips_the_lsb():
+    volts = -ideal_transfer()
+    start, lsb = measure.endpoint_line(np.arange(measure.CODES), volts)
+    assert lsb == pytest.approx(-LSB)
+    assert measure.span_fault(lsb * 1023, LSB * 1023)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([0.2, -0.5], (-0.5, 1)),
+    ([-0.5, 0.2], (-0.5, 0)),
+    ([0.5, -0.2], (0.5, 0)),
+    ([-0.2, 0.5], (0.5, 1)),
+])
+def test_worst_pick_in_both_orders(values, expected):
+    assert measure.worst(values) == expected
+
+
+def test_endpoint_errors_of_sampled_codes():
+    codes = np.array([0, 1023, 511, 512, 341])
+    volts = LSB * codes
+    volts[3] += 0.25 * LSB
+    errors = measure.endpoint_errors(codes, volts)
+    assert errors == pytest.approx([0, 0, 0, 0.25, 0], abs=1e-9)
+
+
+def test_endpoint_line_needs_both_ends():
+    with pytest.raises(measure.BadRecord):
+        measure.endpoint_line(np.array([1, 1023]), np.array([0.0, 1.0]))
+
+
+def test_truncated_transfer_fails():
+    with pytest.raises(measure.BadRecord):
+        measure.inl(ideal_transfer()[:-1])
+
+
+def test_garbled_transfer_fails():
+    volts = ideal_transfer()
+    volts[100] = math.nan
+    with pytest.raises(measure.BadRecord):
+        measure.dnl(volts)
+
+
+@pytest.mark.parametrize("span, fault", [
+    (1.0, ""),
+    (1.019, ""),
+    (1.021, "from the ideal"),
+    (0.979, "from the ideal"),
+    (-1.0, "wrong sign"),
+    (0.0, "wrong sign"),
+])
+def test_span_fault(span, fault):
+    found = measure.span_fault(span, 1.0)
+    assert (fault in found) if fault else found == ""
+
+
+def exponential_step(tau=10e-9, step=2.4, edge=50e-9, stop=450e-9, count=4001):
+    time = np.linspace(0, stop, count)
+    value = np.where(time < edge, 0.0, step * (1 - np.exp(-(time - edge) / tau)))
+    return time, value
+
+
+def test_settling_of_a_known_exponential():
+    tau, step, tolerance = 10e-9, 2.4, 1.17e-3
+    time, value = exponential_step(tau, step)
+    taken, final = measure.settling_time(time, value, 50e-9, tolerance)
+    assert final == pytest.approx(step, abs=1e-6)
+    assert taken == pytest.approx(tau * math.log(step / tolerance), rel=0.01)
+
+
+def test_settling_from_a_late_edge_is_shorter():
+    time, value = exponential_step()
+    early, _ = measure.settling_time(time, value, 50e-9, 1.17e-3)
+    late, _ = measure.settling_time(time, value, 60e-9, 1.17e-3)
+    assert late == pytest.approx(early - 10e-9, abs=0.2e-9)
+
+
+def test_unsettled_record_fails():
+    time, value = exponential_step(tau=100e-9)
+    with pytest.raises(measure.BadRecord):
+        measure.settling_time(time, value, 50e-9, 1.17e-3)
+
+
+def test_time_that_runs_back_fails():
+    time, value = exponential_step()
+    time[10], time[11] = time[11], time[10]
+    with pytest.raises(measure.BadRecord):
+        measure.settling_time(time, value, 50e-9, 1.17e-3)
+
+
+def test_sample_outside_the_record_fails():
+    time, value = exponential_step()
+    with pytest.raises(measure.BadRecord):
+        measure.sample(time, value, [500e-9])
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_table_is_read_by_column_name(tmp_path):
+    path = write(tmp_path / "record.txt", "time v(outp) v(outm)\n0 1 2\n1e-9 1.5 2.5\n2e-9 1.25 2.75\n")
+    table = measure.read_table(path, ["time", "v(outm)"])
+    assert list(table["v(outm)"]) == [2, 2.5, 2.75]
+
+
+@pytest.mark.parametrize("text", [
+    "time v(outp)\n0 1\n1e-9\n2e-9 3\n",
+    "time v(outp)\n0 1\n1e-9 x\n2e-9 3\n",
+    "time v(outp)\n0 1\n",
+    "time v(outp)\n0 1\n1e-9 nan\n2e-9 3\n",
+])
+def test_garbled_tables_fail(tmp_path, text):
+    with pytest.raises(measure.BadRecord):
+        measure.read_table(write(tmp_path / "record.txt", text), ["time", "v(outp)"])
+
+
+def test_missing_column_fails(tmp_path):
+    path = write(tmp_path / "record.txt", "time v(outp)\n0 1\n1e-9 2\n2e-9 3\n")
+    with pytest.raises(measure.BadRecord):
+        measure.read_table(path, ["time", "v(outm)"])
