@@ -41,7 +41,7 @@ tran 20p 1.3u 0 50p
 
 * Expected OUT after each decision
 compose expect values 0 1 0 1 0 1
-compose sign values -1 1 -1 -1 1 1
+compose sign values (-1) 1 (-1) (-1) 1 1
 let half = 0.5 * v(vdda)
 let out_high = v(out) gt half
 let diff_pin = v(vinp) - v(vinm)

@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it and were given only the requirements and the plan. Each finding below was worked through a concrete failing case and the plan was changed before design work began. The last column names the bench, test or open item that shows the fix. Items marked open are on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A trim step made from bias currents follows kT/q or 1/(mu R), so it grows 1.6 to 2 times from ss at -40 C to ff at 105 C. Sized for +-20 mV at ss, the step is 2.1 to 2.6 mV at ff, over the 2 mV calibrated-offset limit on its own.
+     - critical
+     - The trim unit current tracks the first stage's gm and VDDA, so the step (1.29 mV at 1.8 V) scales with VDD alone, other spread at most 1.1 times.
+     - Trim bench (``benches/trim.sp``): span and largest step at every corner. Calibration bench at ff 105 C once the sequencer exists (open).
+   * - 2
+     - Each 5-bit search returns the largest code below its threshold, so both searches err the same way and their midpoint can land 1.5 steps off (2.03 mV at tt with a +3.6 mV buffer and +0.9 mV comparator offset).
+     - major
+     - A half-weight trim bit. The logic loads T1 + T2 + 1 in half steps, which leaves at most half a step.
+     - Trim DAC bit T0. Logic bench with offsets at every half step, both signs (open, with the sequencer).
+   * - 3
+     - With the comparator inputs exchanged the loop sign reverses, and reusing the first search's rule drives the second search to a rail (T2 = 31, an 11 mV error).
+     - major
+     - The sequencer uses COMP XOR SWAP.
+     - Logic bench with seeded offsets of both signs (open, with the sequencer).
+   * - 4
+     - Every 0.1% of the leg that the drivers' average Ron drifts against R moves the major carry by -0.34 LSB. At 0.5% of the leg, one of ten mismatch samples falls under 0.25 LSB in 30 to 43% of runs.
+     - major
+     - Ron at most 0.15% of the leg at tt, a drift budget of 0.011 LSB/Ohm (PMOS) plus 0.006 LSB/Ohm (NMOS) at most 0.1 LSB, lvt PMOS drivers allowed, unit area at least 1000 um2.
+     - Ladder bench (``benches/ladder.sp``): Ron of both drivers and the systematic carry at every corner. Carry bench.
+   * - 5
+     - The error from the line through codes 0 and 1023 is zero for a flat or inverted output, and an unsigned full scale passes an inversion.
+     - major
+     - Fixed polarity in the netlists, a signed full scale, walking ones and zeros in the whole-circuit bench, and every bench refuses a span outside 2% or of the wrong sign, or a common mode 50 mV from VDD/2.
+     - Full-scale bench (signed figure), span and common-mode checks in every bench, planted fault with D on ladder M.
+   * - 6
+     - R, Rf and Rs in parallel with 0.6 to 1.2 pF of summing-node capacitance make a 56 to 112 MHz pole that costs 14 to 26 degrees at ff -40 C.
+     - major
+     - Cf across each Rf with Rf Cf = (R || Rs) C_sum.
+     - Stability bench at all six conditions.
+   * - 7
+     - A single injection point in a fully differential loop reports a blend of the differential and common-mode loop gains.
+     - major
+     - Paired injection, anti-phase for the differential loop and in-phase for the CMFB loop, at codes 0, 512 and 1023.
+     - Stability bench.
+   * - 8
+     - At codes 0 and 1023 at ss 1.62 V -40 C each output is 0.27 V from a rail and carries up to 132 uA. A gain of 50 dB there gives 2.2 LSB of endpoint error while the full-scale row still passes.
+     - major
+     - At least 57 dB at codes 0 and 1023 with the full load.
+     - Stability bench prints the DC gain at codes 0 and 1023.
+   * - 9
+     - ngspice draws mismatch in netlist order, so a ladder-only deck and the whole-circuit deck get other unit values under one seed, and model and transistors then differ by 0.4 LSB sigma.
+     - major
+     - The model takes its parameters from the same run as the transistor carry.
+     - Model bench (open, the model is not built yet).
+   * - 10
+     - A configuration of kind models runs no DRC or LVS, so the drawn array and the layout fault would go unjudged.
+     - major
+     - The array gets its own configuration of kind analog.
+     - ``signoff/ladder_array.toml`` (open, the array is not drawn yet).
+   * - 11
+     - The first per-run limits add to 222 CPU-minutes, over CI's time on two cores.
+     - major
+     - At most 120 CPU-minutes with faults, faults aimed at short rows, the calibration bench started from the operating point.
+     - ``doc/ci_time.md`` from each check's seconds in ``report.json``.
+   * - 12
+     - Codes 0, 511, 512 and 1023 draw the ladders' least current, so the supply row read there is low by up to 0.28 mA.
+     - minor
+     - Ladder budget 0.46 mA, and the whole-circuit bench includes codes 341 and 682.
+     - Whole-circuit bench (``benches/dac.sp``) supply current over all its codes.
+   * - 13
+     - A reference held up only by a start-up branch that never turns off passes both start-up rows.
+     - minor
+     - The start-up bench reads the start-up branch's current and fails the run if it still conducts.
+     - Start-up bench.
+   * - 14
+     - Straight, exchanged and open comparator inputs need two control bits, and the ports gave one.
+     - minor
+     - CONNECT beside SWAP.
+     - Comparator bench, both SWAP states and CONNECT low.
+   * - 15
+     - Ten mismatch seeds need not show both signs of untrimmed offset.
+     - minor
+     - The calibration bench prints the untrimmed offset of each sample, and its seeds are checked for both signs.
+     - Calibration bench (the both-signs check waits for the sequencer, open).
+   * - 16
+     - R' = R - Ron/2 is not the same unit as R.
+     - minor
+     - Every unit has one width and layout. R' is the same unit shortened by the length worth Ron/2.
+     - Ladder netlist comments, LVS of the array (open).
+   * - 17
+     - RST_N had no minimum low time. Released at the end of the supply ramp, calibration at 5 MHz can finish in 2.6 us, before the reference (up to 10 us) and the buffer are valid, and a wrong trim stays until the next reset.
+     - major
+     - RST_N must stay low for at least 10 us after the supplies are valid. The whole-circuit bench releases it at exactly that time.
+     - Whole-circuit bench (``ascr2r/stimulus.py``: reset released 10 us after the ramp), datasheet port table.
