@@ -26,7 +26,17 @@ ascr2r is a self-calibrating 10-bit differential voltage DAC for SKY130 at 1.8 V
 
 ## Results
 
-RESULTS_TABLE
+The figures below are from `signoff run signoff/ascr2r.toml` on the configured (schematic) netlists, as committed with this table. That run ended SIGNOFF OPEN. Only the bias, the ladder array and the logic's reset test are working so far. The trim DAC is not built, and the buffer's first cut does not yet hold its output common mode, so no bench of the whole analog top runs yet. Every row that is not met is on `signoff/pending` with its reason.
+
+| Row | Limit | Result | Where | Status |
+|---|---|---|---|---|
+| Reference up after the supply ramp (startup_time) | at most 10 us | 0.1 us | every corner | met on the schematic |
+| Reference current at the end of the start-up run (startup_current) | at least 2 uA | 6.6 to 15.3 uA | ss_n40C_1v62 to ff_105C_1v98 | met on the schematic |
+| Outputs unknown after reset in Icarus (logic_reset) | 0 | 0 | Icarus | met |
+| Full scale, major carry, settling, phase margins, supply current, function | see `signoff/ascr2r.limits.toml` | not measured | | open: no working analog top yet |
+| Calibrated offset, INL, model agreement, logic bench, flow | see `signoff/ascr2r.limits.toml` | not measured | | open: not built yet |
+
+The ladder array alone meets its own budgets in `benches/ladder.sp` (`signoff sim signoff/ascr2r.toml ladder`, schematic, no mismatch): driver Ron 0.099% of the leg at tt (limit 0.15%), systematic major carry 0.9995, 0.988 and 0.980 LSB at tt_27C_1v80, ss_n40C_1v62 and ff_105C_1v98, and 455.6 uA of ladder current at the worst code at tt (budget 460 uA). See `doc/notes/ladder_array.md`.
 
 ## Use
 
