@@ -48,8 +48,8 @@ XLAD DB9 DB8 DB7 DB6 DB5 DB4 DB3 DB2 DB1 DB0 DNB9 DNB8 DNB7 DNB6 DNB5 DNB4 DNB3 
 + VREFH VREFL INP INM OUTP OUTM VSSA ladder_array
 
 * amplifier and its trim
-XBUF INP INM OUTP OUTM X1P X1M IB_BUF VDDA VSSA buffer
-XTRIM TB5 TB4 TB3 TB2 TB1 TB0 X1P X1M IB_TRIM VDDA VSSA trim_dac
+XBUF INP INM OUTP OUTM OUTP OUTM TRIMP TRIMM IB_BUF VDDA VSSA buffer
+XTRIM TB5 TB4 TB3 TB2 TB1 TB0 TRIMP TRIMM IB_TRIM VDDA VSSA trim_dac
 
 * reference
 XBIAS IB_BUF IB_TRIM VDDA VSSA bias

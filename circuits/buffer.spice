@@ -1,6 +1,6 @@
 * ascr2r buffer
 
-.subckt buffer INP INM OUTP OUTM X1P X1M IBIAS VDDA VSSA
+.subckt buffer INP INM OUTP OUTM SENSEP SENSEM TRIMP TRIMM IBIAS VDDA VSSA
 
 * bias reference diode, 10 uA from the bias block
 XMpd IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -9,16 +9,16 @@ XMpd IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd
 XMtail tail IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
 
 * input pair in its own well; 120 um2 each for 1 mV sigma
-XMinp foldp INP tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XMinm foldm INM tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMinp TRIMP INP tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMinm TRIMM INM tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * fold sinks, 80 uA; long and low gm so that their mismatch stays small
-XMsinkp foldp vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMsinkm foldm vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMsinkp TRIMP vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMsinkm TRIMM vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * NMOS cascodes
-XMncp X1M vbnc foldp VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMncm X1P vbnc foldm VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMncp X1M vbnc TRIMP VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMncm X1P vbnc TRIMM VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * floating class-AB control
 XMfpp X1M vfp gatep VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -27,8 +27,8 @@ XMfpm X1P vfp gatem VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48
 XMfnm gatem vfn X1P VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * top sources, fixed part and CMFB part, with PMOS cascodes
-XMtopp topp IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMtopm topm IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMtopp topp IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMtopm topm IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMcmp topp cmfb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMcmm topm cmfb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMpcp gatep vbpc topp VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -71,8 +71,8 @@ XRvh VDDA vcm VSSA sky130_fd_pr__res_high_po w=1 l=300
 XRvl vcm VSSA VSSA sky130_fd_pr__res_high_po w=1 l=300
 
 * output common-mode sense
-XRsp OUTP cmsense VSSA sky130_fd_pr__res_high_po w=1 l=300
-XRsm OUTM cmsense VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRsp SENSEP cmsense VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRsm SENSEM cmsense VSSA sky130_fd_pr__res_high_po w=1 l=300
 
 * CMFB amplifier, 20 uA
 XMct ctail vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
