@@ -97,3 +97,83 @@ The plan was read by reviewers who had no part in it and were given only the req
      - major
      - RST_N must stay low for at least 10 us after the supplies are valid. The whole-circuit bench releases it at exactly that time.
      - Whole-circuit bench (``ascr2r/stimulus.py``: reset released 10 us after the ramp), datasheet port table.
+
+Review of the first cut
+-----------------------
+
+The first cut was read block by block and the buffer's operating point was rerun at tt in its inverting network. A second reading covered the plans for corners, layout, calibration and the model. Both continue the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The fixed top sources of the folded cascode carried 30 uA each while the fold sinks less the half-tail left 15 uA for the cascodes, so the CMFB part would have had to go below zero. Its control node ran to 1.798 V and both outputs sat at 3 mV.
+     - critical
+     - The fixed top source carries about half of the cascode current and the CMFB part the other half, with at least +-100% range at every corner.
+     - Buffer operating-point bench (``benches/buffer_op.sp``): every branch current and the CMFB control node's distance from both rails.
+   * - 19
+     - The fold sinks sat at a 0.157 V drain at tt, in triode, so the current balance moved with corner and code.
+     - major
+     - The NMOS cascode gate keeps every current source at least 0.1 V above its Vdsat at ss, 1.62 V, -40 C.
+     - Buffer operating-point bench, Vds - Vdsat of every current source.
+   * - 20
+     - With only the fixed sources mended the output common mode sat 46 mV under VDD/2, 4 mV from the benches' refusal, because the CMFB pair's low gain turned the current imbalance into a common-mode error.
+     - major
+     - The CMFB current is centred on what the cascodes need, and the CMFB path has enough gain for a common-mode error under 10 mV at codes 0, 512 and 1023.
+     - Buffer operating-point bench, full-scale and carry benches print the common-mode error.
+   * - 21
+     - The trim DAC did not exist, so no bench of the analog top could run.
+     - major
+     - A first-cut trim DAC to finding 1's rule, then the whole circuit at tt before any block is polished.
+     - Row function_typical in CI, ``make typical``.
+   * - 22
+     - The table named a trim bench that did not exist.
+     - minor
+     - The trim bench is built under that name, with span and largest step over all 64 codes as project rows.
+     - Trim bench (``benches/trim.sp``) in ``signoff/ascr2r.toml``.
+   * - 23
+     - A 1.29 mV step at 1.8 V that scales with VDD is 1.16 mV at 1.62 V, so 63 half steps span only +-18.3 mV there.
+     - major
+     - The step is sized for the span at 1.62 V (at least 1.29 mV there, about 1.43 mV at 1.8 V) and stays at most 1.75 mV at every corner.
+     - Trim bench rows at the three corners.
+   * - 24
+     - Once the array is drawn, a fault patched into the ladder's schematic changes no bench, and one R' drawn at R's length moves the INL by only 0.04 LSB.
+     - major
+     - The fault that moves the model is a wiring slip in the analog top: two code bits exchanged at the predrivers.
+     - Planted fault on the model's INL row at tt (open, with the model).
+   * - 25
+     - A planted fault that makes a bench refuse voids the run, and a void run is not counted as a catch.
+     - major
+     - The start-up slip ties the start-up device's gate to its source, so the reference current reads far under 2 uA as a figure. The logic bench exits 0 whenever it completes.
+     - Planted start-up and sequencer faults (open).
+   * - 26
+     - At the outermost in-range offsets both searches rightly return 0 or 31, so a rail check over the whole range fails a correct sequencer.
+     - minor
+     - No result at a rail is checked only while the offset lies at least one step inside the range.
+     - Logic bench (open, with the sequencer).
+   * - 27
+     - Exchanging a unit of ladder P with its twin in ladder M leaves identical resistors between the same nets, so LVS still matches.
+     - major
+     - The layout fault shorts two adjacent unit ends of the two ladders and rebuilds the layout.
+     - Planted layout fault on LVS of the array (open, with the layout).
+   * - 28
+     - The CMFB sense resistors hung on the buffer's output ports, on the amplifier side of the stability bench's break, so the in-phase injection opened only the path through Rf and read no crossover.
+     - major
+     - The buffer has CMFB sense inputs of its own, which the analog top ties to the outputs and the stability bench puts on the load side of its break.
+     - Stability bench in both injection modes.
+   * - 29
+     - The whole-circuit and settling decks held their transient in the netlist and ran it again after ``.control``, with the logic simulator already finished, and the supply figure was read from netlist measures that ``.control`` cannot see.
+     - major
+     - Every analysis and measure sits in ``.control``.
+     - Whole-circuit bench log shows one logic run and prints supply_ma.
+   * - 30
+     - The settling post refused an edge that fell between samples, and the noise deck read a noise plot with ``meas`` and failed its own operating point.
+     - major
+     - Each settling window starts at the last sample before the edge, with a test whose edge falls between samples. The noise density is interpolated from the spectrum, and the noise deck gets a convergent operating point.
+     - Settling and noise benches, ``tests/test_measure.py``.
