@@ -1,44 +1,79 @@
 * ascr2r buffer
 
+* Currents are quoted at tt 27 C, where IBIAS carries 10.5 uA. The PMOS mirrors copy XMpd
+* (10 uA per 40 um at l=1), the NMOS mirrors copy XMnd (10 uA per 12 um at l=2).
+*
+* Fold budget per side: sink 92 uA = half tail 52.5 + trim 7.5 + cascode 32.
+* The cascode current comes from the top: fixed 14, proportional CMFB 7 and
+* integral CMFB 11. The integral path takes up whatever the trim, the mirror
+* errors and the corner leave over, so the fixed and the proportional parts
+* need not match the fold exactly.
+
 .subckt buffer INP INM OUTP OUTM SENSEP SENSEM TRIMP TRIMM IBIAS VDDA VSSA
 
-* bias reference diode, 10 uA from the bias block
-XMpd IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* PMOS reference
+* Density 10 uA per 40 um gives Vdsat 0.11 V, so that a source plus its cascode fit
+* under the output PMOS Vsg at ss -40 C.
+XMpd IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* tail, 100 uA; kept wide for 0.2 V of headroom at ss -40 C
-XMtail tail IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
+* Tail, 100 uA
+* Vds 0.51 V at tt and 0.24 V at ss -40 C, input common mode 0.58 V.
+XMtail tail IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=400 l=1 ad=116 as=116 pd=800.58 ps=800.58
 
-* input pair in its own well; 120 um2 each for 1 mV sigma
+* Input pair
+* Kept at w=80 l=1.5 and 50 uA each, gm 0.49 mS at tt, because the trim DAC unit is
+* sized against it. The drains are the fold nodes that the trim current enters.
 XMinp TRIMP INP tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMinm TRIMM INM tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* fold sinks, 80 uA; long and low gm so that their mismatch stays small
-XMsinkp TRIMP vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMsinkm TRIMM vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* Fold sinks, 92 uA
+* Sized for half tail, 7.5 uA of trim and 32 uA of cascode current. W/L 48 puts Vdsat
+* at 0.12 V, against 0.29 V of drain set by XRncs.
+XMsinkp TRIMP vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58
+XMsinkm TRIMM vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58
 
 * NMOS cascodes
-XMncp X1M vbnc TRIMP VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMncm X1P vbnc TRIMM VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Wide for Vdsat 0.07 V, since their drain is only one output NMOS Vgs (0.60 V) high.
+XMncp X1M vbnc TRIMP VSSA sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMncm X1P vbnc TRIMM VSSA sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* floating class-AB control
-XMfpp X1M vfp gatep VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMfnp gatep vfn X1M VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfpm X1P vfp gatem VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMfnm gatem vfn X1P VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Floating class-AB control
+* Replicas XMfpr and XMfnr set their gates; about 15 uA each.
+XMfpp X1M vfp gatep VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMfnp gatep vfn X1M VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMfpm X1P vfp gatem VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMfnm gatem vfn X1P VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* top sources, fixed part and CMFB part, with PMOS cascodes
-XMtopp topp IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMtopm topm IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMcmp topp cmfb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMcmm topm cmfb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMpcp gatep vbpc topp VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMpcm gatem vbpc topm VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Fixed top sources, 14 uA
+* About half of the cascode current, mirrored from XMpd.
+XMtopp topp IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=56 l=1 ad=16.24 as=16.24 pd=112.58 ps=112.58
+XMtopm topm IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=56 l=1 ad=16.24 as=16.24 pd=112.58 ps=112.58
 
-* class-AB outputs, 120 uA quiescent
-XMopp OUTP gatep VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=140 l=0.35 ad=40.6 as=40.6 pd=280.58 ps=280.58
-XMonp OUTP X1M VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMopm OUTM gatem VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=140 l=0.35 ad=40.6 as=40.6 pd=280.58 ps=280.58
-XMonm OUTM X1P VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Proportional CMFB sources, 7 uA
+* Short, so that the cmfb node pole stays well above the CMFB crossover.
+XMcmp topp cmfb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMcmm topm cmfb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+
+* Integral CMFB sources, 11 uA
+* They carry more when the trim DAC sources less than 7.5 uA per side.
+* Wide for Vdsat 0.08 V at the large end of their range at ss -40 C.
+XMcip topp cmint VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMcim topm cmint VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+
+* PMOS cascodes
+* Wide for Vdsat 0.08 V. At ff 105 C they still enter triode by up to 0.10 V,
+* and the gain there falls to 61 dB at midscale.
+XMpcp gatep vbpc topp VDDA sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XMpcm gatem vbpc topm VDDA sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
+
+* Class-AB outputs, 100 uA (NMOS) and 140 uA (PMOS) quiescent
+* The difference feeds Rf from each output into its summing node.
+* l=0.5 for a lower gds than at l=0.35, so the replicas at 0.6 V set the current
+* closely. PMOS Vsg 0.60 V leaves room for the top stack.
+XMopp OUTP gatep VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMonp OUTP X1M VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMopm OUTM gatem VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMonm OUTM X1P VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * Miller compensation with nulling resistors
 XRzap OUTP zap VSSA sky130_fd_pr__res_high_po w=1.41 l=10
@@ -50,35 +85,75 @@ XCcam zam gatem sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 XRzbm OUTM zbm VSSA sky130_fd_pr__res_high_po w=1.41 l=10
 XCcbm zbm X1P sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 
-* class-AB bias stacks, replicas of the output and floating devices at 10 uA
-XMbfn vfn IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMfnr vfn vfn nrep VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMonr nrep nrep VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.35 ad=0.97 as=0.97 pd=7.46 ps=7.46
-XMbfp vfp vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMfpr vfp vfp prep VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMopr prep prep VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=11.67 l=0.35 ad=3.38 as=3.38 pd=23.92 ps=23.92
+* Class-AB bias stacks
+* Replicas at 1/6.4 of the output devices and equal to the floating devices.
+XMbfn vfn IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMfnr vfn vfn nrep VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMonr nrep nrep VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMbfp vfp vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMfpr vfp vfp prep VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMopr prep prep VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* NMOS bias and cascode gates
-XMbn vbn IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMnd vbn vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMbnc vbnc IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMncd vbnc vbnc VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMbpc vbpc vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMpcd vbpc vbpc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* NMOS reference
+* XMbn runs 13% above XMpd at tt from its higher Vds. The integral CMFB absorbs it.
+XMbn vbn IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMnd vbn vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* common-mode reference VDDA/2
+* NMOS cascode gate
+* XMncd has the cascode's current density, so the fold nodes sit at the drop on XRncs,
+* 11 uA x 25.7 kOhm = 0.29 V. The bias current times a res_high_po tracks Vdsat over
+* corners, 0.19 V at ss -40 C and 0.40 V at ff 105 C.
+XMbnc vbnc IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMncd vbnc vbnc ncs VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XRncs ncs VSSA VSSA sky130_fd_pr__res_high_po w=1 l=78
+
+* PMOS cascode gate
+* Same scheme, 12 uA x 22.4 kOhm = 0.27 V below VDDA for the top sources. XMpcd runs
+* at twice the cascodes' density, which gives some of that back at ff 105 C.
+XMbpc vbpc vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMpcd vbpc vbpc pcs VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XRpcs VDDA pcs VSSA sky130_fd_pr__res_high_po w=1 l=68
+
+* Common-mode reference VDDA/2
 XRvh VDDA vcm VSSA sky130_fd_pr__res_high_po w=1 l=300
 XRvl vcm VSSA VSSA sky130_fd_pr__res_high_po w=1 l=300
 
-* output common-mode sense
+* Output common-mode sense
+* The capacitors keep cmsense on the outputs above the pole of 49 kOhm with the gates.
 XRsp SENSEP cmsense VSSA sky130_fd_pr__res_high_po w=1 l=300
 XRsm SENSEM cmsense VSSA sky130_fd_pr__res_high_po w=1 l=300
+XCsp SENSEP cmsense sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCsm SENSEM cmsense sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* CMFB amplifier, 20 uA
-XMct ctail vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMcs cmfb cmsense ctail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMcr cmref vcm ctail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMcd cmfb cmfb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMcrd cmref cmref VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Proportional CMFB amplifier, 23 uA
+* XMcb and XMcrb take 6 of the 11.5 uA of each side, so the diodes run at 5.5 uA and
+* the gain to cmfb is about 3. This sets the CMFB loop crossover, 10 MHz at tt.
+XMct ctail vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMcs cmfb cmsense ctail VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMcr cmref vcm ctail VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMcd cmfb cmfb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcrd cmref cmref VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcb cmfb IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMcrb cmref IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* Integral CMFB amplifier, 0.7 uA
+* An OTA into XCint makes the DC error its offset alone. Its gm of 8 uS on 3.2 pF
+* puts the integral-to-proportional crossover below 1 MHz, a decade under the loop's.
+XMit itail vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=2 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XMis cmint cmsense itail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMir imir vcm itail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMid imir imir VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMio cmint imir VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCint cmint VDDA sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* Wire loads
+C1 TRIMP VSSA 20f
+C2 TRIMM VSSA 20f
+C3 X1P VSSA 10f
+C4 X1M VSSA 10f
+C5 gatep VSSA 10f
+C6 gatem VSSA 10f
+C7 OUTP VSSA 30f
+C8 OUTM VSSA 30f
 
 .ends buffer

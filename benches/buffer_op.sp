@@ -1,0 +1,191 @@
+* ascr2r buffer operating point
+.include ../circuits/ascr2r_analog.spice
+.include top_codes.spice
+
+* supplies, the buffer on its own source
+Vdda vdda 0 {vdd}
+Vbuf vdda_buf 0 {vdd}
+Vrefh vrefh 0 {vdd}
+Vddd vddd 0 {vdd}
+Vcm vcm 0 {vdd/2}
+
+* ladders, amplifier, trim, reference and comparator wired as in the top
+Xlad d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ vrefh 0 inp inm outp outm 0 ladder_array
+Xbuf inp inm outp outm outp outm trimp trimm ib_buf vdda_buf 0 buffer
+Xtrim tr5 tr4 tr3 tr2 tr1 tr0 trimp trimm ib_trim vdda 0 trim_dac
+Xbias ib_buf ib_trim vdda 0 bias
+Xcmp outp outm 0 0 0 comp vdda 0 comparator
+Xcompin comp 0 0 vddd vddd comp_in sky130_fd_sc_hd__buf_2
+Ccompin comp_in 0 2f
+
+* midscale trim at the predrivers' levels
+Vtrim_high tr5 0 {vdd}
+Vtrim_low4 tr4 0 0
+Vtrim_low3 tr3 0 0
+Vtrim_low2 tr2 0 0
+Vtrim_low1 tr1 0 0
+Vtrim_low0 tr0 0 0
+
+* start the Newton search near the operating point
+* Without it the midscale operating point falls back to a transient one, whose
+* supply current carries a few uA of capacitor current.
+.nodeset v(xbuf.cmint)={vdd-0.5} v(xbuf.cmfb)={vdd-0.48} v(xbuf.x1p)=0.6 v(xbuf.x1m)=0.6
++ v(xbuf.gatep)={vdd-0.6} v(xbuf.gatem)={vdd-0.6}
+
+* outputs loaded as in the application
+Rloadp outp vcm 20k
+Cloadp outp vcm 5p
+Rloadm outm vcm 20k
+Cloadm outm vcm 5p
+
+.control
+* Device probes use the schematic names. Once the buffer has an extracted netlist,
+* run this bench with --schematic.
+let worst_common_mv = 0
+let worst_headroom = 10
+let worst_margin = 10
+set worst_source = none
+let worst_cascode = 10
+set worst_cascode_name = none
+let quiescent_ma = 0
+
+foreach code 0 512 1023
+  alterparam code=$code
+  reset
+  op
+  echo "code $code"
+
+  * check the output common mode and span
+  let vd = v(outp) - v(outm)
+  set supply = "$&v(vdda)"
+  let common_mv = 1e3 * ((v(outp) + v(outm)) / 2 - v(vdda) / 2)
+  set vd_code$code = "$&vd"
+  echo "  outputs $&v(outp) V and $&v(outm) V, common mode $&common_mv mV from VDD/2"
+  if abs(common_mv) > abs(worst_common_mv)
+    let worst_common_mv = common_mv
+  end
+
+  * measure both CMFB control nodes against the rails
+  let cmfb_low = v(xbuf.cmfb)
+  let cmfb_high = v(vdda_buf) - v(xbuf.cmfb)
+  let cmint_low = v(xbuf.cmint)
+  let cmint_high = v(vdda_buf) - v(xbuf.cmint)
+  echo "  cmfb $&v(xbuf.cmfb) V, cmint $&v(xbuf.cmint) V"
+  foreach room cmfb_low cmfb_high cmint_low cmint_high
+    if $room < worst_headroom
+      let worst_headroom = $room
+    end
+  end
+
+  * find the smallest Vds - Vdsat of the current sources
+  foreach dev xmtail.msky130_fd_pr__pfet_01v8_lvt xmsinkp.msky130_fd_pr__nfet_01v8 xmsinkm.msky130_fd_pr__nfet_01v8 xmtopp.msky130_fd_pr__pfet_01v8_lvt xmtopm.msky130_fd_pr__pfet_01v8_lvt xmcmp.msky130_fd_pr__pfet_01v8_lvt xmcmm.msky130_fd_pr__pfet_01v8_lvt xmcip.msky130_fd_pr__pfet_01v8_lvt xmcim.msky130_fd_pr__pfet_01v8_lvt xmbfn.msky130_fd_pr__pfet_01v8_lvt xmbfp.msky130_fd_pr__nfet_01v8 xmbn.msky130_fd_pr__pfet_01v8_lvt xmbnc.msky130_fd_pr__pfet_01v8_lvt xmbpc.msky130_fd_pr__nfet_01v8 xmct.msky130_fd_pr__nfet_01v8 xmcb.msky130_fd_pr__pfet_01v8_lvt xmcrb.msky130_fd_pr__pfet_01v8_lvt xmit.msky130_fd_pr__nfet_01v8
+    let margin = @m.xbuf.{$dev}[vds] - @m.xbuf.{$dev}[vdsat]
+    if margin < worst_margin
+      let worst_margin = margin
+      set worst_source = "$dev at code $code"
+    end
+  end
+
+  * find the same for the cascodes
+  foreach dev xmncp.msky130_fd_pr__nfet_01v8 xmncm.msky130_fd_pr__nfet_01v8 xmpcp.msky130_fd_pr__pfet_01v8_lvt xmpcm.msky130_fd_pr__pfet_01v8_lvt
+    let margin = @m.xbuf.{$dev}[vds] - @m.xbuf.{$dev}[vdsat]
+    if margin < worst_cascode
+      let worst_cascode = margin
+      set worst_cascode_name = "$dev at code $code"
+    end
+  end
+
+  * list the branch currents at midscale against their budget
+  * Budgets are those of tt 27 C, scaled by the reference current (10.5 uA there).
+  if $code = 512
+    let scale = @m.xbuf.xmpd.msky130_fd_pr__pfet_01v8_lvt[id] / 10.5e-6
+    let reference_ua = 1e6 * @m.xbuf.xmpd.msky130_fd_pr__pfet_01v8_lvt[id]
+    echo "  reference current $&reference_ua uA, budgets scaled by $&scale"
+    echo "  branch: measured uA (P side, M side), budget uA"
+    let budget = 105 * scale
+    let current_p = 1e6 * @m.xbuf.xmtail.msky130_fd_pr__pfet_01v8_lvt[id]
+    echo "  tail: $&current_p, budget $&budget"
+    let budget = 52.5 * scale
+    let current_p = 1e6 * @m.xbuf.xminp.msky130_fd_pr__pfet_01v8_lvt[id]
+    let current_m = 1e6 * @m.xbuf.xminm.msky130_fd_pr__pfet_01v8_lvt[id]
+    echo "  input devices: $&current_p, $&current_m, budget $&budget"
+    let budget = 92 * scale
+    let current_p = 1e6 * @m.xbuf.xmsinkp.msky130_fd_pr__nfet_01v8[id]
+    let current_m = 1e6 * @m.xbuf.xmsinkm.msky130_fd_pr__nfet_01v8[id]
+    echo "  fold sinks: $&current_p, $&current_m, budget $&budget"
+    let budget = 32 * scale
+    let current_p = 1e6 * @m.xbuf.xmncp.msky130_fd_pr__nfet_01v8[id]
+    let current_m = 1e6 * @m.xbuf.xmncm.msky130_fd_pr__nfet_01v8[id]
+    echo "  cascodes: $&current_p, $&current_m, budget $&budget"
+    let budget = 14 * scale
+    let current_p = 1e6 * @m.xbuf.xmtopp.msky130_fd_pr__pfet_01v8_lvt[id]
+    let current_m = 1e6 * @m.xbuf.xmtopm.msky130_fd_pr__pfet_01v8_lvt[id]
+    echo "  fixed top sources: $&current_p, $&current_m, budget $&budget"
+    let budget = 7 * scale
+    let current_p = 1e6 * @m.xbuf.xmcmp.msky130_fd_pr__pfet_01v8_lvt[id]
+    let current_m = 1e6 * @m.xbuf.xmcmm.msky130_fd_pr__pfet_01v8_lvt[id]
+    echo "  proportional CMFB sources: $&current_p, $&current_m, budget $&budget"
+    let budget = 11 * scale
+    let current_p = 1e6 * @m.xbuf.xmcip.msky130_fd_pr__pfet_01v8_lvt[id]
+    let current_m = 1e6 * @m.xbuf.xmcim.msky130_fd_pr__pfet_01v8_lvt[id]
+    echo "  integral CMFB sources: $&current_p, $&current_m, budget $&budget"
+    let budget = 150 * scale
+    let current_p = 1e6 * @m.xbuf.xmopp.msky130_fd_pr__pfet_01v8_lvt[id]
+    let current_m = 1e6 * @m.xbuf.xmopm.msky130_fd_pr__pfet_01v8_lvt[id]
+    echo "  output PMOS: $&current_p, $&current_m, budget $&budget"
+    let budget = 115 * scale
+    let current_p = 1e6 * @m.xbuf.xmonp.msky130_fd_pr__nfet_01v8_lvt[id]
+    let current_m = 1e6 * @m.xbuf.xmonm.msky130_fd_pr__nfet_01v8_lvt[id]
+    echo "  output NMOS: $&current_p, $&current_m, budget $&budget"
+    let budget = 16 * scale
+    let current_p = 1e6 * @m.xbuf.xmbfn.msky130_fd_pr__pfet_01v8_lvt[id]
+    echo "  class-AB bias, N stack: $&current_p, budget $&budget"
+    let budget = 18 * scale
+    let current_p = 1e6 * @m.xbuf.xmbfp.msky130_fd_pr__nfet_01v8[id]
+    echo "  class-AB bias, P stack: $&current_p, budget $&budget"
+    let budget = 12 * scale
+    let current_p = 1e6 * @m.xbuf.xmbn.msky130_fd_pr__pfet_01v8_lvt[id]
+    echo "  NMOS reference: $&current_p, budget $&budget"
+    let budget = 11 * scale
+    let current_p = 1e6 * @m.xbuf.xmbnc.msky130_fd_pr__pfet_01v8_lvt[id]
+    echo "  NMOS cascode gate: $&current_p, budget $&budget"
+    let budget = 12 * scale
+    let current_p = 1e6 * @m.xbuf.xmbpc.msky130_fd_pr__nfet_01v8[id]
+    echo "  PMOS cascode gate: $&current_p, budget $&budget"
+    let budget = 23 * scale
+    let current_p = 1e6 * @m.xbuf.xmct.msky130_fd_pr__nfet_01v8[id]
+    echo "  proportional CMFB tail: $&current_p, budget $&budget"
+    let budget = 0.7 * scale
+    let current_p = 1e6 * @m.xbuf.xmit.msky130_fd_pr__nfet_01v8[id]
+    echo "  integral CMFB tail: $&current_p, budget $&budget"
+    let trim_p = 1e6 * (@m.xbuf.xmsinkp.msky130_fd_pr__nfet_01v8[id] - @m.xbuf.xminp.msky130_fd_pr__pfet_01v8_lvt[id] - @m.xbuf.xmncp.msky130_fd_pr__nfet_01v8[id])
+    echo "  trim into TRIMP (sink less input device and cascode) $&trim_p uA, budget 7.5 uA"
+    let quiescent_ma = -1e3 * i(vbuf)
+  end
+  destroy all
+end
+
+* report the figures
+let worst_common_abs = abs(worst_common_mv)
+echo "smallest source margin at $worst_source"
+echo "smallest cascode margin at $worst_cascode_name"
+echo "cmfb_headroom_v = $&worst_headroom"
+echo "source_margin_v = $&worst_margin"
+echo "cascode_margin_v = $&worst_cascode"
+echo "common_mode_error_mv = $&worst_common_abs"
+echo "quiescent_ma = $&quiescent_ma"
+
+* refuse a wrong circuit last, so that the log keeps its figures
+let span = $vd_code1023 - ($vd_code0)
+let ideal = 4 / 3 * 1023 / 1024 * $supply
+let span_error_pct = 100 * (span / ideal - 1)
+echo "span_error_pct = $&span_error_pct"
+if abs(span / ideal - 1) > 0.02
+  echo "Error: refused, the span $&span V is more than 2% from its ideal $&ideal V or of the wrong sign"
+end
+if worst_common_abs > 50
+  echo "Error: refused, the output common mode is $&worst_common_mv mV from VDD/2"
+end
+.endc
+.end
