@@ -29,8 +29,12 @@ echo "sweeping trim codes 0 to 63 at code 512"
 alterparam code=512
 let index = 0
 while index < codes
-  alterparam trim=$&index
-  reset
+  * Step the trim sources in place, so each op starts from the last solution
+  foreach bit 5 4 3 2 1 0
+    let level = floor(index/2^$bit) - 2*floor(index/2^($bit+1))
+    let volts = level * ends[4]
+    alter vt$bit dc = $&volts
+  end
   op
   let vd[index] = v(outp) - v(outm)
   let vc[index] = (v(outp) + v(outm)) / 2 - v(vdda) / 2

@@ -77,11 +77,11 @@ In the same deck, the block draws 22.6 uA from VDDA at tt, 15.5 uA at ss and 32.
 | step_per_volt_mv | Mean step, 2 span_mv / 31.5, divided by VDD |
 | common_mode_error_mv | Largest distance of the output common mode from VDD/2 over all operating points |
 
-The specification asks for span_mv of at least 20 and largest_step_mv of at most 1.75. The bench refuses a DAC whose span at trim 32 is more than 2% from (4/3)(1023/1024) VDD or of the wrong sign, or whose output common mode is more than 50 mV from VDD/2. You can run it with:
+The specification asks for a span of at least +-20 mV (span_mv at least 20). The largest step is held to 1.75 mV, so that half a step still fits the calibrated-offset limit of 2 mV. The bench refuses a DAC whose span at trim 32 is more than 2% from (4/3)(1023/1024) VDD or of the wrong sign, or whose output common mode is more than 50 mV from VDD/2. You can run it with:
 
     signoff sim signoff/ascr2r.toml trim --corner tt_27C_1v80
 
-At tt, 46 of the 66 operating points fall back to ngspice's transient operating point, and a run takes about 6 minutes. The ss and ff runs need no fallback and take 5 and 2 minutes.
+The sweep steps the trim sources in place with `alter` rather than `alterparam` and `reset`, so each operating point starts from the previous solution. A first version reset the circuit for every code, and at tt 46 of its 66 operating points fell back to ngspice's transient operating point, so a run took about 6 minutes. Stepping in place gives the same figures at tt (span_mv 23.551, largest_step_mv 1.4973) in 48 seconds.
 
 ## Results
 
