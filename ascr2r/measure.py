@@ -132,6 +132,18 @@ def worst_step(volts):
     return index + 1, value
 
 
+def window(time, start, stop):
+    """Slice of the record from the last sample at or before start to the last sample at or before stop."""
+    time = check_time(time)
+    if not time[0] <= start < stop:
+        raise BadRecord(f"the window {start:.4g} to {stop:.4g} s does not start inside the record")
+    first = int(np.searchsorted(time, start, side="right")) - 1
+    last = int(np.searchsorted(time, stop, side="right"))
+    if last - first < 3:
+        raise BadRecord(f"the window {start:.4g} to {stop:.4g} s holds fewer than three samples")
+    return slice(first, last)
+
+
 def settling_time(time, value, edge, tolerance):
     """Time from the edge until the value last enters the band of +-tolerance around its final value.
 

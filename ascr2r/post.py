@@ -37,6 +37,8 @@ def dac(folder, vdd):
     differential = plus - minus
     common = (plus + minus) / 2
     print(f"dac: {len(codes)} samples from {instants[0] * 1e6:.3f} to {instants[-1] * 1e6:.3f} us")
+    for code, volts, middle in zip(codes, differential, common):
+        print(f"  code {code:4d}  vd {volts:+.6f} V  common {middle:.4f} V")
 
     start, step = measure.endpoint_line(codes, differential)
     span = step * measure.FULL_SCALE_CODE
@@ -48,8 +50,8 @@ def dac(folder, vdd):
 
     errors = measure.endpoint_errors(codes, differential)
     worst_error, index = measure.worst(errors)
-    for code, volts, error in zip(codes, differential, errors):
-        print(f"  code {code:4d}  vd {volts:+.6f} V  error {error:+.3f} LSB")
+    for code, error in zip(codes, errors):
+        print(f"  code {code:4d}  error {error:+.3f} LSB")
     print(f"worst_code = {codes[index]}")
     print(f"span_error_pct = {100 * (span / ideal_span(vdd) - 1):.4f}")
     print(f"common_mode_error_mv = {1e3 * abs(common_error):.3f}")
@@ -66,7 +68,8 @@ def settle(folder, vdd):
     bounds = [*edges, time[-1]]
     finals, times = [], []
     for start, stop in zip(bounds[:-1], bounds[1:]):
-        inside = (time >= start) & (time <= stop)
+        # start at the sample before the edge, which rarely falls on a time point
+        inside = measure.window(time, start, stop)
         taken, final = measure.settling_time(time[inside], differential[inside], start, tolerance)
         finals.append(final)
         times.append(taken)
@@ -75,7 +78,15 @@ def settle(folder, vdd):
     for step, sign in zip(steps, (1, -1)):
         if fault := measure.span_fault(step, sign * ideal_span(vdd), SPAN_TOLERANCE):
             refuse(f"step {'up' if sign > 0 else 'down'}: {fault}")
+
+    # judge the common mode where the output rests, before each edge and at the end
+    common = (record["v(outp)"] + record["v(outm)"]) / 2
+    resting = [np.nonzero(time < edge)[0][-1] for edge in edges] + [len(time) - 1]
+    common_error, where = measure.worst(common[resting] - vdd / 2)
+    if abs(common_error) > COMMON_MODE_TOLERANCE:
+        refuse(f"the output common mode is {1e3 * common_error:+.1f} mV from VDD/2 at {time[resting[where]] * 1e9:.1f} ns")
     print(f"settle: steps {steps[0]:+.4f} V and {steps[1]:+.4f} V, band +-{1e3 * tolerance:.3f} mV")
+    print(f"common_mode_error_mv = {1e3 * abs(common_error):.3f}")
     print(f"rise_ns = {times[0] * 1e9:.3f}")
     print(f"fall_ns = {times[1] * 1e9:.3f}")
     print(f"time_ns = {max(times) * 1e9:.3f}")

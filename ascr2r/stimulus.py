@@ -76,7 +76,13 @@ def deck_text():
         "* code bits through 50 Ohm",
     ]
     lines += [bit_source(bit) for bit in reversed(range(BITS))]
-    lines += ["", f".param window_start={window_start() * 1e9:.4f}n stop_time={stop_time() * 1e9:.4f}n", ""]
+    lines += [
+        "",
+        "* conversion window, also as vectors for the control section",
+        f".param window_start={window_start() * 1e9:.4f}n stop_time={stop_time() * 1e9:.4f}n",
+        ".csparam window_start={window_start} stop_time={stop_time}",
+        "",
+    ]
     return "\n".join(lines)
 
 

@@ -48,17 +48,18 @@ Xdut d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + t5 t4 t3 t2 t1 t0 swap connect compclk comp outp outm
 + vdda 0 vrefh 0 vddd 0 ascr2r_analog
 
-.tran 0.5n {stop_time} uic
-
-.meas tran idda avg i(Vdda) from={window_start} to={stop_time}
-.meas tran irefh avg i(Vrefh) from={window_start} to={stop_time}
-.meas tran iddd avg i(Vddd) from={window_start} to={stop_time}
-
 .control
+set num_threads=1
 save v(outp) v(outm) i(Vdda) i(Vrefh) i(Vddd) v(done)
-run
+tran 0.5n $&stop_time uic
+
+* average supply current over the conversion window, every code included
+meas tran idda avg i(Vdda) from=$&window_start to=$&stop_time
+meas tran irefh avg i(Vrefh) from=$&window_start to=$&stop_time
+meas tran iddd avg i(Vddd) from=$&window_start to=$&stop_time
 let supply_ma = -(idda + irefh + iddd) * 1e3
 echo "supply_ma = $&supply_ma"
+
 linearize v(outp) v(outm)
 set wr_singlescale
 set wr_vecnames

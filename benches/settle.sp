@@ -27,16 +27,19 @@ Rn2 complement_source dn2 50
 Rn1 complement_source dn1 50
 Rn0 complement_source dn0 50
 
-.tran 0.1n {stop}
-
-* input edges at half swing
-.meas tran edge_up when v(code_source)={vdd/2} rise=1
-.meas tran edge_down when v(code_source)={vdd/2} fall=1
+* values that the control section reads
+.csparam stop={stop} half={vdd/2}
 
 .control
+set num_threads=1
 save v(outp) v(outm) v(code_source)
-run
+tran 0.1n $&stop
+
+* time the input edges at half swing
+meas tran edge_up when v(code_source)=$&half rise=1
+meas tran edge_down when v(code_source)=$&half fall=1
 print edge_up edge_down > settle_edges.txt
+
 set wr_singlescale
 set wr_vecnames
 wrdata settle_outputs.txt v(outp) v(outm)

@@ -2,7 +2,7 @@
 .include ../circuits/ascr2r_analog.spice
 .include top_codes.spice
 
-.param inject_v=1 inject_i=0 mode=1
+.param inject_v=1 inject_i=0 mode=1 cm_step=0
 
 * supplies
 Vdda vdda 0 {vdd}
@@ -10,18 +10,19 @@ Vrefh vrefh 0 {vdd}
 Vddd vddd 0 {vdd}
 Vcm vcm 0 {vdd/2}
 
-* ladders, amplifier, trim, reference and comparator as in the top
+* ladders, amplifier, trim, reference and the disconnected comparator as in the top
+* The amplifier drives amp_p and amp_m. Its CMFB sense inputs sit on the load side of
+* the break, so that the one break at the outputs opens the differential and the CMFB loop.
 Xlad d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + vrefh 0 inp inm outp outm 0 ladder_array
-Xbuf inp inm amp_p amp_m x1p x1m ib_buf vdda 0 buffer
-Xtrim tr5 tr4 tr3 tr2 tr1 tr0 x1p x1m ib_trim vdda 0 trim_dac
+Xbuf inp inm amp_p amp_m sensep sensem trimp trimm ib_buf vdda 0 buffer
+Xtrim tr5 tr4 tr3 tr2 tr1 tr0 trimp trimm ib_trim vdda 0 trim_dac
 Xbias ib_buf ib_trim vdda 0 bias
-Xcmp outp outm 0 connect 0 comp vdda 0 comparator
+Xcmp outp outm 0 0 0 comp vdda 0 comparator
 Xcompin comp 0 0 vddd vddd comp_in sky130_fd_sc_hd__buf_2
 Ccompin comp_in 0 2f
-Vconnect connect 0 {vdd}
 
-* midscale trim through the predrivers' levels
+* midscale trim at the predrivers' levels
 Vtrim_high tr5 0 {vdd}
 Vtrim_low4 tr4 0 0
 Vtrim_low3 tr3 0 0
@@ -29,7 +30,11 @@ Vtrim_low2 tr2 0 0
 Vtrim_low1 tr1 0 0
 Vtrim_low0 tr0 0 0
 
-* break each loop between the amplifier output and its loads
+* offset both sense inputs, which steps the CMFB reference by cm_step
+Vsensep outp sensep dc {cm_step}
+Vsensem outm sensem dc {cm_step}
+
+* break both loops between the amplifier outputs and their loads
 Vinjp amp_p outp dc 0 ac {inject_v}
 Vinjm amp_m outm dc 0 ac {inject_v*mode}
 Iinjp 0 amp_p dc 0 ac {inject_i}
@@ -42,11 +47,53 @@ Rloadm outm vcm 20k
 Cloadm outm vcm 5p
 
 .control
-* combine voltage and current injection as Tian's method does
-* feedback factor of the resistor network
+set num_threads=1
+
+* check span and common mode at the operating points
+let worst_common_mv = 0
+foreach code 0 512 1023
+  alterparam code=$code
+  reset
+  op
+  set supply = "$&v(vdda)"
+  let vd = v(outp) - v(outm)
+  let common_mv = 1e3 * ((v(outp) + v(outm)) / 2 - v(vdda) / 2)
+  if abs(common_mv) > abs(worst_common_mv)
+    let worst_common_mv = common_mv
+  end
+  set vd_code$code = "$&vd"
+  destroy all
+end
+let span = $vd_code1023 - ($vd_code0)
+let ideal = 4 / 3 * 1023 / 1024 * $supply
+let span_error_pct = 100 * (span / ideal - 1)
+echo "span_error_pct = $&span_error_pct"
+echo "common_mode_error_mv = $&worst_common_mv"
+
+* step the CMFB reference at midscale
+alterparam code=512
+alterparam cm_step=0
+reset
+op
+let common_before = (v(outp) + v(outm)) / 2
+set common_before = "$&common_before"
+destroy all
+alterparam cm_step=0.02
+reset
+op
+let cm_tracking = ((v(outp) + v(outm)) / 2 - $common_before) / 0.02
+echo "cm_tracking = $&cm_tracking"
+destroy all
+alterparam cm_step=0
+
+* Combine voltage and current injection after Tian. Anti-phase pairs (mode -1) give the
+* differential loop, in-phase pairs (mode 1) the CMFB loop, each as its half circuit.
+* The formula and the feedback factor 3/7 of the ladder and Rf were read back within
+* 0.01 deg on an ideal two-loop amplifier with hand-worked margins.
 let beta = 3 / 7
 let pm_diff = 180
 let pm_cm = 180
+let crossings = 0
 foreach code 0 512 1023
   foreach mode -1 1
     alterparam code=$code
@@ -54,42 +101,68 @@ foreach code 0 512 1023
     alterparam inject_v=1
     alterparam inject_i=0
     reset
-    ac dec 20 10 2g
+    ac dec 40 10 2g
     set first = $curplot
     let vx1 = (v(amp_p) + $mode * v(amp_m)) / 2
     let iv1 = (i(vinjp) + $mode * i(vinjm)) / 2
     alterparam inject_v=0
     alterparam inject_i=1
     reset
-    ac dec 20 10 2g
+    ac dec 40 10 2g
     let vx2 = (v(amp_p) + $mode * v(amp_m)) / 2
     let iv2 = (i(vinjp) + $mode * i(vinjm)) / 2
     let loop = -1 / (1 - 1 / (2 * ({$first}.iv1 * vx2 - {$first}.vx1 * iv2) + {$first}.vx1 + iv2))
     let magnitude = mag(loop)
     let phase = 180 / pi * cph(loop)
-    meas ac crossover when magnitude=1 fall=1
-    meas ac phase_at_crossover find phase at=crossover
-    let margin = 180 + phase_at_crossover
     let gain_db = 20 * log10(magnitude[0])
     if $mode < 0
-      echo "pm_diff_code$code = $&margin"
+      set loop_name = diff
+    else
+      set loop_name = cm
+    end
+    echo "loop_gain_db_{$loop_name}_code$code = $&gain_db"
+
+    * A loop without gain at DC has no crossover, so no margin is printed for it.
+    if magnitude[0] > 1
+      meas ac crossover when magnitude=1 fall=1
+      meas ac phase_at_crossover find phase at=crossover
+      let margin = 180 + phase_at_crossover
       let crossover_mhz = crossover / 1e6
-      echo "ugf_diff_mhz_code$code = $&crossover_mhz"
-      let amplifier_db = gain_db - 20 * log10(beta)
-      echo "dc_gain_db_code$code = $&amplifier_db"
-      if margin < pm_diff
-        let pm_diff = margin
+      let crossings = crossings + 1
+      echo "pm_{$loop_name}_code$code = $&margin"
+      echo "ugf_{$loop_name}_mhz_code$code = $&crossover_mhz"
+      if $mode < 0
+        if margin < pm_diff
+          let pm_diff = margin
+        end
+      else
+        if margin < pm_cm
+          let pm_cm = margin
+        end
       end
     else
-      echo "pm_cm_code$code = $&margin"
-      if margin < pm_cm
-        let pm_cm = margin
-      end
+      echo "No crossover in the $loop_name loop at code $code"
+    end
+
+    * amplifier gain with its load, from the differential loop gain
+    if $mode < 0
+      let amplifier_db = gain_db - 20 * log10(beta)
+      echo "dc_gain_db_code$code = $&amplifier_db"
     end
     destroy all
   end
 end
-echo "pm_diff_deg = $&pm_diff"
-echo "pm_cm_deg = $&pm_cm"
+if crossings = 6
+  echo "pm_diff_deg = $&pm_diff"
+  echo "pm_cm_deg = $&pm_cm"
+end
+
+* refuse a wrong circuit last, so that the log keeps its loop figures
+if abs(span_error_pct) > 2
+  echo "Error: refused, the span $&span V is $&span_error_pct % from the ideal $&ideal V"
+end
+if abs(worst_common_mv) > 50
+  echo "Error: refused, the output common mode is $&worst_common_mv mV from VDD/2"
+end
 .endc
 .end

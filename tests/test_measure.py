@@ -1,11 +1,12 @@
 """Measurement code against records with known answers"""
 
 import math
+import re
 
 import numpy as np
 import pytest
 
-from ascr2r import measure
+from ascr2r import measure, post, stimulus
 
 LSB = 2.34375e-3
 
@@ -162,3 +163,125 @@ def test_missing_column_fails(tmp_path):
     path = write(tmp_path / "record.txt", "time v(outp)\n0 1\n1e-9 2\n2e-9 3\n")
     with pytest.raises(measure.BadRecord):
         measure.read_table(path, ["time", "v(outm)"])
+
+
+def test_edge_between_samples_is_timed_from_the_edge():
+    tau, step, tolerance, edge = 10e-9, 2.4, 1.17e-3, 50.37e-9
+    time = np.arange(0, 450e-9, 1e-9)
+    value = np.where(time < edge, 0.0, step * (1 - np.exp(-(time - edge) / tau)))
+    inside = measure.window(time, edge, time[-1])
+    assert time[inside][0] == pytest.approx(50e-9)
+    taken, final = measure.settling_time(time[inside], value[inside], edge, tolerance)
+    assert final == pytest.approx(step, abs=1e-6)
+    assert taken == pytest.approx(tau * math.log(step / tolerance), rel=0.01)
+
+
+def test_window_that_starts_before_the_record_fails():
+    time, _ = exponential_step()
+    with pytest.raises(measure.BadRecord):
+        measure.window(time, -1e-9, 100e-9)
+
+
+VDD = 1.8
+SPAN = 4 / 3 * 1023 / 1024 * VDD
+
+
+def write_settle_records(folder, edges=(50.25e-9, 450.25e-9), span=SPAN, common=VDD / 2, tau=10e-9, step=0.7e-9,
+                         stop=850e-9):
+    """Full-scale steps up and down on a time grid that none of the edges falls on."""
+    time = np.arange(0, stop, step)
+    up = np.where(time < edges[0], 0.0, 1 - np.exp(-np.clip(time - edges[0], 0, None) / tau))
+    down = np.where(time < edges[1], 0.0, 1 - np.exp(-np.clip(time - edges[1], 0, None) / tau))
+    differential = span * (up - down - 0.5)
+    rows = [f"{t:.6e} {common + v / 2:.9f} {common - v / 2:.9f}" for t, v in zip(time, differential)]
+    (folder / "settle_outputs.txt").write_text("time v(outp) v(outm)\n" + "\n".join(rows) + "\n")
+    (folder / "settle_edges.txt").write_text(f"edge_up = {edges[0]:.6e}\nedge_down = {edges[1]:.6e}\n")
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+
+
+def test_settle_post_times_edges_between_samples(tmp_path, capsys):
+    write_settle_records(tmp_path)
+    post.settle(tmp_path, VDD)
+    found = figures(capsys.readouterr().out)
+    expected = 1e9 * 10e-9 * math.log(SPAN / (VDD * 4 / 3 / 1024 / 2))
+    assert found["rise_ns"] == pytest.approx(expected, rel=0.01)
+    assert found["fall_ns"] == pytest.approx(expected, rel=0.01)
+    assert found["time_ns"] == max(found["rise_ns"], found["fall_ns"])
+
+
+@pytest.mark.parametrize("options", [
+    {"span": 2 * SPAN},
+    {"span": SPAN / 2},
+    {"span": -SPAN},
+])
+def test_settle_post_refuses_a_wrong_step(tmp_path, capsys, options):
+    write_settle_records(tmp_path, **options)
+    with pytest.raises(SystemExit):
+        post.settle(tmp_path, VDD)
+    assert "Error: refused, step" in capsys.readouterr().out
+
+
+def test_settle_post_refuses_swapped_edges(tmp_path):
+    write_settle_records(tmp_path)
+    (tmp_path / "settle_edges.txt").write_text("edge_up = 450.25e-9\nedge_down = 50.25e-9\n")
+    with pytest.raises(measure.BadRecord):
+        post.settle(tmp_path, VDD)
+
+
+def test_settle_post_refuses_a_truncated_record(tmp_path):
+    write_settle_records(tmp_path, stop=470e-9)
+    with pytest.raises(measure.BadRecord):
+        post.settle(tmp_path, VDD)
+
+
+def test_settle_post_refuses_a_common_mode_off_by_60_mv(tmp_path, capsys):
+    write_settle_records(tmp_path, common=VDD / 2 - 0.06)
+    with pytest.raises(SystemExit):
+        post.settle(tmp_path, VDD)
+    assert "common mode is -60.0 mV" in capsys.readouterr().out
+
+
+def write_dac_record(folder, scale=1.0, common=VDD / 2, slip=None):
+    """Ideal outputs that hold each code of the schedule from its clock edge on."""
+    edges = stimulus.clock_edges()
+    lsb = 4 / 3 * VDD / 1024
+    time = np.arange(0, stimulus.stop_time(), 5e-9)
+    codes = np.array(stimulus.codes())
+    held = np.searchsorted(edges, time, side="right") - 1
+    code = np.where(held < 0, codes[0], codes[np.clip(held, 0, None)])
+    differential = scale * lsb * (code - 511.5)
+    if slip:
+        differential = differential + np.where(code == slip[0], slip[1] * lsb, 0)
+    rows = [f"{t:.6e} {common + v / 2:.9f} {common - v / 2:.9f}" for t, v in zip(time, differential)]
+    (folder / "dac_outputs.txt").write_text("time v(outp) v(outm)\n" + "\n".join(rows) + "\n")
+
+
+def test_dac_post_reads_an_ideal_record(tmp_path, capsys):
+    write_dac_record(tmp_path)
+    post.dac(tmp_path, VDD)
+    found = figures(capsys.readouterr().out)
+    assert found["max_error_lsb"] == pytest.approx(0, abs=1e-3)
+    assert found["span_error_pct"] == pytest.approx(0, abs=1e-3)
+
+
+def test_dac_post_finds_a_slipped_code(tmp_path, capsys):
+    write_dac_record(tmp_path, slip=(341, 0.5))
+    post.dac(tmp_path, VDD)
+    found = figures(capsys.readouterr().out)
+    assert found["max_error_lsb"] == pytest.approx(0.5, abs=1e-3)
+    assert found["worst_code"] == 341
+
+
+@pytest.mark.parametrize("options, reason", [
+    ({"scale": 2.0}, "from the ideal"),
+    ({"scale": -1.0}, "wrong sign"),
+    ({"common": VDD / 2 + 0.06}, "common mode is +60.0 mV"),
+])
+def test_dac_post_refuses_a_wrong_circuit(tmp_path, capsys, options, reason):
+    write_dac_record(tmp_path, **options)
+    with pytest.raises(SystemExit):
+        post.dac(tmp_path, VDD)
+    assert reason in capsys.readouterr().out

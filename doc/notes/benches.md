@@ -1,0 +1,46 @@
+# Whole-circuit benches
+
+The four benches of the whole analog top are `benches/dac.sp` (function and supply current), `benches/settle.sp` (full-scale settling), `benches/stability.sp` (loop gains) and `benches/noise.sp` (output noise). Each runs its analyses from its `.control` section, so that ngspice runs each of them once, and each refuses a circuit whose span is more than 2% from (4/3)(1023/1024) VDD or of the wrong sign, or whose output common mode is more than 50 mV from VDD/2. The stability and noise benches build the top from its blocks, because they need the amplifier outputs apart from their loads or want the comparator left out.
+
+## Loop gains
+
+The stability bench breaks both loops at the amplifier outputs. The amplifier drives `amp_p` and `amp_m`, and the loads, the feedback network and the CMFB sense inputs sit on `outp` and `outm`, so that one break opens the differential and the CMFB loop together. A voltage source and a current source are injected in pairs at each side, anti-phase for the differential loop and in phase for the CMFB loop, and the two runs are combined after Tian into the loop gain of each half circuit. This is done at codes 0, 512 and 1023, and the worst margin of each loop is the figure.
+
+The formula and its sign were checked on an ideal two-loop amplifier built from controlled sources, resistors and capacitors (differential gain 1000 with poles at 10 kHz and 4 MHz, common-mode gain 100 with poles at 100 kHz and 8 MHz, 1 kOhm output resistance, the bench's feedback network with R = 10 kOhm and the 20 kOhm loads). Worked by hand, its margins are 53.19 deg (differential) and 50.76 deg (common mode). The bench's formula read 53.19 deg and 50.75 deg, and its DC loop gain of 51.54 dB matches A0 k 3/7 with k = 0.8805 the loading of the 1 kOhm output, so the feedback factor is 3/7 (the ladder and Rs give R/2 at each summing node against Rf = 2R/3).
+
+The amplifier's DC gain with its load (`dc_gain_db_codeN`) is the differential loop gain at 10 Hz divided by 3/7.
+
+At some codes and temperatures ngspice finds the operating point only by its transient fallback, which the log notes as 'Transient op started'. The figures from those points agree with the mirrored code (0 against 1023) to the printed digits.
+
+The CMFB reference is stepped by offsetting both sense inputs by 20 mV, which moves the point that the CMFB holds exactly as a reference step would. `cm_tracking` is the ratio of the output common-mode step to it, and it must be close to 1. With an earlier version of the buffer it read 1.04, because that amplifier had a positive common-mode gain of its own through Rf (about 25 dB at -40 C, from a second break at the sense inputs), which its CMFB path overrode.
+
+## Results
+
+All runs are on the schematic netlists with `signoff sim` and the bench named, and the stability and settling rows are judged at -40 C and 105 C at each corner. The 27 C column is from `--at temp=27`.
+
+| Figure | Limit | tt 27 C | tt -40 C | tt 105 C | ss_n40C_1v62 -40 C, 105 C | ff_105C_1v98 -40 C, 105 C |
+|---|---|---|---|---|---|---|
+| stability.pm_diff_deg | at least 55 deg | 75.0 | 73.6 | 76.0 | 71.5, 76.3 | 73.5, 74.0 |
+| stability.pm_cm_deg | at least 55 deg | 62.4 | 64.0 | 60.8 | 65.4, 64.1 | 60.4, 56.2 |
+| stability.dc_gain_db_code0 and code1023 | budget 57 dB | 72.4 | 74.8 | 65.3 | 73.7, 69.0 | 74.9, 58.5 |
+| stability.dc_gain_db_code512 | budget 66 dB | 74.3 | 74.0 | 67.7 | 70.1, 71.9 | 76.1, 61.2 |
+| stability.cm_tracking | close to 1 | 1.0003 | 1.0003 | 1.0004 | 1.0004, 1.0004 | 1.0002, 1.0005 |
+| settle.time_ns | at most 150 ns | 66.1 | 80.7 | 56.4 | 116.6, 83.0 | 49.2, 54.7 |
+
+| Figure | Limit | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 |
+|---|---|---|---|---|
+| noise.output_nv_rthz at 1 MHz | at most 60 nV/rtHz (stretch) | 65.5 | 59.0 | 71.4 |
+| dac.max_error_lsb | at most 1 LSB | 0.0022 | refused | 0.015 |
+| dac.supply_ma | at most 1.8 mA at tt | 0.941 | refused | 1.461 |
+
+The DAC bench refuses the ss_n40C_1v62 run because the output common mode is 216 mV low at the first sample (code 0, 11.49 us). In that run both outputs sit at the VDDA rail from 1.5 us to about 9 us after the supply ramp starts, fall to VSSA by 11 us and come to VDD/2 only about 1 us after reset is released, which is a start-up fault of the buffer.
+
+## Failures met and mended
+
+**Stability bench blind to the CMFB loop.** The sense inputs were tied inside the buffer to its own outputs, on the amplifier side of the break, so that the in-phase injection could not see the CMFB loop and read no crossover. The buffer now has separate sense inputs, and the bench places them on the load side of the break.
+
+**Two transients with the logic.** With `.tran` in the netlist and `run` in `.control`, ngspice -b ran the transient twice, and d_cosim refused the second Icarus run. The DAC bench's supply current was read from netlist `.meas` results, which are no vectors in `.control`, so it printed nothing. Both transient benches now run `tran` and `meas` in `.control` alone, and the window times reach it through `.csparam`.
+
+**Settling edge between time points.** The settle post started each window at the first sample after the input edge, so the settling time, which needs a sample at or before the edge, refused every record whose edge fell between time points. Each window now starts at the last sample before the edge.
+
+**No noise figure.** `meas` cannot read a noise plot, and the operating point of `.noise` did not converge in the whole top, where a plain operating point needed true gmin stepping for the comparator's floating latch inputs. The noise bench now interpolates `onoise_spectrum` at 1 MHz on log axes, and leaves the comparator out. A 10 kOhm res_high_po unit gives 12.87 nV/rtHz at 27 C in .noise with the sparse solver, so the poly resistors' thermal noise is counted.
