@@ -79,7 +79,7 @@ foreach code 0 512 1023
   end
 
   * find the smallest Vds - Vdsat of the current sources
-  foreach dev xmtail.msky130_fd_pr__pfet_01v8_lvt xmsinkp.msky130_fd_pr__nfet_01v8 xmsinkm.msky130_fd_pr__nfet_01v8 xmtopp.msky130_fd_pr__pfet_01v8_lvt xmtopm.msky130_fd_pr__pfet_01v8_lvt xmcmp.msky130_fd_pr__pfet_01v8_lvt xmcmm.msky130_fd_pr__pfet_01v8_lvt xmcip.msky130_fd_pr__pfet_01v8_lvt xmcim.msky130_fd_pr__pfet_01v8_lvt xmbfn.msky130_fd_pr__pfet_01v8_lvt xmbfp.msky130_fd_pr__nfet_01v8 xmbn.msky130_fd_pr__pfet_01v8_lvt xmbnc.msky130_fd_pr__pfet_01v8_lvt xmbpc.msky130_fd_pr__nfet_01v8 xmct.msky130_fd_pr__nfet_01v8 xmcb.msky130_fd_pr__pfet_01v8_lvt xmcrb.msky130_fd_pr__pfet_01v8_lvt xmit.msky130_fd_pr__nfet_01v8
+  foreach dev xmtail.msky130_fd_pr__pfet_01v8_lvt xmsinkp.msky130_fd_pr__nfet_01v8 xmsinkm.msky130_fd_pr__nfet_01v8 xmtopp.msky130_fd_pr__pfet_01v8_lvt xmtopm.msky130_fd_pr__pfet_01v8_lvt xmcmp.msky130_fd_pr__pfet_01v8_lvt xmcmm.msky130_fd_pr__pfet_01v8_lvt xmcip.msky130_fd_pr__pfet_01v8_lvt xmcim.msky130_fd_pr__pfet_01v8_lvt xmbfn.msky130_fd_pr__pfet_01v8_lvt xmbfp.msky130_fd_pr__nfet_01v8 xmbn.msky130_fd_pr__pfet_01v8_lvt xmbnc.msky130_fd_pr__pfet_01v8_lvt xmbpc.msky130_fd_pr__nfet_01v8 xmct.msky130_fd_pr__nfet_01v8 xmcb.msky130_fd_pr__pfet_01v8_lvt xmcrb.msky130_fd_pr__pfet_01v8_lvt xmit.msky130_fd_pr__nfet_01v8 xmcin.msky130_fd_pr__nfet_01v8
     let margin = @m.xbuf.{$dev}[vds] - @m.xbuf.{$dev}[vdsat]
     if margin < worst_margin
       let worst_margin = margin
@@ -159,8 +159,14 @@ foreach code 0 512 1023
     let budget = 0.7 * scale
     let current_p = 1e6 * @m.xbuf.xmit.msky130_fd_pr__nfet_01v8[id]
     echo "  integral CMFB tail: $&current_p, budget $&budget"
-    let trim_p = 1e6 * (@m.xbuf.xmsinkp.msky130_fd_pr__nfet_01v8[id] - @m.xbuf.xminp.msky130_fd_pr__pfet_01v8_lvt[id] - @m.xbuf.xmncp.msky130_fd_pr__nfet_01v8[id])
-    echo "  trim into TRIMP (sink less input device and cascode) $&trim_p uA, budget 7.5 uA"
+    let budget = 20 * scale
+    let current_p = 1e6 * @m.xbuf.xmcin.msky130_fd_pr__nfet_01v8[id]
+    echo "  integrator reference: $&current_p, budget $&budget"
+    let current_p = 1e6 * @m.xbuf.xmstp.msky130_fd_pr__pfet_01v8_lvt[id]
+    let current_m = 1e6 * @m.xbuf.xmstm.msky130_fd_pr__pfet_01v8_lvt[id]
+    echo "  tail steering leak: $&current_p, $&current_m, none budgeted"
+    let trim_p = 1e6 * (@m.xbuf.xmsinkp.msky130_fd_pr__nfet_01v8[id] - @m.xbuf.xminp.msky130_fd_pr__pfet_01v8_lvt[id] - @m.xbuf.xmstp.msky130_fd_pr__pfet_01v8_lvt[id] - @m.xbuf.xmncp.msky130_fd_pr__nfet_01v8[id])
+    echo "  trim into TRIMP (sink less input device, steering and cascode) $&trim_p uA, budget 7.5 uA"
     let quiescent_ma = -1e3 * i(vbuf)
   end
   destroy all

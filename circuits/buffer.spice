@@ -8,6 +8,8 @@
 * integral CMFB 11. The integral path takes up whatever the trim, the mirror
 * errors and the corner leave over, so the fixed and the proportional parts
 * need not match the fold exactly.
+*
+* The integrator reference takes 20 uA more at tt and the tail steering none.
 
 .subckt buffer INP INM OUTP OUTM SENSEP SENSEM TRIMP TRIMM IBIAS VDDA VSSA
 
@@ -25,6 +27,15 @@ XMtail tail IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=400 l=1 ad=116 as=116 
 * sized against it. The drains are the fold nodes that the trim current enters.
 XMinp TRIMP INP tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMinm TRIMM INM tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+
+* Tail steering
+* When the outputs sit high, the summing nodes rise to 0.92 V at ss -40 C and starve the
+* pair, which takes its current out of the fold and holds the outputs there. These devices
+* then carry the tail into the fold nodes instead. Gates at VDDA/2, 0.14 VDDA above the
+* input common mode, so they leak 1.4 uA at tt and 4 uA at ff 105 C. Same size as the
+* pair, so that the tail source keeps most of its current while they carry it.
+XMstp TRIMP vcm tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMstm TRIMM vcm tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * Fold sinks, 92 uA
 * Sized for half tail, 7.5 uA of trim and 32 uA of cascode current. W/L 48 puts Vdsat
@@ -117,6 +128,10 @@ XRpcs VDDA pcs VSSA sky130_fd_pr__res_high_po w=1 l=68
 * Common-mode reference VDDA/2
 XRvh VDDA vcm VSSA sky130_fd_pr__res_high_po w=1 l=300
 XRvl vcm VSSA VSSA sky130_fd_pr__res_high_po w=1 l=300
+* Split bypass, so that vcm follows VDDA/2 and the tail steering gates do not couple
+* the tail node into the CMFB reference.
+XCvh VDDA vcm sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCvl vcm VSSA sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * Output common-mode sense
 * The capacitors keep cmsense on the outputs above the pole of 49 kOhm with the gates.
@@ -144,7 +159,17 @@ XMis cmint cmsense itail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.1
 XMir imir vcm itail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMid imir imir VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMio cmint imir VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCint cmint VDDA sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XCint cmint vci sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* Integrator reference, 20 uA
+* XCint returns to this replica of the integral sources instead of VDDA, so that cmint
+* leaves the supply ramp near its operating point rather than at VDDA with the integral
+* sources off. The replica runs at 4 times their density, because the gate capacitance of
+* the integral sources still pulls cmint towards VDDA, and an excess of integral current
+* only sends the outputs low, where nothing latches. 20 uA holds the replica near 5 kOhm.
+* At 5 uA the resistance in series with XCint cost 5 deg of CMFB margin at tt.
+XMcir vci vci VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMcin vci vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * Wire loads
 C1 TRIMP VSSA 20f

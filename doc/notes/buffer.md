@@ -1,6 +1,6 @@
 # Buffer design note
 
-The buffer is a fully differential folded-cascode amplifier with a class-AB output stage. A pfet_01v8_lvt input pair (w=80 l=1.5 each, 100 uA tail) drives the fold nodes TRIMP and TRIMM, where the trim DAC also sources its current. NMOS cascodes carry the folded current up to the first-stage outputs X1P and X1M, which drive the output NMOS gates directly and the output PMOS gates through a floating class-AB pair. The PMOS side of the first stage is a set of top sources behind PMOS cascodes. Miller capacitors with nulling resistors (cap_mim_m3_1, res_high_po) run from each output to both of its gates.
+The buffer is a fully differential folded-cascode amplifier with a class-AB output stage. A pfet_01v8_lvt input pair (w=80 l=1.5 each, 100 uA tail) drives the fold nodes TRIMP and TRIMM, where the trim DAC also sources its current. NMOS cascodes carry the folded current up to the first-stage outputs X1P and X1M, which drive the output NMOS gates directly and the output PMOS gates through a floating class-AB pair. The PMOS side of the first stage is a set of top sources behind PMOS cascodes. A second PMOS pair on the tail, with its gates at VDDA/2, carries the tail current into the fold nodes whenever the input common mode rises too far for the input pair. Miller capacitors with nulling resistors (cap_mim_m3_1, res_high_po) run from each output to both of its gates.
 
 It works in the inverting connection of the DAC with a feedback factor of 3/7, each output loaded by 5 pF and 20 kOhm to VDD/2. Every size in `circuits/buffer.spice` has its reason beside the device.
 
@@ -20,10 +20,12 @@ Each fold node receives half the tail and the trim current and passes the rest o
 | Integral CMFB source | 11 uA | 16.6 uA |
 | Output PMOS, quiescent | 150 uA | 138.5 uA |
 | Output NMOS, quiescent | 115 uA | 99.8 uA |
+| Tail steering device, leak | none | 1.4 uA |
 | Bias branches (IBIAS, class-AB stacks, cascode gates, NMOS reference) | 80 uA | 79.4 uA |
+| Integrator reference | 20 uA | 20.6 uA |
 | CMFB amplifiers (both) | 24 uA | 23.8 uA |
 | VDD/2 divider | 9 uA | 9.2 uA |
-| Supply current of the buffer, code 512 | at most 650 uA | 569 uA |
+| Supply current of the buffer, code 512 | at most 650 uA | 590 uA |
 
 The budget assumes 7.5 uA of trim current per side at midscale. The trim DAC in the tree sources about 2.5 uA per side, so the integral CMFB sources carry 5.5 uA more than budgeted. The output PMOS carries about 39 uA more than the NMOS because each output feeds its feedback resistor (Rf = 6.67 kOhm) from 0.90 V into a summing node at 0.64 V.
 
@@ -34,6 +36,8 @@ The outputs are sensed by two res_high_po resistors (98 kOhm each) on SENSEP and
 The proportional path is an NMOS pair whose diode loads are partly bled by fixed PMOS sources, which gives a gain of about 3 to the `cmfb` node. It drives the proportional sources and sets the CMFB loop crossover (10 MHz at tt 27 C).
 
 The integral path is a 0.7 uA OTA into a 3.2 pF capacitor on `cmint`, which drives the integral sources. Its DC gain makes the output common-mode error the OTA's offset alone, whatever current the trim DAC, the mirror errors and the corner leave over. Its crossover with the proportional path sits near 1 MHz, a decade under the loop crossover. The CMFB loop gain at DC is 106 dB at tt 27 C.
+
+The integrating capacitor returns to `vci`, the gate of a diode-connected replica of the integral sources at four times their current density, and not to VDDA. During the supply ramp `cmint` therefore follows a voltage near its operating point, and the integral sources come up carrying current. The VDD/2 divider is bypassed by 0.5 pF to each rail, which keeps the tail steering gates from coupling the tail node into the CMFB reference.
 
 ## Cascode bias
 
@@ -51,6 +55,8 @@ Each cascode gate is made by a diode-connected copy of the cascode at its own cu
 
 **CMFB loop margin.** With the integral path added to the original proportional path, the CMFB loop had 42 deg of margin at tt 27 C. The loop's phase showed the integral path still active at 3 MHz, close to the loop crossover at 7 MHz, and a further pole from the capacitance of the `cmfb` node. The bleed sources raised the proportional gain, the proportional devices went to l=0.5 for a smaller `cmfb` capacitance, and the integral capacitor grew to 3.2 pF. The margin is now 62 deg at tt 27 C.
 
+**Outputs at VDDA after the supply ramp at ss -40 C.** With the supply ramped from zero at ss_n40C_1v62, both outputs sat at VDDA from 1.5 us to 9 us and then swung between the rails until 40 us and beyond. The integrating capacitor was returned to VDDA, so `cmint` left the ramp at VDDA with the integral sources off, and the top sources fell 13 uA per side short of the cascode current. The outputs rose, the summing nodes followed them to 0.92 V, and the input pair's tail source went into triode (13 mV across it). The fold nodes then lost most of the half-tail current, so the top sources had to match nearly the whole 57 uA sink before the outputs could come down. This is a positive common-mode feedback through the input stage. The integrator took 8 us at 0.1 V/us to get there, overshot, and the proportional path alone could not stop the outputs at either rail. The operating point found from `.nodeset` starting points at either rail was always the normal one, because the integrator leaves no DC state at a rail, so the fault shows only in a transient. The bias block started by 0.9 us and the cascode biases followed, so neither was the cause. The fix has two parts. The tail steering pair keeps the half-tail current in each fold node however high the input common mode goes, which removes the latch. The integrator reference puts `cmint` near its operating point at the end of the ramp. The outputs now settle within 10 mV of VDD/2 by 0.9 us after the end of the ramp at every corner (table below). The first version of the reference, a w=6 replica at 5 uA in series with the capacitor, cut the CMFB margin at tt 27 C from 62 deg to 49 deg. The VDD/2 bypass and the 20 uA replica brought it back to 67 deg.
+
 ## Results
 
 All runs are on the schematic netlists, with the trim DAC in the tree at midscale. The bench figures come from `signoff sim` with the bench and corner named, settling at the temperatures named.
@@ -60,23 +66,33 @@ All runs are on the schematic netlists, with the trim DAC in the tree at midscal
 | buffer_op.cmfb_headroom_v | at least 0.2 V | 0.478 | 0.653 | 0.302 |
 | buffer_op.source_margin_v | at least 0.1 V | 0.162 | 0.112 | 0.145 |
 | buffer_op.cascode_margin_v | | 0.169 | 0.334 | -0.104 |
-| buffer_op.common_mode_error_mv | at most 10 mV | 0.18 | 0.44 | 1.61 |
-| buffer_op.quiescent_ma | at most 0.65 mA at tt | 0.569 | 0.308 | 0.979 |
-| fullscale.error_pct | | -0.057 | | |
-| fullscale.common_mode_error_mv | | 0.18 | | |
-| settle.time_ns | at most 150 ns | 80.7 at -40 C, 56.4 at 105 C | 116.6 | |
+| buffer_op.common_mode_error_mv | at most 10 mV | 0.18 | 0.44 | 1.62 |
+| buffer_op.quiescent_ma | at most 0.65 mA at tt | 0.590 | 0.321 | 1.012 |
+| dac.max_error_lsb | at most 1 LSB | 0.0062 | 0.0368 | |
+| dac.common_mode_error_mv | | 0.91 | 6.09 | |
+| dac.supply_ma | at most 1.8 mA | 0.962 | 0.625 | |
+
+The buffer_op figures come from `signoff sim signoff/ascr2r.toml buffer_op --corner CORNER` and the dac figures from `signoff sim signoff/ascr2r.toml dac --corner CORNER`, each with the corner of its column. The dac common-mode figure at ss -40 C is the worst resting sample, just after a full-scale step. The fullscale and settle figures of the earlier buffer were not run again on this one.
+
+The start-up times below come from a plain transient deck of the analog top built from its blocks (supplies ramped from zero to VDD in 1 us with `uic`, code 512, midscale trim, outputs loaded as in the application, 15 us). Each is the time after the end of the ramp at which the output common mode last leaves 10 mV of VDD/2.
+
+| Corner | tt 27 C | tt -40 C | tt 105 C | ss -40 C, 1.62 V | ff 105 C, 1.98 V |
+|---|---|---|---|---|---|
+| Start-up to 10 mV | 0.88 us | 0.55 us | 0.88 us | 0.84 us | 0.49 us |
 
 At ff 105 C the PMOS cascodes enter triode by up to 0.10 V at codes 0 and 1023, because the output PMOS Vsg falls to 0.51 V there while the bias current rises to 15.8 uA.
 
-The loop gains below come from a copy of the stability bench's loop-gain section (Tian's method at codes 0, 512 and 1023) run as a plain deck on this buffer, not from `signoff sim`. The loop bandwidth is the differential loop's crossover, 3/7 of the amplifier's GBW.
+The loop gains at tt -40 C and tt 105 C come from `signoff sim signoff/ascr2r.toml stability --corner tt_27C_1v80`. The other columns come from a copy of the stability bench run as a plain deck on this buffer (Tian's method at codes 0, 512 and 1023), not from `signoff sim`. The loop bandwidth is the differential loop's crossover, 3/7 of the amplifier's GBW.
 
 | Figure | Target | tt 27 C | tt -40 C | tt 105 C | ss -40 C, 1.62 V | ff 105 C, 1.98 V |
 |---|---|---|---|---|---|---|
-| Differential phase margin | 60 deg | 75.0 | 73.6 | 76.0 | 71.4 | 74.0 |
-| CMFB phase margin | 60 deg | 62.4 | 64.0 | 60.8 | 65.4 | 56.2 |
-| Loop bandwidth, code 512 | 15 MHz | 19.3 | 19.3 | 19.5 | 13.9 | 25.0 |
-| DC gain, code 512 | 66 dB | 74.3 | 74.0 | 67.7 | 70.1 | 61.2 |
-| DC gain, codes 0 and 1023 | 57 dB | 72.4 | 74.8 | 65.3 | 73.7 | 58.5 |
+| Differential phase margin | 60 deg | 75.0 | 73.5 | 76.2 | 71.4 | 74.2 |
+| CMFB phase margin | 60 deg | 67.2 | 67.0 | 67.0 | 65.8 | 64.1 |
+| Loop bandwidth, code 512 | 15 MHz | 19.0 | 19.2 | 18.9 | 13.8 | 24.3 |
+| DC gain, code 512 | 66 dB | 74.2 | 73.9 | 67.5 | 70.0 | 60.9 |
+| DC gain, codes 0 and 1023 | 57 dB | 72.3 | 74.8 | 65.0 | 73.6 | 58.2 |
+
+The loop bandwidth at ss -40 C (13.8 MHz) and the midscale gain at ff 105 C (60.9 dB) are under their targets, as they were before the start-up fix.
 
 ## Bench notes
 
