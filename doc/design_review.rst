@@ -130,7 +130,7 @@ The first cut was read block by block and the buffer's operating point was rerun
    * - 21
      - The trim DAC did not exist, so no bench of the analog top could run.
      - major
-     - A first-cut trim DAC to finding 1's rule, then the whole circuit at tt before any block is polished.
+     - A first-cut trim DAC whose unit current tracks the first stage's gm and VDDA (row 1), then the whole circuit at tt before any block is polished.
      - Row function_typical in CI, ``make typical``.
    * - 22
      - The table named a trim bench that did not exist.
