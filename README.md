@@ -26,17 +26,42 @@ ascr2r is a self-calibrating 10-bit differential voltage DAC for SKY130 at 1.8 V
 
 ## Results
 
-The figures below are from `signoff run signoff/ascr2r.toml` on the configured (schematic) netlists, as committed with this table. That run ended SIGNOFF OPEN. Only the bias, the ladder array and the logic's reset test are working so far. The trim DAC is not built, and the buffer's first cut does not yet hold its output common mode, so no bench of the whole analog top runs yet. Every row that is not met is on `signoff/pending` with its reason.
+The figures below are from `signoff run signoff/ascr2r.toml`, run by `.ci/run` in a fresh clone of commit a82d693 with an empty HOME (its `build/signoff/ascr2r/spec/table.md`). Every block is simulated from its schematic with junction areas and estimated wire loads, and nothing is extracted yet. That run ended SIGNOFF OPEN, with both planted faults caught. The whole DAC converts at every corner. The calibration logic, the model, the flow and the layout are not built yet, so their rows are not measured. Every item that is not met is on `signoff/pending` with its reason.
 
-| Row | Limit | Result | Where | Status |
+| Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
+| Whole DAC at 5 MS/s, typical corner (function_typical) | at most 1 LSB | 0.0062 LSB | tt_27C_1v80 | met on the schematic |
+| Whole DAC at 5 MS/s (function) | at most 1 LSB | 0.0368 LSB | ss_n40C_1v62 | met on the schematic |
+| Supply current at 5 MS/s (supply_current) | at most 1.8 mA | 0.962 mA | tt_27C_1v80 | met on the schematic |
+| Full-scale output, signed (full_scale) | within 1% | -0.269% | ff_105C_1v98 | met on the schematic, extraction open |
+| Major-carry step, 10 mismatch samples (major_carry) | 0.25 to 1.75 LSB | 0.598 to 1.086 LSB | ff_105C_1v98 sample 4 | met on the schematic, extraction open |
+| Full-scale settling to 0.5 LSB (settling) | at most 150 ns | 122.3 ns | ss_n40C_1v62, -40 C | met on the schematic |
+| Differential loop phase margin (phase_margin_differential) | at least 55 deg | 71.4 deg | ss_n40C_1v62, -40 C | met on the schematic |
+| CMFB loop phase margin (phase_margin_common_mode) | at least 55 deg | 64.1 deg | ff_105C_1v98, 105 C | met on the schematic |
 | Reference up after the supply ramp (startup_time) | at most 10 us | 0.1 us | every corner | met on the schematic |
-| Reference current at the end of the start-up run (startup_current) | at least 2 uA | 6.6 to 15.3 uA | ss_n40C_1v62 to ff_105C_1v98 | met on the schematic |
+| Reference current at the end of start-up (startup_current) | at least 2 uA | 6.6 uA | ss_n40C_1v62 | met on the schematic |
 | Outputs unknown after reset in Icarus (logic_reset) | 0 | 0 | Icarus | met |
-| Full scale, major carry, settling, phase margins, supply current, function | see `signoff/ascr2r.limits.toml` | not measured | | open: no working analog top yet |
-| Calibrated offset, INL, model agreement, logic bench, flow | see `signoff/ascr2r.limits.toml` | not measured | | open: not built yet |
+| Midscale offset before trim, 10 samples (stretch) | printed | -8.70 to +7.14 mV | tt, ss and ff | both signs present |
+| Output noise at 1 MHz (stretch) | at most 60 nV/rtHz | 73.6 nV/rtHz | ff_105C_1v98 | missed (66.5 at tt, 59.5 at ss) |
+| Calibrated midscale offset, INL, model agreement, SFDR, logic bench, flow | see `signoff/ascr2r.limits.toml` | not measured | | open: not built yet |
 
-The ladder array alone meets its own budgets in `benches/ladder.sp` (`signoff sim signoff/ascr2r.toml ladder`, schematic, no mismatch): driver Ron 0.099% of the leg at tt (limit 0.15%), systematic major carry 0.9995, 0.988 and 0.980 LSB at tt_27C_1v80, ss_n40C_1v62 and ff_105C_1v98, and 455.6 uA of ladder current at the worst code at tt (budget 460 uA). See `doc/notes/ladder_array.md`.
+The project's own rows guard the architecture's budgets in the same run, all on the schematic:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Driver on-resistance, share of the 2R leg | at most 0.15% at tt | 0.099% | tt_27C_1v80 |
+| Major carry of the ladders alone, no mismatch | 0.85 to 1.15 LSB | 0.980 LSB | ff_105C_1v98 |
+| Ladder current at the worst code | at most 460 uA at tt | 455.6 uA | tt_27C_1v80 |
+| Comparator, wrong decisions at 0.3 mV | 0 | 0 | every corner |
+| Comparator decision time at 0.3 mV | at most 20 ns | 2.19 ns | ss_n40C_1v62 |
+| Buffer CMFB control node from the nearer rail | at least 0.2 V | 0.302 V | ff_105C_1v98 |
+| Buffer current sources, smallest Vds - Vdsat | at least 0.1 V | 0.112 V | ss_n40C_1v62 |
+| Buffer output common-mode error at codes 0, 512 and 1023 | at most 10 mV | 1.62 mV | ff_105C_1v98 |
+| Buffer quiescent current | at most 0.65 mA at tt | 0.590 mA | tt_27C_1v80 |
+| Trim span, half the range of 64 codes | at least 20 mV | 21.9 mV | ss_n40C_1v62 |
+| Largest trim step | at most 1.75 mV | 1.69 mV | ff_105C_1v98 |
+
+Budgets of the architecture that are not yet held are listed on `signoff/pending` too: the buffer's gain at ff_105C_1v98 (60.9 dB at midscale against 66 dB), its loop bandwidth at ss_n40C_1v62 (13.8 MHz against 15 MHz) and the trim DAC's current (22.6 uA against 20 uA). The design notes in `doc/notes/` give each block's derivation, its failures with their cause and fix, and the runs behind its figures.
 
 ## Use
 
@@ -76,5 +101,5 @@ The ideal output is OUTP - OUTM = (4/3) VDD (N - 511.5)/1024, so one LSB is 2.34
 | `benches/` | ngspice benches of the sign-off, and the Icarus reset test |
 | `ascr2r/` | Measurements (INL, DNL, endpoint error, settling) and the whole-circuit bench's code schedule |
 | `signoff/` | Locked limits, the project's configuration and the list of open items |
-| `tests/` | pytest cases of the measurements, and the planted faults |
+| `tests/` | pytest cases of the measurements, and the planted faults (`tests/faults/`, each a patch applied to a copy) |
 | `doc/` | Design review, design notes and CI time |
