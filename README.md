@@ -61,7 +61,7 @@ The project's own rows guard the architecture's budgets in the same run, all on 
 | Trim span, half the range of 64 codes | at least 20 mV | 21.9 mV | ss_n40C_1v62 |
 | Largest trim step | at most 1.75 mV | 1.69 mV | ff_105C_1v98 |
 
-Budgets of the architecture that are not yet held are listed on `signoff/pending` too: the buffer's gain at ff_105C_1v98 (60.9 dB at midscale against 66 dB), its loop bandwidth at ss_n40C_1v62 (13.8 MHz against 15 MHz) and the trim DAC's current (22.6 uA against 20 uA). The design notes in `doc/notes/` give each block's derivation, its failures with their cause and fix, and the runs behind its figures.
+Budgets of the architecture that are not yet held are listed on `signoff/pending` too. The stability bench of the same run reads the buffer's midscale gain as 60.9 dB at ff_105C_1v98 and 105 C (budget 66 dB) and its loop bandwidth as 13.8 MHz at ss_n40C_1v62 and -40 C (budget 15 MHz). A plain deck of the trim DAC, recorded in its design note, reads 22.6 uA at tt (budget 20 uA). The design notes in `doc/notes/` give each block's derivation, its failures with their cause and fix, and the runs behind its figures.
 
 ## Use
 

@@ -94,6 +94,12 @@ The loop gains at tt -40 C and tt 105 C come from `signoff sim signoff/ascr2r.to
 
 The loop bandwidth at ss -40 C (13.8 MHz) and the midscale gain at ff 105 C (60.9 dB) are under their targets, as they were before the start-up fix.
 
+The same figures at ss -40 C and ff 105 C were read again by the stability bench in the CI run of commit a82d693 (`signoff run signoff/ascr2r.toml`): 13.80 MHz and 60.93 dB.
+
+## Noise
+
+The output noise at 1 MHz is 66.5 nV/rtHz at tt (`signoff sim signoff/ascr2r.toml noise --corner tt_27C_1v80`), over the 60 nV/rtHz stretch limit. A plain copy of the noise deck (not committed) printed each device's contribution at 1 MHz. The fold sinks XMsinkp and XMsinkm give 39.9 nV/rtHz each (33.3 thermal and 21.9 flicker), together 72% of the noise power, because their gm is about 2.5 times the input pair's. The input pair gives 13.8 nV/rtHz each, the ladder and feedback resistors 22.7 nV/rtHz together, and the integral and fixed top sources about 8 nV/rtHz each. A lower sink gm, by degeneration or a higher Vdsat, needs fold-node headroom that is only 0.29 V at tt and 0.19 V at ss, so it is left for the corner work.
+
 ## Bench notes
 
 `benches/buffer_op.sp` builds the analog top from its blocks, as the stability bench does, so that the buffer has its own supply source. It reads Vdsat and the branch currents from the devices by their schematic names. This works with and without `--schematic` as long as the buffer has no extracted netlist. Once it has one, you must run the bench with `--schematic`. A `.nodeset` near the operating point is needed, because without it the midscale operating point falls back to a transient one whose supply current carries a few uA of capacitor current.
