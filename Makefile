@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup build test typical signoff stimulus clean
+.PHONY: setup build test typical signoff stimulus crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -25,6 +25,10 @@ test: setup
 # Run the whole DAC at the typical corner and print its figures
 typical: setup build
 	signoff sim signoff/ascr2r.toml dac --corner tt_27C_1v80
+
+# Run each block's shortest bench at the crossings, outside CI
+crossings: setup
+	bash crossings/run.sh
 
 signoff: setup build
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
