@@ -166,7 +166,7 @@ The first cut was read block by block and the buffer's operating point was rerun
      - The CMFB sense resistors hung on the buffer's output ports, on the amplifier side of the stability bench's break, so the in-phase injection opened only the path through Rf and read no crossover.
      - major
      - The buffer has CMFB sense inputs of its own, which the analog top ties to the outputs and the stability bench puts on the load side of its break.
-     - Stability bench in both injection modes.
+     - Stability bench in both injection modes, whose loop-gain measurement reads an ideal two-loop amplifier's hand-worked margins within 0.1 deg (``tests/test_stability.py``).
    * - 29
      - The whole-circuit and settling decks held their transient in the netlist and ran it again after ``.control``, with the logic simulator already finished, and the supply figure was read from netlist measures that ``.control`` cannot see.
      - major
