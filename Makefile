@@ -30,8 +30,18 @@ typical: setup build
 crossings: setup
 	bash crossings/run.sh
 
-signoff: setup build
+signoff: setup build layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# Draw the ladder array
+.PHONY: layout layout-png
+layout:
+	mkdir -p build/gds
+	$(PYTHON) layout/ladder_array.py build/gds/ladder_array.gds
+
+# Plot the ladder array for the documentation
+layout-png: layout
+	$(PYTHON) layout/plot_layout.py build/gds/ladder_array.gds doc/ladder_array_layout.png
 
 clean:
 	rm -rf build spec

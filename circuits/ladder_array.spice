@@ -152,24 +152,22 @@ XRMTB midmT tapm0 VSSA sky130_fd_pr__res_high_po w=5.73 l=175.075
 
 * Feed back OUTM into INP
 * Rf = R || 2R = 2R/3. Cf cancels the summing-node pole, Rf Cf = (R || Rs) Csum,
-* with Csum = 0.8 pF taken for now (Cf = 0.6 pF), to be tuned to the
-* amplifier's measured input capacitance.
+* so Cf = 0.75 Csum. Csum is 0.81 pF at tt 27 C: the input device's Cgg 0.494 pF
+* at its operating point, five resistor ends of 54 fF and the 50 fF route.
+* Cf = 0.610 pF.
 XRFP1 OUTM INP VSSA sky130_fd_pr__res_high_po w=5.73 l=175.25
 XRFP2 OUTM rfp VSSA sky130_fd_pr__res_high_po w=5.73 l=175.25
 XRFP3 rfp INP VSSA sky130_fd_pr__res_high_po w=5.73 l=175.25
-XCFP INP OUTM sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
+XCFP INP OUTM sky130_fd_pr__cap_mim_m3_1 w=17.31 l=17.31
 
 * Feed back OUTP into INM
 XRFM1 OUTP INM VSSA sky130_fd_pr__res_high_po w=5.73 l=175.25
 XRFM2 OUTP rfm VSSA sky130_fd_pr__res_high_po w=5.73 l=175.25
 XRFM3 rfm INM VSSA sky130_fd_pr__res_high_po w=5.73 l=175.25
-XCFM INM OUTP sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
+XCFM INM OUTP sky130_fd_pr__cap_mim_m3_1 w=17.31 l=17.31
 
 * Shift the input common mode
 XRSP INP VSSA VSSA sky130_fd_pr__res_high_po w=5.73 l=175.25
 XRSM INM VSSA VSSA sky130_fd_pr__res_high_po w=5.73 l=175.25
 
-* Summing node routing, estimate
-CWP INP VSSA 50f
-CWM INM VSSA 50f
 .ends ladder_array
