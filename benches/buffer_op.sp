@@ -79,7 +79,7 @@ foreach code 0 512 1023
   end
 
   * find the smallest Vds - Vdsat of the current sources
-  foreach dev xmtail.msky130_fd_pr__pfet_01v8_lvt xmsinkp.msky130_fd_pr__nfet_01v8 xmsinkm.msky130_fd_pr__nfet_01v8 xmtopp.msky130_fd_pr__pfet_01v8_lvt xmtopm.msky130_fd_pr__pfet_01v8_lvt xmcmp.msky130_fd_pr__pfet_01v8_lvt xmcmm.msky130_fd_pr__pfet_01v8_lvt xmcip.msky130_fd_pr__pfet_01v8_lvt xmcim.msky130_fd_pr__pfet_01v8_lvt xmbfn.msky130_fd_pr__pfet_01v8_lvt xmbfp.msky130_fd_pr__nfet_01v8 xmbn.msky130_fd_pr__pfet_01v8_lvt xmbnc.msky130_fd_pr__pfet_01v8_lvt xmbpc.msky130_fd_pr__nfet_01v8 xmct.msky130_fd_pr__nfet_01v8 xmcb.msky130_fd_pr__pfet_01v8_lvt xmcrb.msky130_fd_pr__pfet_01v8_lvt xmit.msky130_fd_pr__nfet_01v8 xmcin.msky130_fd_pr__nfet_01v8
+  foreach dev xmtail.msky130_fd_pr__pfet_01v8_lvt xmsinkp.msky130_fd_pr__nfet_01v8 xmsinkm.msky130_fd_pr__nfet_01v8 xmtopp.msky130_fd_pr__pfet_01v8_lvt xmtopm.msky130_fd_pr__pfet_01v8_lvt xmcmp.msky130_fd_pr__pfet_01v8_lvt xmcmm.msky130_fd_pr__pfet_01v8_lvt xmcip.msky130_fd_pr__pfet_01v8_lvt xmcim.msky130_fd_pr__pfet_01v8_lvt xmbfn.msky130_fd_pr__pfet_01v8_lvt xmbfp.msky130_fd_pr__nfet_01v8 xmbn.msky130_fd_pr__pfet_01v8_lvt xmbnc.msky130_fd_pr__pfet_01v8_lvt xmct.msky130_fd_pr__nfet_01v8 xmcb.msky130_fd_pr__pfet_01v8_lvt xmcrb.msky130_fd_pr__pfet_01v8_lvt xmit.msky130_fd_pr__nfet_01v8 xmcin.msky130_fd_pr__nfet_01v8
     let margin = @m.xbuf.{$dev}[vds] - @m.xbuf.{$dev}[vdsat]
     if margin < worst_margin
       let worst_margin = margin
@@ -122,11 +122,11 @@ foreach code 0 512 1023
     let current_p = 1e6 * @m.xbuf.xmtopp.msky130_fd_pr__pfet_01v8_lvt[id]
     let current_m = 1e6 * @m.xbuf.xmtopm.msky130_fd_pr__pfet_01v8_lvt[id]
     echo "  fixed top sources: $&current_p, $&current_m, budget $&budget"
-    let budget = 7 * scale
+    let budget = 5.6 * scale
     let current_p = 1e6 * @m.xbuf.xmcmp.msky130_fd_pr__pfet_01v8_lvt[id]
     let current_m = 1e6 * @m.xbuf.xmcmm.msky130_fd_pr__pfet_01v8_lvt[id]
     echo "  proportional CMFB sources: $&current_p, $&current_m, budget $&budget"
-    let budget = 11 * scale
+    let budget = 12.4 * scale
     let current_p = 1e6 * @m.xbuf.xmcip.msky130_fd_pr__pfet_01v8_lvt[id]
     let current_m = 1e6 * @m.xbuf.xmcim.msky130_fd_pr__pfet_01v8_lvt[id]
     echo "  integral CMFB sources: $&current_p, $&current_m, budget $&budget"
@@ -151,7 +151,7 @@ foreach code 0 512 1023
     let current_p = 1e6 * @m.xbuf.xmbnc.msky130_fd_pr__pfet_01v8_lvt[id]
     echo "  NMOS cascode gate: $&current_p, budget $&budget"
     let budget = 12 * scale
-    let current_p = 1e6 * @m.xbuf.xmbpc.msky130_fd_pr__nfet_01v8[id]
+    let current_p = 1e6 * @m.xbuf.xmpcd.msky130_fd_pr__pfet_01v8_lvt[id]
     echo "  PMOS cascode gate: $&current_p, budget $&budget"
     let budget = 23 * scale
     let current_p = 1e6 * @m.xbuf.xmct.msky130_fd_pr__nfet_01v8[id]

@@ -4,8 +4,8 @@
 * (10 uA per 40 um at l=1), the NMOS mirrors copy XMnd (10 uA per 12 um at l=2).
 *
 * Fold budget per side: sink 92 uA = half tail 52.5 + trim 7.5 + cascode 32.
-* The cascode current comes from the top: fixed 14, proportional CMFB 7 and
-* integral CMFB 11. The integral path takes up whatever the trim, the mirror
+* The cascode current comes from the top: fixed 14, proportional CMFB 5.6 and
+* integral CMFB 12.4. The integral path takes up whatever the trim, the mirror
 * errors and the corner leave over, so the fixed and the proportional parts
 * need not match the fold exactly.
 *
@@ -60,22 +60,24 @@ XMfnm gatem vfn X1P VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 
 XMtopp topp IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=56 l=1 ad=16.24 as=16.24 pd=112.58 ps=112.58
 XMtopm topm IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=56 l=1 ad=16.24 as=16.24 pd=112.58 ps=112.58
 
-* Proportional CMFB sources, 7 uA
-* Short, so that the cmfb node pole stays well above the CMFB crossover.
-XMcmp topp cmfb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMcmm topm cmfb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* Proportional CMFB sources, 5.6 uA
+* Short, so that the cmfb node pole stays well above the CMFB crossover. w=12 rather
+* than 15 gives the CMFB loop 1.5 deg more margin at ff 105 C, and narrower loses it again
+* to the integral path.
+XMcmp topp cmfb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMcmm topm cmfb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* Integral CMFB sources, 11 uA
+* Integral CMFB sources, 12.4 uA
 * They carry more when the trim DAC sources less than 7.5 uA per side.
 * Wide for Vdsat 0.08 V at the large end of their range at ss -40 C.
 XMcip topp cmint VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMcim topm cmint VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * PMOS cascodes
-* Wide for Vdsat 0.08 V. At ff 105 C they still enter triode by up to 0.10 V,
-* and the gain there falls to 61 dB at midscale.
-XMpcp gatep vbpc topp VDDA sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
-XMpcm gatem vbpc topm VDDA sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* At ff 105 C the output PMOS Vsg falls to 0.44 V on the low output, which must hold
+* the top sources' drop and the cascode's Vdsat. w=360 brings that Vdsat to 0.10 V there.
+XMpcp gatep vbpc topp VDDA sky130_fd_pr__pfet_01v8_lvt w=360 l=0.5 ad=104.4 as=104.4 pd=720.58 ps=720.58
+XMpcm gatem vbpc topm VDDA sky130_fd_pr__pfet_01v8_lvt w=360 l=0.5 ad=104.4 as=104.4 pd=720.58 ps=720.58
 
 * Class-AB outputs, 100 uA (NMOS) and 140 uA (PMOS) quiescent
 * The difference feeds Rf from each output into its summing node.
@@ -88,13 +90,14 @@ XMonm OUTM X1P VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 
 
 * Miller compensation with nulling resistors
 XRzap OUTP zap VSSA sky130_fd_pr__res_high_po w=1.41 l=10
-XCcap zap gatep sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+* 0.62 pF each, for a loop bandwidth of 15.6 MHz at ss -40 C.
+XCcap zap gatep sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 XRzbp OUTP zbp VSSA sky130_fd_pr__res_high_po w=1.41 l=10
-XCcbp zbp X1M sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XCcbp zbp X1M sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 XRzam OUTM zam VSSA sky130_fd_pr__res_high_po w=1.41 l=10
-XCcam zam gatem sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XCcam zam gatem sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 XRzbm OUTM zbm VSSA sky130_fd_pr__res_high_po w=1.41 l=10
-XCcbm zbm X1P sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XCcbm zbm X1P sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 
 * Class-AB bias stacks
 * Replicas at 1/6.4 of the output devices and equal to the floating devices.
@@ -119,11 +122,13 @@ XMncd vbnc vbnc ncs VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=2
 XRncs ncs VSSA VSSA sky130_fd_pr__res_high_po w=1 l=78
 
 * PMOS cascode gate
-* Same scheme, 12 uA x 22.4 kOhm = 0.27 V below VDDA for the top sources. XMpcd runs
-* at twice the cascodes' density, which gives some of that back at ff 105 C.
-XMbpc vbpc vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMpcd vbpc vbpc pcs VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XRpcs VDDA pcs VSSA sky130_fd_pr__res_high_po w=1 l=68
+* The top sources sit at 0.18 of (VDDA - Vsg of XMpcd) below VDDA, set by the ratio of
+* XRpcs to XRpcb: 0.19 V at ss -40 C, 0.25 V at tt and 0.32 V at ff 105 C. A drop of
+* bias current times a resistor spread 0.20 to 0.38 V and put the cascodes in triode at ff.
+* XMpcd runs near the cascodes' current density.
+XMpcd vbpc vbpc pcs VDDA sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58
+XRpcs VDDA pcs VSSA sky130_fd_pr__res_high_po w=1 l=56
+XRpcb vbpc VSSA VSSA sky130_fd_pr__res_high_po w=1 l=260
 
 * Common-mode reference VDDA/2
 XRvh VDDA vcm VSSA sky130_fd_pr__res_high_po w=1 l=300
@@ -152,14 +157,14 @@ XMcb cmfb IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 p
 XMcrb cmref IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * Integral CMFB amplifier, 0.7 uA
-* An OTA into XCint makes the DC error its offset alone. Its gm of 8 uS on 3.2 pF
-* puts the integral-to-proportional crossover below 1 MHz, a decade under the loop's.
+* An OTA into XCint makes the DC error its offset alone. Its gm of 8 uS on 5.1 pF
+* puts the integral-to-proportional crossover near 0.5 MHz, well under the loop's.
 XMit itail vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=2 ad=0.261 as=0.261 pd=2.38 ps=2.38
 XMis cmint cmsense itail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMir imir vcm itail VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMid imir imir VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMio cmint imir VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCint cmint vci sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XCint cmint vci sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * Integrator reference, 20 uA
 * XCint returns to this replica of the integral sources instead of VDDA, so that cmint

@@ -3,101 +3,100 @@
 * Step per 5-bit code, with gm1 the transconductance of one buffer input device:
 *   the replica pair sees dV = VDDA/33 and its drains differ by dI = gmr dV,
 *   where gmr is the replica's transconductance at the input device's
-*   inversion level (gm1/gmr = 21.0 at tt, 20.8 at ss, 21.0 at ff).
-*   dI/2 reaches 8 unit sources, so one unit carries Ih = dI/16, and one step
-*   moves two units from TRIMP to TRIMM: 4 Ih = dI/4 of differential current.
-*   Vstep = (7/3) (dI/4) / gm1 = (7/3) VDDA / (33 * 4 * 21) = 0.84e-3 VDDA.
+*   inversion level (gm1/gmr about 42, twice the 21.0 read for a pair at 1/20 of the current).
+*   dI/2 reaches 4 unit sources, so one unit carries Ih = dI/8, and one step
+*   moves two units from TRIMP to TRIMM: 4 Ih = dI/2 of differential current.
+*   Vstep = (7/3) (dI/2) / gm1 = (7/3) VDDA / (33 * 2 * 42) = 0.84e-3 VDDA.
 * gm1 cancels, so the step follows VDDA and the ratio of two like devices at
 * one current density, 1.52 mV at 1.8 V less 1% of compression in the pair.
 
 .subckt trim_dac T5 T4 T3 T2 T1 T0 TRIMP TRIMM IBIAS VDDA VSSA
 
 * Bias the replica tail from IB_TRIM
-* Two w=10 halves, so the tail below is exactly one of them: 5 uA at tt, and
-* each replica device carries 1/20 of a buffer input device's current.
-XMD1 IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMD2 IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMT tail IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Four w=5 quarters, so the tail below is exactly one of them: 2.5 uA at tt, and
+* each replica device carries 1/40 of a buffer input device's current.
+XMD1 IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMD2 IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMD3 IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMD4 IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMT tail IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Replica pair
-* w=8 l=3 runs at the inversion level of the buffer's w=80 l=1.5 device (I/(W/L)
-* 0.94 against 0.98 uA). The longer gate quadruples the area of w=4 l=1.5, which
-* halves the pair's offset to 3.1 mV sigma against the 55 mV drive.
+* w=8 l=6 runs at the inversion level of the buffer's w=80 l=1.5 device (I/(W/L)
+* 0.94 against 0.98 uA). Its area, 16 times that of w=2 l=1.5, keeps the pair's
+* offset near 2.2 mV sigma against the 55 mV drive.
 * Body tied to source as in the buffer's own well.
-XMRA da ga tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRB db gb tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRA da ga tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRB db gb tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Drive the replica gates with VDDA/33
 * 33 equal segments, GA at 8/33 and GB at 9/33 of VDDA, so dV tracks VDDA
-* by ratio alone. 48 kOhm each, 1.1 uA at 1.8 V. Beyond 60 mV the pair's
+* by ratio alone. 95 kOhm each, 0.57 uA at 1.8 V. Beyond 60 mV the pair's
 * compression starts to differ between ss -40 C and ff 105 C.
-XRD1 tap1 VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD2 tap2 tap1 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD3 tap3 tap2 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD4 tap4 tap3 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD5 tap5 tap4 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD6 tap6 tap5 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD7 tap7 tap6 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD8 ga tap7 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD9 gb ga VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD10 tap10 gb VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD11 tap11 tap10 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD12 tap12 tap11 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD13 tap13 tap12 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD14 tap14 tap13 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD15 tap15 tap14 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD16 tap16 tap15 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD17 tap17 tap16 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD18 tap18 tap17 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD19 tap19 tap18 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD20 tap20 tap19 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD21 tap21 tap20 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD22 tap22 tap21 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD23 tap23 tap22 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD24 tap24 tap23 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD25 tap25 tap24 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD26 tap26 tap25 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD27 tap27 tap26 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD28 tap28 tap27 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD29 tap29 tap28 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD30 tap30 tap29 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD31 tap31 tap30 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD32 tap32 tap31 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD33 VDDA tap32 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
+XRD1 tap1 VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XRD2 tap2 tap1 VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XRD3 tap3 tap2 VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XRD4 tap4 tap3 VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XRD5 tap5 tap4 VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XRD6 tap6 tap5 VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XRD7 tap7 tap6 VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XRD8 ga tap7 VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XRD9 gb ga VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XRD10 tap10 gb VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XRD11 tap11 tap10 VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XRD12 tap12 tap11 VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XRD13 tap13 tap12 VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XRD14 tap14 tap13 VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XRD15 tap15 tap14 VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XRD16 tap16 tap15 VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XRD17 tap17 tap16 VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XRD18 tap18 tap17 VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XRD19 tap19 tap18 VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XRD20 tap20 tap19 VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XRD21 tap21 tap20 VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XRD22 tap22 tap21 VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XRD23 tap23 tap22 VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XRD24 tap24 tap23 VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XRD25 tap25 tap24 VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XRD26 tap26 tap25 VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XRD27 tap27 tap26 VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XRD28 tap28 tap27 VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XRD29 tap29 tap28 VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XRD30 tap30 tap29 VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XRD31 tap31 tap30 VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XRD32 tap32 tap31 VSSA sky130_fd_pr__res_high_po w=0.69 l=200
+XRD33 VDDA tap32 VSSA sky130_fd_pr__res_high_po w=0.69 l=200
 
 * Take the drain difference
 * XMNA copies the B current into node da, which leaves dI for XMNX. XMNX is
 * two units against three in XMNB, so da and db sit within 45 mV and XMNA
-* copies at nearly the diode's own Vds, within 0.5% of dI. Units of w=2 l=8
-* keep the channel-length modulation of every copy in this chain low.
-XMNB1 db db VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNB2 db db VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNB3 db db VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNA1 da db VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNA2 da db VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNA3 da db VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNX1 da da VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNX2 da da VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* copies at nearly the diode's own Vds, within 0.5% of dI. Units of w=4 l=16
+* keep the channel-length modulation of every copy in this chain low. The copy
+* of the B current is about twice dI, so its mismatch reaches the step doubled.
+XMNB1 db db VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNB2 db db VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNB3 db db VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNA1 da db VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNA2 da db VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNA3 da db VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNX1 da da VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNX2 da da VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Fold dI/2 up to the unit gate
 * The cascode XMNC has its gate on the replica tail, which holds XMNY's drain
 * 0.2 to 0.25 V below da at every corner. Without it that drain sat up to 0.7 V
 * above da and raised the ff step by about 1% against ss. XMNC is short, so its
 * Vgs stays low and leaves it 0.23 V of Vds at ss.
-XMNY cas da VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNY cas da VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNC gate tail cas VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Set the unit gate with 8 diode-connected units
+* Set the unit gate with 4 diode-connected units
 * Unit pfet_01v8_lvt w=0.5 l=16 carries about 0.08 uA at tt in strong inversion
 * (Vdsat 0.21 V at ss -40 C), so its mismatch stays near 3% at 8 um2.
 XMR1 gate gate VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMR2 gate gate VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMR3 gate gate VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMR4 gate gate VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMR5 gate gate VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMR6 gate gate VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMR7 gate gate VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMR8 gate gate VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Steer the unit arrays
 * Bit k has 2^k units on node sk, and T0 is the half-weight bit. A high bit sends

@@ -14,20 +14,20 @@ Each fold node receives half the tail and the trim current and passes the rest o
 | Input device | 52.5 uA | 52.6 uA |
 | Trim current into the fold node | 7.5 uA | 2.5 uA |
 | Fold sink | 92 uA | 92.3 uA |
-| Cascode | 32 uA | 37.3 uA |
-| Fixed top source | 14 uA | 13.8 uA |
-| Proportional CMFB source | 7 uA | 6.9 uA |
-| Integral CMFB source | 11 uA | 16.6 uA |
-| Output PMOS, quiescent | 150 uA | 138.5 uA |
-| Output NMOS, quiescent | 115 uA | 99.8 uA |
+| Cascode | 32 uA | 37.4 uA |
+| Fixed top source | 14 uA | 13.6 uA |
+| Proportional CMFB source | 5.6 uA | 5.3 uA |
+| Integral CMFB source | 12.4 uA | 18.4 uA |
+| Output PMOS, quiescent | 150 uA | 138.4 uA |
+| Output NMOS, quiescent | 115 uA | 99.7 uA |
 | Tail steering device, leak | none | 1.4 uA |
-| Bias branches (IBIAS, class-AB stacks, cascode gates, NMOS reference) | 80 uA | 79.4 uA |
+| Bias branches (IBIAS, class-AB stacks, cascode gates, NMOS reference) | 80 uA | 80.4 uA |
 | Integrator reference | 20 uA | 20.6 uA |
 | CMFB amplifiers (both) | 24 uA | 23.8 uA |
 | VDD/2 divider | 9 uA | 9.2 uA |
-| Supply current of the buffer, code 512 | at most 650 uA | 590 uA |
+| Supply current of the buffer, code 512 | at most 650 uA | 588 uA |
 
-The budget assumes 7.5 uA of trim current per side at midscale. The trim DAC in the tree sources about 2.5 uA per side, so the integral CMFB sources carry 5.5 uA more than budgeted. The output PMOS carries about 39 uA more than the NMOS because each output feeds its feedback resistor (Rf = 6.67 kOhm) from 0.90 V into a summing node at 0.64 V.
+The budget assumes 7.5 uA of trim current per side at midscale. The trim DAC in the tree sources about 2.4 uA per side, so the integral CMFB sources carry 6 uA more than budgeted. The output PMOS carries about 39 uA more than the NMOS because each output feeds its feedback resistor (Rf = 6.67 kOhm) from 0.90 V into a summing node at 0.64 V.
 
 ## Common-mode feedback
 
@@ -35,13 +35,15 @@ The outputs are sensed by two res_high_po resistors (98 kOhm each) on SENSEP and
 
 The proportional path is an NMOS pair whose diode loads are partly bled by fixed PMOS sources, which gives a gain of about 3 to the `cmfb` node. It drives the proportional sources and sets the CMFB loop crossover (10 MHz at tt 27 C).
 
-The integral path is a 0.7 uA OTA into a 3.2 pF capacitor on `cmint`, which drives the integral sources. Its DC gain makes the output common-mode error the OTA's offset alone, whatever current the trim DAC, the mirror errors and the corner leave over. Its crossover with the proportional path sits near 1 MHz, a decade under the loop crossover. The CMFB loop gain at DC is 106 dB at tt 27 C.
+The integral path is a 0.7 uA OTA into a 5.1 pF capacitor on `cmint`, which drives the integral sources. Its DC gain makes the output common-mode error the OTA's offset alone, whatever current the trim DAC, the mirror errors and the corner leave over. Its crossover with the proportional path sits near 0.5 MHz, well under the loop crossover. The CMFB loop gain at DC is 106 dB at tt 27 C.
 
 The integrating capacitor returns to `vci`, the gate of a diode-connected replica of the integral sources at four times their current density, and not to VDDA. During the supply ramp `cmint` therefore follows a voltage near its operating point, and the integral sources come up carrying current. The VDD/2 divider is bypassed by 0.5 pF to each rail, which keeps the tail steering gates from coupling the tail node into the CMFB reference.
 
 ## Cascode bias
 
-Each cascode gate is made by a diode-connected copy of the cascode at its own current density, standing on a res_high_po resistor that carries a bias current. The fold nodes then sit at the drop on that resistor (11 uA x 25.7 kOhm = 0.29 V at tt 27 C), and the top sources 0.27 V below VDDA. Because the bias current comes from the bias block's resistor-defined reference, the drop follows the devices' Vdsat over the corners (0.19 V at ss -40 C, 0.40 V at ff 105 C on the NMOS side).
+The NMOS cascode gate is made by a diode-connected copy of the cascode at its own current density, standing on a res_high_po resistor that carries a bias current. The fold nodes then sit at the drop on that resistor (11 uA x 25.7 kOhm = 0.29 V at tt 27 C). Because the bias current comes from the bias block's resistor-defined reference, the drop follows the devices' Vdsat over the corners (0.19 V at ss -40 C, 0.40 V at ff 105 C).
+
+The PMOS cascode gate is a diode-connected copy of the cascodes (XMpcd, at their current density) between two res_high_po resistors from VDDA to VSSA. The top sources then sit below VDDA by the resistor ratio, 0.18, times VDDA less the diode's Vsg: 0.19 V at ss -40 C, 0.25 V at tt 27 C and 0.32 V at ff 105 C. This drop spreads less over the corners than a bias current times a resistor does, because VDDA rises and the Vsg falls towards ff. The spread matters on the PMOS side, because the output PMOS Vsg that holds the top source and its cascode falls to 0.44 V at ff 105 C.
 
 ## Failures of the first cut
 
@@ -57,44 +59,55 @@ Each cascode gate is made by a diode-connected copy of the cascode at its own cu
 
 **Outputs at VDDA after the supply ramp at ss -40 C.** With the supply ramped from zero at ss_n40C_1v62, both outputs sat at VDDA from 1.5 us to 9 us and then swung between the rails until 40 us and beyond. The integrating capacitor was returned to VDDA, so `cmint` left the ramp at VDDA with the integral sources off, and the top sources fell 13 uA per side short of the cascode current. The outputs rose, the summing nodes followed them to 0.92 V, and the input pair's tail source went into triode (13 mV across it). The fold nodes then lost most of the half-tail current, so the top sources had to match nearly the whole 57 uA sink before the outputs could come down. This is a positive common-mode feedback through the input stage. The integrator took 8 us at 0.1 V/us to get there, overshot, and the proportional path alone could not stop the outputs at either rail. The operating point found from `.nodeset` starting points at either rail was always the normal one, because the integrator leaves no DC state at a rail, so the fault shows only in a transient. The bias block started by 0.9 us and the cascode biases followed, so neither was the cause. The fix has two parts. The tail steering pair keeps the half-tail current in each fold node however high the input common mode goes, which removes the latch. The integrator reference puts `cmint` near its operating point at the end of the ramp. The outputs now settle within 10 mV of VDD/2 by 0.9 us after the end of the ramp at every corner (table below). The first version of the reference, a w=6 replica at 5 uA in series with the capacitor, cut the CMFB margin at tt 27 C from 62 deg to 49 deg. The VDD/2 bypass and the 20 uA replica brought it back to 67 deg.
 
+**PMOS cascodes in triode at ff 105 C.** The PMOS cascode gate was set like the NMOS one, 12 uA x 22.4 kOhm below VDDA. That drop was 0.20 V at ss -40 C but 0.38 V at ff 105 C, where the output PMOS Vsg is only 0.44 to 0.47 V, so the cascodes sat up to 0.10 V inside triode and the midscale gain fell to 60.9 dB. The gate now comes from the resistor ratio described under Cascode bias, and the cascodes are three times wider (w=360) for a Vdsat of 0.10 V at ff. The cascode margin at ff 105 C is now +0.03 V and the gain 68.6 dB.
+
+## Corner work
+
+The attempts below were run on a renamed copy of the buffer through copies of the stability and buffer_op benches (`signoff sim` on a configuration that includes signoff/ascr2r.toml, the stability copy at the corner's own temperature only). The figures in the Results section come from the committed benches.
+
+| Change | Corner | Result |
+|---|---|---|
+| XMpcd w=24 to w=96, so the top sources sit 0.06 V higher | ff 105 C, ss -40 C | Gain 65.5 dB at midscale and 61.8 dB at codes 0 and 1023 at ff, but the top sources kept only 0.07 V over Vdsat at ss |
+| pfet_01v8 for XMpcd with a short XRpcs | ss -40 C, ff 105 C | Drop 0.45 V at ss and 0.42 V at ff, cascodes still in triode at ff |
+| PMOS cascodes w=360, XMpcd w=72 | ff 105 C | Cascode margin -0.05 V, gain 63.0 dB at midscale, ss margins held |
+| Cascode gate from the resistor ratio (XRpcs, XRpcb), cascodes w=360, XMpcd w=96 | ff 105 C, ss -40 C | Cascode margin +0.03 V, gain 68.4 dB at midscale and 63.4 dB at codes 0 and 1023, top-source margin 0.11 V at ss. Kept |
+| Miller capacitors w=19 l=19 (0.73 pF) to w=17.5 l=17.5 (0.62 pF) | ss -40 C | Loop bandwidth at code 512 from 13.8 to 15.5 MHz. Kept |
+| Proportional CMFB sources w=15 to w=10, w=7.5 and w=12 | ff 105 C | CMFB margin 59.7, 56.9 and 59.9 deg against 58.4 deg with w=15 |
+| Proportional sources w=12 and XCint from 3.2 to 5.1 pF | ff 105 C | CMFB margin 60.8 deg. Kept |
+
+The smaller Miller capacitors and the wider cascodes took the CMFB margin at ff 105 C down to 58.4 deg, which is why the last two rows were needed.
+
 ## Results
 
-All runs are on the schematic netlists, with the trim DAC in the tree at midscale. The bench figures come from `signoff sim` with the bench and corner named, settling at the temperatures named.
+All runs are on the schematic netlists, with the trim DAC in the tree at midscale. The bench figures come from `signoff sim BENCH --corner CORNER` on a configuration that includes signoff/ascr2r.toml unchanged, each with the corner of its column, and settling at the temperatures named.
 
 | Figure | Limit | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 |
 |---|---|---|---|---|
-| buffer_op.cmfb_headroom_v | at least 0.2 V | 0.478 | 0.653 | 0.302 |
-| buffer_op.source_margin_v | at least 0.1 V | 0.162 | 0.112 | 0.145 |
-| buffer_op.cascode_margin_v | | 0.169 | 0.334 | -0.104 |
-| buffer_op.common_mode_error_mv | at most 10 mV | 0.18 | 0.44 | 1.62 |
-| buffer_op.quiescent_ma | at most 0.65 mA at tt | 0.590 | 0.321 | 1.012 |
-| dac.max_error_lsb | at most 1 LSB | 0.0062 | 0.0368 | |
-| dac.common_mode_error_mv | | 0.91 | 6.09 | |
-| dac.supply_ma | at most 1.8 mA | 0.962 | 0.625 | |
+| buffer_op.cmfb_headroom_v | at least 0.2 V | 0.479 | 0.653 | 0.303 |
+| buffer_op.source_margin_v | at least 0.1 V | 0.143 | 0.109 | 0.135 |
+| buffer_op.cascode_margin_v | | 0.197 | 0.334 | 0.028 |
+| buffer_op.common_mode_error_mv | at most 10 mV | 0.06 | 0.49 | 1.20 |
+| buffer_op.quiescent_ma | at most 0.65 mA at tt | 0.591 | 0.322 | 1.011 |
+| fullscale.error_pct | within 1% | -0.065 | -0.083 | -0.121 |
+| settle.time_ns at -40 C and 105 C | at most 150 ns | | 101.9, 66.4 | 48.7, 49.8 |
+| dac.max_error_lsb | at most 1 LSB | 0.0063 | | |
+| dac.supply_ma | at most 1.4 mA (budget) | 0.960 | | |
 
-The buffer_op figures come from `signoff sim signoff/ascr2r.toml buffer_op --corner CORNER` and the dac figures from `signoff sim signoff/ascr2r.toml dac --corner CORNER`, each with the corner of its column. The dac common-mode figure at ss -40 C is the worst resting sample, just after a full-scale step. The fullscale and settle figures of the earlier buffer were not run again on this one.
+The loop gains come from the stability bench (Tian's method at codes 0, 512 and 1023), which runs each corner at -40 C and 105 C as well as at its own temperature. The loop bandwidth is the differential loop's crossover, 3/7 of the amplifier's GBW. The runs at ss 105 C and ff -40 C fall inside the ranges of this table.
 
-The start-up times below come from a plain transient deck of the analog top built from its blocks (supplies ramped from zero to VDD in 1 us with `uic`, code 512, midscale trim, outputs loaded as in the application, 15 us). Each is the time after the end of the ramp at which the output common mode last leaves 10 mV of VDD/2.
+| Figure | Target | tt 27 C | tt -40 C | tt 105 C | ss -40 C, 1.62 V | ff 105 C, 1.98 V |
+|---|---|---|---|---|---|---|
+| Differential phase margin | 60 deg | 71.0 | 69.2 | 72.4 | 67.0 | 70.3 |
+| CMFB phase margin | 60 deg | 64.2 | 64.5 | 63.8 | 63.6 | 60.8 |
+| Loop bandwidth, code 512 | 15 MHz | 21.7 | 21.9 | 21.7 | 15.6 | 27.9 |
+| DC gain, code 512 | 66 dB | 73.1 | 73.5 | 71.2 | 69.3 | 68.7 |
+| DC gain, codes 0 and 1023 | 57 dB | 71.1 | 74.5 | 66.5 | 73.0 | 63.7 |
+
+The start-up times below come from a plain transient deck of the analog top built from its blocks (supplies ramped from zero to VDD in 1 us with `uic`, code 512, midscale trim, outputs loaded as in the application, 15 us). Each is the time after the end of the ramp at which the output common mode last leaves 10 mV of VDD/2. They were measured before the cascode gate, the Miller capacitors and XCint changed, and were not run again. The larger XCint slows the integral path by about 1.6 times, so you should run this deck again before you rely on them.
 
 | Corner | tt 27 C | tt -40 C | tt 105 C | ss -40 C, 1.62 V | ff 105 C, 1.98 V |
 |---|---|---|---|---|---|
 | Start-up to 10 mV | 0.88 us | 0.55 us | 0.88 us | 0.84 us | 0.49 us |
-
-At ff 105 C the PMOS cascodes enter triode by up to 0.10 V at codes 0 and 1023, because the output PMOS Vsg falls to 0.51 V there while the bias current rises to 15.8 uA.
-
-The loop gains at tt -40 C and tt 105 C come from `signoff sim signoff/ascr2r.toml stability --corner tt_27C_1v80`. The other columns come from a copy of the stability bench run as a plain deck on this buffer (Tian's method at codes 0, 512 and 1023), not from `signoff sim`. The loop bandwidth is the differential loop's crossover, 3/7 of the amplifier's GBW.
-
-| Figure | Target | tt 27 C | tt -40 C | tt 105 C | ss -40 C, 1.62 V | ff 105 C, 1.98 V |
-|---|---|---|---|---|---|---|
-| Differential phase margin | 60 deg | 75.0 | 73.5 | 76.2 | 71.4 | 74.2 |
-| CMFB phase margin | 60 deg | 67.2 | 67.0 | 67.0 | 65.8 | 64.1 |
-| Loop bandwidth, code 512 | 15 MHz | 19.0 | 19.2 | 18.9 | 13.8 | 24.3 |
-| DC gain, code 512 | 66 dB | 74.2 | 73.9 | 67.5 | 70.0 | 60.9 |
-| DC gain, codes 0 and 1023 | 57 dB | 72.3 | 74.8 | 65.0 | 73.6 | 58.2 |
-
-The loop bandwidth at ss -40 C (13.8 MHz) and the midscale gain at ff 105 C (60.9 dB) are under their targets, as they were before the start-up fix.
-
-The same figures at ss -40 C and ff 105 C were read again by the stability bench in the CI run of commit a82d693 (`signoff run signoff/ascr2r.toml`): 13.80 MHz and 60.93 dB.
 
 ## Noise
 
@@ -103,3 +116,5 @@ The output noise at 1 MHz is 66.5 nV/rtHz at tt (`signoff sim signoff/ascr2r.tom
 ## Bench notes
 
 `benches/buffer_op.sp` builds the analog top from its blocks, as the stability bench does, so that the buffer has its own supply source. It reads Vdsat and the branch currents from the devices by their schematic names. This works with and without `--schematic` as long as the buffer has no extracted netlist. Once it has one, you must run the bench with `--schematic`. A `.nodeset` near the operating point is needed, because without it the midscale operating point falls back to a transient one whose supply current carries a few uA of capacitor current.
+
+The stability bench still reaches some midscale operating points only through ngspice's transient fallback: 7 at tt -40 C and 1 at ff -40 C. The buffer_op `.nodeset` copied into it left that count unchanged, and so did a `.nodeset` of every buffer, bias, trim DAC and comparator node at its solved value. Only one that also held the ladder's internal nodes at their midscale values removed it, and those values depend on the code. Whether the plain operating point converges changes with small edits anywhere in the top (for buffer_op at tt it came and went with the width of the proportional CMFB sources), so no `.nodeset` was added to the stability, noise or carry benches.

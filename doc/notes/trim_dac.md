@@ -17,14 +17,14 @@ The output step per 5-bit code is (7/3) dI / gm1, where dI is the change of the 
 
 The circuit has four parts:
 
-- A replica pair (XMRA, XMRB, w=8 l=3) runs from a 5 uA tail, half of IB_TRIM. It has the same inversion level as the buffer's input devices and carries 1/20 of their current, because both tails are copies of the same reference.
+- A replica pair (XMRA, XMRB, w=8 l=6) runs from a 2.5 uA tail, a quarter of IB_TRIM. It has the same inversion level as the buffer's input devices and carries 1/40 of their current, because both tails are copies of the same reference.
 - A divider of 33 equal res_high_po segments drives the replica gates 1/33 of VDDA apart (55 mV at 1.8 V). The pair's drain currents then differ by dI = gmr VDDA/33, where gmr is the replica's transconductance.
-- An NMOS mirror takes this difference. Half of it is folded up by XMNY and the cascode XMNC into eight diode-connected unit PMOS, which set the gate of the unit arrays. One unit therefore carries dI/16.
+- An NMOS mirror takes this difference. Half of it is folded up by XMNY and the cascode XMNC into four diode-connected unit PMOS, which set the gate of the unit arrays. One unit therefore carries dI/8.
 - Bit k has 2^k units on its own node, and two lvt PMOS switches steer that node to TRIMP or TRIMM. A local inverter drives the TRIMM switch.
 
-One step moves two units from TRIMP to TRIMM, so the differential current changes by four units, dI/4. gm1/gmr read 20.8 to 21.0 over the corners in a plain deck, a little above the 1:20 current share, and with 21 the step is
+One step moves two units from TRIMP to TRIMM, so the differential current changes by four units, dI/2. For a replica at 1/20 of the input device's current (w=8 l=3), gm1/gmr read 20.8 to 21.0 over the corners in a plain deck, a little above the current share. The present replica carries half that current at the same density, so gm1/gmr is about 42 and the step is
 
-    Vstep = (7/3) (gmr VDDA / 33) / (4 gm1) = (7/3) VDDA / (33 x 4 x 21) = 0.84e-3 VDDA
+    Vstep = (7/3) (gmr VDDA / 33) / (2 gm1) = (7/3) VDDA / (33 x 2 x 42) = 0.84e-3 VDDA
 
 which is 1.52 mV at 1.8 V. The pair's compression at 55 mV takes off about 1%. gm1 cancels, and what is left is a resistor ratio and the ratio of two like devices at one current density. The specification's limits of at least 1.29 mV at 1.62 V and at most 1.75 mV at every corner allow a spread of 11% besides VDDA. The centre of that window is 0.84 mV per volt.
 
@@ -34,13 +34,13 @@ A unit current of VDDA over a res_high_po was also considered. In a plain deck w
 
 | Devices | Size | Reason |
 |---|---|---|
-| XMD1, XMD2 | pfet_01v8_lvt w=10 l=1 | IB_TRIM diode, made of two tail units |
-| XMT | pfet_01v8_lvt w=10 l=1 | Replica tail, 5 uA at tt |
-| XMRA, XMRB | pfet_01v8_lvt w=8 l=3 | I/(W/L) 0.94 uA against 0.98 uA in the input device, four times the area of w=4 l=1.5 |
-| XRD1 .. XRD33 | res_high_po w=0.69 l=100 | 48 kOhm each, 1.1 uA at 1.8 V |
-| XMNB, XMNA, XMNX, XMNY | nfet_01v8 w=2 l=8 | 3, 3, 2 and 1 units. da and db sit within 45 mV |
+| XMD1 .. XMD4 | pfet_01v8_lvt w=5 l=1 | IB_TRIM diode, made of four tail units |
+| XMT | pfet_01v8_lvt w=5 l=1 | Replica tail, 2.5 uA at tt |
+| XMRA, XMRB | pfet_01v8_lvt w=8 l=6 | I/(W/L) 0.94 uA against 0.98 uA in the input device, 16 times the area of w=2 l=1.5 |
+| XRD1 .. XRD33 | res_high_po w=0.69 l=200 | 95 kOhm each, 0.57 uA at 1.8 V |
+| XMNB, XMNA, XMNX, XMNY | nfet_01v8 w=4 l=16 | 3, 3, 2 and 1 units. da and db sit within 45 mV |
 | XMNC | nfet_01v8 w=2 l=1 | Cascode, gate on the replica tail |
-| XMR1 .. XMR8, XMU | pfet_01v8_lvt w=0.5 l=16 | Unit, about 0.08 uA at tt, 71 instances |
+| XMR1 .. XMR4, XMU | pfet_01v8_lvt w=0.5 l=16 | Unit, about 0.08 uA at tt, 67 instances |
 | XSP, XSM | pfet_01v8_lvt w=0.5 l=0.5 | Switches |
 | XIP, XIN | pfet_01v8, nfet_01v8 w=0.42 l=0.15 | Inverters |
 
@@ -48,7 +48,7 @@ The wire loads are 20 fF on TRIMP, TRIMM and the unit gate and 5 fF on each repl
 
 ### Headroom
 
-At ss_n40C_1v62 with the fold nodes at 0.2 V, a plain deck of the bias block, one buffer input pair and the DAC (not committed) gave these margins:
+At ss_n40C_1v62 with the fold nodes at 0.2 V, a plain deck of the bias block, one buffer input pair and the DAC (not committed) gave these margins. It was run with the earlier sizes (replica w=8 l=3 at 5 uA, eight reference units, NMOS units w=2 l=8) and was not run again on the present ones.
 
 | Device | Vds | Vdsat |
 |---|---|---|
@@ -62,7 +62,9 @@ At ff_105C_1v98 XMRB keeps 0.36 V of Vds against a Vdsat of 0.26 V.
 
 ### Current
 
-In the same deck, the block draws 22.6 uA from VDDA at tt, 15.5 uA at ss and 32.7 uA at ff, which scale with IB_TRIM (10.5, 7.0 and 15.8 uA). At tt this is 10.5 uA for IB_TRIM, 5.3 uA for the replica tail, 5.0 uA in the unit arrays, 1.1 uA in the divider and 0.6 uA in the reference branch. Each fold node receives half of the unit array current, 2.5 uA at tt.
+The block draws 19.0 uA from VDDA at tt, 13.1 uA at ss and 27.3 uA at ff, against a budget of 20 uA at tt. At tt this is 10.5 uA for IB_TRIM, 2.7 uA for the replica tail, 4.9 uA in the unit arrays, 0.6 uA in the divider and 0.3 uA in the reference branch. Each fold node receives half of the unit array current, 2.5 uA at tt. The figures come from a copy of the buffer_op bench with the trim DAC on its own supply source (`signoff sim` with `--schematic` at each corner, on a configuration that includes signoff/ascr2r.toml).
+
+The IB_TRIM branch is the bias block's and cannot shrink here, and the unit current is fixed by the step. The first cut (22.6 uA at tt) ran the replica at 5 uA with eight reference units and a 48 kOhm divider segment. Halving the replica's tail and its W/L at the same current density halves dI, and four reference units instead of eight double the copy into the units, so the step is unchanged. With the divider segments doubled in length this saves 3.6 uA at tt. The replica keeps its area through a longer gate (w=8 l=6), because its offset moves the step (see Mismatch).
 
 ## Testbench
 
@@ -85,20 +87,41 @@ The sweep steps the trim sources in place with `alter` rather than `alterparam` 
 
 ## Results
 
-Schematic netlists, no mismatch, `benches/trim.sp` through `signoff sim`, with the buffer that has an integral CMFB.
+Schematic netlists, no mismatch, `benches/trim.sp` through `signoff sim`, with the present buffer and trim DAC.
 
 | Figure | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 | Limit |
 |---|---|---|---|---|
-| span_mv | 23.55 | 21.73 | 25.79 | at least 20 |
-| largest_step_mv | 1.497 | 1.383 | 1.639 | at most 1.75 |
-| smallest_half_step_mv | 0.739 | 0.677 | 0.811 | above 0 |
-| midscale_step_mv | 1.487 | 1.367 | 1.630 | |
-| step_per_volt_mv | 0.831 | 0.852 | 0.827 | |
-| common_mode_error_mv | 0.18 | 0.44 | 1.61 | at most 50 |
+| span_mv | 23.66 | 21.71 | 26.27 | at least 20 |
+| largest_step_mv | 1.504 | 1.382 | 1.669 | at most 1.75 |
+| smallest_half_step_mv | 0.742 | 0.677 | 0.826 | above 0 |
+| midscale_step_mv | 1.494 | 1.366 | 1.660 | |
+| step_per_volt_mv | 0.835 | 0.851 | 0.842 | |
+| common_mode_error_mv | 0.06 | 0.49 | 1.20 | at most 50 |
 
-The runs were made with `signoff sim signoff/ascr2r.toml trim --corner tt_27C_1v80`, `--corner ss_n40C_1v62` and `--corner ff_105C_1v98`. The step per volt spreads by 3.0% over the three corners. It reads higher at ss than the plain deck's 0.837 mV because the buffer's tail has only 0.25 V of Vds there. It runs at 8.7 times IB_TRIM against 10.0 at tt, while the replica tail keeps closer to its share, so gm1 falls against gmr. A plain deck of the top at code 512 put the fold nodes at 0.19 V (ss), 0.28 V (tt) and 0.40 V (ff). The ss span keeps 8.7% above its limit and the ff step 6.3% below its limit.
+The runs were made with `signoff sim CONFIGURATION trim --corner tt_27C_1v80`, `--corner ss_n40C_1v62` and `--corner ff_105C_1v98`, on a configuration that includes signoff/ascr2r.toml unchanged. The step per volt spreads by 1.9% over the three corners. It reads higher at ss than the plain deck's 0.837 mV because the buffer's tail has only 0.25 V of Vds there. It runs at 8.7 times IB_TRIM against 10.0 at tt, while the replica tail keeps closer to its share, so gm1 falls against gmr. A plain deck of the top at code 512 put the fold nodes at 0.19 V (ss), 0.28 V (tt) and 0.40 V (ff). The ss span keeps 8.6% above its limit and the ff step 4.6% below its limit.
 
-Mismatch has not been simulated. The replica pair's offset, 3.1 mV sigma against the 55 mV drive, should dominate and scale the step by about 6% (one sigma). The unit's own mismatch, estimated at about 3% per unit from the kit's threshold mismatch, sets the differential nonlinearity of the low bits.
+### Mismatch
+
+Three mismatch samples at tt (`signoff sim CONFIGURATION trim --corner tt_27C_1v80 --samples 3`) gave:
+
+| Sample | span_mv | largest_step_mv | step_per_volt_mv | Step against no mismatch |
+|---|---|---|---|---|
+| 1 | 23.78 | 1.621 | 0.839 | +0.5% |
+| 2 | 21.81 | 1.419 | 0.769 | -7.8% |
+| 3 | 23.27 | 1.518 | 0.821 | -1.7% |
+
+Three samples give no useful sigma, but sample 2 alone would take the ss span to about 20.0 mV and a sample as far the other way would take the ff step to about 1.80 mV. The window of the specification leaves 4.6% to 8.6% for mismatch, so the spread must come down before the trim limits hold with mismatch at every corner. The unit's own mismatch, estimated at about 3% per unit from the kit's threshold mismatch, sets the differential nonlinearity of the low bits.
+
+The sources of the spread were looked for with the same three samples. The numbering of the random draws follows the netlist, so each change also redraws the samples, and the comparison is rough.
+
+| Change | Corners, step per volt (ss, tt, ff) | Samples against no mismatch |
+|---|---|---|
+| Replica w=4 l=3, NMOS units w=2 l=8 | 0.828, 0.817, 0.831 | -1.1%, -9.0%, -0.3% |
+| Replica w=8 l=6, NMOS units w=4 l=16 (kept) | 0.851, 0.835, 0.842 | +0.5%, -7.8%, -1.7% |
+| Also tail mirror units w=10 l=2 | 0.881, 0.827, 0.816 | +0.1%, -4.1%, +0.1% |
+| Also tail mirror units w=20 l=1, 34 divider segments | 0.829, 0.832, 0.850 | +3.2%, -7.1%, -2.5% |
+
+The larger replica and NMOS units did not move sample 2. Longer tail mirror units (XMD, XMT at l=2) nearly halved it, which points at the 1:4 tail mirror, but they spread the step by 8% over the corners. The buffer's own tail (l=1) loses current at ss -40 C, where its Vds is 0.25 V, and a replica tail at l=1 loses a similar share, which the l=2 tail no longer does. Wider l=1 units kept the corners but not the spread. A tail mirror that matches better without losing this tracking (for example a cascoded l=1 mirror, or a replica tail drawn from the buffer's own reference device) is still open.
 
 ## Failures met and mended
 
