@@ -122,11 +122,11 @@ foreach code 0 512 1023
     let current_p = 1e6 * @m.xbuf.xmtopp.msky130_fd_pr__pfet_01v8_lvt[id]
     let current_m = 1e6 * @m.xbuf.xmtopm.msky130_fd_pr__pfet_01v8_lvt[id]
     echo "  fixed top sources: $&current_p, $&current_m, budget $&budget"
-    let budget = 5.6 * scale
+    let budget = 7.0 * scale
     let current_p = 1e6 * @m.xbuf.xmcmp.msky130_fd_pr__pfet_01v8_lvt[id]
     let current_m = 1e6 * @m.xbuf.xmcmm.msky130_fd_pr__pfet_01v8_lvt[id]
     echo "  proportional CMFB sources: $&current_p, $&current_m, budget $&budget"
-    let budget = 12.4 * scale
+    let budget = 11.0 * scale
     let current_p = 1e6 * @m.xbuf.xmcip.msky130_fd_pr__pfet_01v8_lvt[id]
     let current_m = 1e6 * @m.xbuf.xmcim.msky130_fd_pr__pfet_01v8_lvt[id]
     echo "  integral CMFB sources: $&current_p, $&current_m, budget $&budget"

@@ -4,8 +4,8 @@
 * (10 uA per 40 um at l=1), the NMOS mirrors copy XMnd (10 uA per 12 um at l=2).
 *
 * Fold budget per side: sink 92 uA = half tail 52.5 + trim 7.5 + cascode 32.
-* The cascode current comes from the top: fixed 14, proportional CMFB 5.6 and
-* integral CMFB 12.4. The integral path takes up whatever the trim, the mirror
+* The cascode current comes from the top: fixed 14, proportional CMFB 7 and
+* integral CMFB 11. The integral path takes up whatever the trim, the mirror
 * errors and the corner leave over, so the fixed and the proportional parts
 * need not match the fold exactly.
 *
@@ -60,14 +60,14 @@ XMfnm gatem vfn X1P VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 
 XMtopp topp IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=56 l=1 ad=16.24 as=16.24 pd=112.58 ps=112.58
 XMtopm topm IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=56 l=1 ad=16.24 as=16.24 pd=112.58 ps=112.58
 
-* Proportional CMFB sources, 5.6 uA
-* Short, so that the cmfb node pole stays well above the CMFB crossover. w=12 rather
-* than 15 gives the CMFB loop 1.5 deg more margin at ff 105 C, and narrower loses it again
-* to the integral path.
-XMcmp topp cmfb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMcmm topm cmfb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* Proportional CMFB sources, 7 uA
+* Short, so that the cmfb node pole stays well above the CMFB crossover. At w=12 the
+* proportional path lost its hold at ss -40 C in some mismatch draws, and the common mode
+* swung between the rails with the integrator as a relaxation oscillator.
+XMcmp topp cmfb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMcmm topm cmfb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
-* Integral CMFB sources, 12.4 uA
+* Integral CMFB sources, 11 uA
 * They carry more when the trim DAC sources less than 7.5 uA per side.
 * Wide for Vdsat 0.08 V at the large end of their range at ss -40 C.
 XMcip topp cmint VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58

@@ -16,8 +16,8 @@ Each fold node receives half the tail and the trim current and passes the rest o
 | Fold sink | 92 uA | 92.3 uA |
 | Cascode | 32 uA | 37.4 uA |
 | Fixed top source | 14 uA | 13.6 uA |
-| Proportional CMFB source | 5.6 uA | 5.3 uA |
-| Integral CMFB source | 12.4 uA | 18.4 uA |
+| Proportional CMFB source | 7.0 uA | 6.7 uA |
+| Integral CMFB source | 11.0 uA | 17.0 uA |
 | Output PMOS, quiescent | 150 uA | 138.4 uA |
 | Output NMOS, quiescent | 115 uA | 99.7 uA |
 | Tail steering device, leak | none | 1.4 uA |
@@ -61,6 +61,8 @@ The PMOS cascode gate is a diode-connected copy of the cascodes (XMpcd, at their
 
 **PMOS cascodes in triode at ff 105 C.** The PMOS cascode gate was set like the NMOS one, 12 uA x 22.4 kOhm below VDDA. That drop was 0.20 V at ss -40 C but 0.38 V at ff 105 C, where the output PMOS Vsg is only 0.44 to 0.47 V, so the cascodes sat up to 0.10 V inside triode and the midscale gain fell to 60.9 dB. The gate now comes from the resistor ratio described under Cascode bias, and the cascodes are three times wider (w=360) for a Vdsat of 0.10 V at ff. The cascode margin at ff 105 C is now +0.03 V and the gain 68.6 dB.
 
+**Common mode swinging between the rails at ss -40 C.** With the proportional CMFB sources at w=12, two of ten mismatch draws of the carry bench at ss_n40C_1v62 (with the extracted array) were refused with the output common mode 806 mV from VDD/2. A plain copy of sample 4 run as a 60 us transient from that point showed the outputs moving together between 0 V and 1.6 V with a period near 40 us, while `cmint` moved only between 0.86 and 0.94 V. The proportional path could not hold the outputs as they passed VDD/2, so the integrator alone closed the loop and acted as a relaxation oscillator. With the sources back at w=15 the same draw settled at VDD/2 within 5 us and stayed there, and all ten draws of the carry bench at ss_n40C_1v62 were measured (0.73 to 1.51 LSB). The operating point of that draw still came from ngspice's transient fallback, whose default 10 us ended while the integrator was slewing, so the sign-off configuration now runs the fallback for 50 us with a 10 us supply ramp.
+
 ## Corner work
 
 The attempts below were run on a renamed copy of the buffer through copies of the stability and buffer_op benches (`signoff sim` on a configuration that includes signoff/ascr2r.toml, the stability copy at the corner's own temperature only). The figures in the Results section come from the committed benches.
@@ -73,7 +75,7 @@ The attempts below were run on a renamed copy of the buffer through copies of th
 | Cascode gate from the resistor ratio (XRpcs, XRpcb), cascodes w=360, XMpcd w=96 | ff 105 C, ss -40 C | Cascode margin +0.03 V, gain 68.4 dB at midscale and 63.4 dB at codes 0 and 1023, top-source margin 0.11 V at ss. Kept |
 | Miller capacitors w=19 l=19 (0.73 pF) to w=17.5 l=17.5 (0.62 pF) | ss -40 C | Loop bandwidth at code 512 from 13.8 to 15.5 MHz. Kept |
 | Proportional CMFB sources w=15 to w=10, w=7.5 and w=12 | ff 105 C | CMFB margin 59.7, 56.9 and 59.9 deg against 58.4 deg with w=15 |
-| Proportional sources w=12 and XCint from 3.2 to 5.1 pF | ff 105 C | CMFB margin 60.8 deg. Kept |
+| Proportional sources w=12 and XCint from 3.2 to 5.1 pF | ff 105 C | CMFB margin 60.8 deg. Later set back to w=15 (see the failure above) |
 
 The smaller Miller capacitors and the wider cascodes took the CMFB margin at ff 105 C down to 58.4 deg, which is why the last two rows were needed.
 
