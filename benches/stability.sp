@@ -88,8 +88,8 @@ alterparam cm_step=0
 
 * Combine voltage and current injection after Tian. Anti-phase pairs (mode -1) give the
 * differential loop, in-phase pairs (mode 1) the CMFB loop, each as its half circuit.
-* The formula and the feedback factor 3/7 of the ladder and Rf were read back within
-* 0.01 deg on an ideal two-loop amplifier with hand-worked margins.
+* tests/test_stability.py runs this control section on an ideal two-loop amplifier and
+* reads its hand-worked margins within 0.1 deg.
 let beta = 3 / 7
 let pm_diff = 180
 let pm_cm = 180
