@@ -1,6 +1,11 @@
 * ascr2r midscale calibration
 .include top_dc.spice
 
+* Reach every operating point by the supply ramp of the transient fallback
+* Newton's gmin and source stepping fail at codes 511 and 512 and take twice as long
+* as the ramp before they give up.
+.options noopiter gminsteps=0 srcsteps=0
+
 * Mark each step's control edge as a time point
 * The controls are altered into new PWL edges while the transient is paused, and a
 * source altered there sets no breakpoint of its own, so this pulse, whose corners
@@ -114,7 +119,7 @@ foreach step 0 1 2 3 4 5 6 7 8 9 10 11
   delete all
   stop when time > $step_end
   if $step eq 0
-    tran 0.5n 1.57u
+    tran 2n 1.57u
   else
     resume
   end

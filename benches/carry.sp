@@ -1,6 +1,11 @@
 * ascr2r major-carry step
 .include top_dc.spice
 
+* Reach every operating point by the supply ramp of the transient fallback
+* Newton's gmin and source stepping fail at codes 511 and 512 and take twice as long
+* as the ramp before they give up.
+.options noopiter gminsteps=0 srcsteps=0
+
 .control
 foreach code 0 511 512 1023
   alterparam code=$code
