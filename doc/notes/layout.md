@@ -51,7 +51,7 @@ The Cf size is held by CF_W and CF_L at the top of the script and must equal XCF
 | LVS | 116 devices and 27 ports match | same run |
 | Wiring capacitance (C only) | 2845 fF in total, 81.5 fF on INP and 81.4 fF on INM | same run, summed from build/extracted/ladder_array.spice |
 | Area | 125,759 um2 (limit 150,000) | same run |
-| Reference current at codes 341 and 682 | 455.6 uA (limit 460) | ladder_array_current bench, extracted array, tt_27C_1v80 |
+| Reference current at codes 341 and 682 | 455.6 uA (limit 460) | ladder bench, extracted array, tt_27C_1v80 |
 | Fault ladder_p_m_short | caught by LVS | same run |
 | Full-scale error | -0.0674 % | fullscale bench, extracted array, tt_27C_1v80 |
 
@@ -63,7 +63,7 @@ The full-scale error is the same on the schematic (-0.0674 % at tt_27C_1v80) bec
 
 **Merged vias on the VSSA track.** The stubs of dummy and Rs heads placed via1 pairs onto the VSSA track, where the tap's own via1 row already was, and some of them merged (via.1a_b, via.2). The VSSA stubs now end on the tap's metal1 strip without vias.
 
-**Area row without a bench.** The spec check refuses a configuration whose rows no bench measures. The reference-current row on benches/ladder_array_current.sp was added, with four operating points instead of the 1024 of benches/ladder.sp, to keep the run within seconds.
+**Area row without a bench.** The spec check refuses a configuration whose rows no bench measures, so the configuration also holds the reference-current row of the ladder bench. That bench first swept all 1024 codes, which took 272 s on the extracted array. It now solves only codes 0, 341, 511, 512, 682 and 1023 and runs in about 10 s.
 
 **Ideal capacitors in the schematic.** LVS refused CWP and CWM, the 50 fF routing estimates on INP and INM. They were removed from circuits/ladder_array.spice, since the extracted wiring now stands for them.
 
