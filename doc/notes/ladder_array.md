@@ -24,7 +24,7 @@ Cf is sized for a summing-node capacitance of 0.8 pF, so Rf Cf = (R || Rs) Csum 
 
 ## Testbench
 
-benches/ladder.sp holds INP and INM at (5/7) VDD/2 and OUTP and OUTM at VDD/2, and sweeps all 1024 codes through 50 Ohm sources. The transfer is taken as Rf times the current into each summing-node source, with Rf measured from the output source currents. You can run it with:
+benches/ladder.sp holds INP and INM at (5/7) VDD/2 and OUTP and OUTM at VDD/2, and solves codes 0, 341, 511, 512, 682 and 1023 through 50 Ohm sources. The transfer is taken as Rf times the current into each summing-node source, with Rf measured from the output source currents. You can run it with:
 
     signoff sim signoff/ascr2r.toml ladder --corner tt_27C_1v80
 
@@ -32,7 +32,7 @@ The bench prints `Error:` when a ladder has the wrong polarity or the differenti
 
 ## Results
 
-Schematic, no mismatch, benches/ladder.sp through signoff sim.
+Schematic, no mismatch, benches/ladder.sp through signoff sim, when it still swept all 1024 codes (the INL and mean current rows below come from that sweep). The array is now drawn, and the sign-off simulates its extraction.
 
 | Figure | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 |
 | --- | --- | --- | --- |
@@ -48,4 +48,4 @@ Schematic, no mismatch, benches/ladder.sp through signoff sim.
 
 The ladder current is the current drawn from VREFH by both ladders. The Ron drift against the leg, 0.011 LSB/Ohm for the PMOS plus 0.006 LSB/Ohm for the NMOS, is about +0.011 LSB at ss and +0.016 LSB at ff, with the leg scaled by the kit's res_high_po corner and temperature coefficient.
 
-The area is estimated at about 0.1 mm2 (70 units on a 7.2 um pitch, 22 drivers, two 0.6 pF capacitors). It has not been drawn.
+The drawn array is described in its layout note.
