@@ -5,7 +5,7 @@ import re
 import sys
 
 SUMMARY = re.compile(r"^(\w+) (\S+): (.*)$")
-ROW = re.compile(r"^row (\w+), (\w+( \w+)*?) on [^:]*: (.*?) at (\S+)$")
+ROW = re.compile(r"^row (\w+), (\w+( \w+)*?)( on [^:]*)?: (.*?) at (\S+)$")
 
 
 def read_run(path):
@@ -14,7 +14,7 @@ def read_run(path):
     for line in text.splitlines():
         row = ROW.match(line)
         if row:
-            rows.append(f"{row.group(1)} {row.group(2)} ({row.group(4)})")
+            rows.append(f"{row.group(1)} {row.group(2)} ({row.group(5)})")
             continue
         summary = SUMMARY.match(line)
         if summary and "=" in summary.group(3) and not figures:
