@@ -16,7 +16,7 @@ The plan was read by reviewers who had no part in it and were given only the req
      - A trim step made from bias currents follows kT/q or 1/(mu R), so it grows 1.6 to 2 times from ss at -40 C to ff at 105 C. Sized for +-20 mV at ss, the step is 2.1 to 2.6 mV at ff, over the 2 mV calibrated-offset limit on its own.
      - critical
      - The trim unit current tracks the first stage's gm and VDDA, so the step (1.29 mV at 1.8 V) scales with VDD alone, other spread at most 1.1 times.
-     - Trim bench (``benches/trim.sp``): span and largest step at every corner. Calibration bench at ff 105 C once the sequencer exists (open).
+     - Trim bench (``benches/trim.sp``): span and largest step at every corner. Calibration bench, a trim search on transistors with ten mismatch samples at each corner (``doc/calibration.md``).
    * - 2
      - Each 5-bit search returns the largest code below its threshold, so both searches err the same way and their midpoint can land 1.5 steps off (2.03 mV at tt with a +3.6 mV buffer and +0.9 mV comparator offset).
      - major
@@ -41,7 +41,7 @@ The plan was read by reviewers who had no part in it and were given only the req
      - R, Rf and Rs in parallel with 0.6 to 1.2 pF of summing-node capacitance make a 56 to 112 MHz pole that costs 14 to 26 degrees at ff -40 C.
      - major
      - Cf across each Rf with Rf Cf = (R || Rs) C_sum.
-     - Stability bench at all six conditions.
+     - Stability bench at all six conditions, with Cf retuned to the summing-node capacitance of the operating point (0.81 pF at tt).
    * - 7
      - A single injection point in a fully differential loop reports a blend of the differential and common-mode loop gains.
      - major
@@ -86,7 +86,7 @@ The plan was read by reviewers who had no part in it and were given only the req
      - Ten mismatch seeds need not show both signs of untrimmed offset.
      - minor
      - The calibration bench prints the untrimmed offset of each sample, and its seeds are checked for both signs.
-     - Calibration bench (the both-signs check waits for the sequencer, open).
+     - Calibration bench: both signs of untrimmed offset among the ten samples at each corner, and the search converging from each (``doc/calibration.md``).
    * - 16
      - R' = R - Ron/2 is not the same unit as R.
      - minor
@@ -161,7 +161,7 @@ The first cut was read block by block and the buffer's operating point was rerun
      - Exchanging a unit of ladder P with its twin in ladder M leaves identical resistors between the same nets, so LVS still matches.
      - major
      - The layout fault shorts two adjacent unit ends of the two ladders and rebuilds the layout.
-     - Planted layout fault on LVS of the array (open, with the layout).
+     - Planted layout fault ``ladder_p_m_short`` on LVS of the array (``signoff/ladder_array.toml``).
    * - 28
      - The CMFB sense resistors hung on the buffer's output ports, on the amplifier side of the stability bench's break, so the in-phase injection opened only the path through Rf and read no crossover.
      - major
