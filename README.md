@@ -26,42 +26,45 @@ ascr2r is a self-calibrating 10-bit differential voltage DAC for SKY130 at 1.8 V
 
 ## Results
 
-The figures below are from `signoff run signoff/ascr2r.toml`, run by `.ci/run` in a fresh clone of commit a82d693 with an empty HOME (its `build/signoff/ascr2r/spec/table.md`). Every block is simulated from its schematic with junction areas and estimated wire loads, and nothing is extracted yet. That run ended SIGNOFF OPEN, with both planted faults caught. The whole DAC converts at every corner. The calibration logic, the model, the flow and the layout are not built yet, so their rows are not measured. Every item that is not met is on `signoff/pending` with its reason.
+The figures below are from `signoff run` on `signoff/ascr2r.toml` and `signoff/ladder_array.toml`, run by `.ci/run` in a fresh clone of commit 3419d59 with an empty HOME (their `build/signoff/*/spec/table.md`). The ladder array is simulated from its drawn layout, extracted with capacitance only, in every bench. The buffer, bias, comparator, trim DAC and the kit's predrivers are simulated from their schematics with junction areas and estimated wire loads. The ascr2r run ended SIGNOFF OPEN, with both planted circuit faults caught, and the ladder_array run ended SIGNOFF PASS, with its layout fault caught. The model, the calibration logic and its flow are not built yet, so their rows are not measured. Every item that is not met is on `signoff/pending` with its reason.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Whole DAC at 5 MS/s, typical corner (function_typical) | at most 1 LSB | 0.0062 LSB | tt_27C_1v80 | met on the schematic |
-| Whole DAC at 5 MS/s (function) | at most 1 LSB | 0.0368 LSB | ss_n40C_1v62 | met on the schematic |
-| Supply current at 5 MS/s (supply_current) | at most 1.8 mA | 0.962 mA | tt_27C_1v80 | met on the schematic |
-| Full-scale output, signed (full_scale) | within 1% | -0.269% | ff_105C_1v98 | met on the schematic, extraction open |
-| Major-carry step, 10 mismatch samples (major_carry) | 0.25 to 1.75 LSB | 0.598 to 1.086 LSB | ff_105C_1v98 sample 4 | met on the schematic, extraction open |
-| Full-scale settling to 0.5 LSB (settling) | at most 150 ns | 122.3 ns | ss_n40C_1v62, -40 C | met on the schematic |
-| Differential loop phase margin (phase_margin_differential) | at least 55 deg | 71.4 deg | ss_n40C_1v62, -40 C | met on the schematic |
-| CMFB loop phase margin (phase_margin_common_mode) | at least 55 deg | 64.1 deg | ff_105C_1v98, 105 C | met on the schematic |
-| Reference up after the supply ramp (startup_time) | at most 10 us | 0.1 us | every corner | met on the schematic |
-| Reference current at the end of start-up (startup_current) | at least 2 uA | 6.6 uA | ss_n40C_1v62 | met on the schematic |
+| Whole DAC at 5 MS/s, typical corner (function_typical) | at most 1 LSB | 0.0056 LSB | tt_27C_1v80 | met, extracted array |
+| Whole DAC at 5 MS/s (function) | at most 1 LSB | 0.0413 LSB | ss_n40C_1v62 | met, extracted array |
+| Supply current at 5 MS/s (supply_current) | at most 1.8 mA | 0.963 mA | tt_27C_1v80 | met, extracted array |
+| Full-scale output, signed (full_scale) | within 1% | -0.125% | ff_105C_1v98 | met, extracted array |
+| Major-carry step, 10 mismatch samples (major_carry) | 0.25 to 1.75 LSB | 0.717 to 1.521 LSB | tt_27C_1v80 sample 10 | met, extracted array |
+| Midscale offset after calibration, 10 mismatch samples (midscale_offset_calibrated) | at most 2 mV | 1.58 mV | ss_n40C_1v62 sample 2 | met, extracted array |
+| Full-scale settling to 0.5 LSB (settling) | at most 150 ns | 101.4 ns | ss_n40C_1v62, -40 C | met, extracted array |
+| Differential loop phase margin (phase_margin_differential) | at least 55 deg | 66.5 deg | ss_n40C_1v62, -40 C | met, extracted array |
+| CMFB loop phase margin (phase_margin_common_mode) | at least 55 deg | 58.9 deg | ff_105C_1v98, 105 C | met, extracted array |
+| Reference up after the supply ramp (startup_time) | at most 10 us | 0.1 us | every corner | met, schematic |
+| Reference current at the end of start-up (startup_current) | at least 2 uA | 6.6 uA | ss_n40C_1v62 | met, schematic |
 | Outputs unknown after reset in Icarus (logic_reset) | 0 | 0 | Icarus | met |
-| Midscale offset before trim, 10 samples (stretch) | printed | -8.70 to +7.14 mV | tt, ss and ff | both signs present |
-| Output noise at 1 MHz (stretch) | at most 60 nV/rtHz | 73.6 nV/rtHz | ff_105C_1v98 | missed (66.5 at tt, 59.5 at ss) |
-| Calibrated midscale offset, INL, model agreement, SFDR, logic bench, flow | see `signoff/ascr2r.limits.toml` | not measured | | open: not built yet |
+| Midscale offset before trim, 10 samples (stretch) | printed | -5.79 to +6.35 mV | tt, ss and ff | both signs at every corner |
+| Output noise at 1 MHz (stretch) | at most 60 nV/rtHz | 73.6 nV/rtHz | ff_105C_1v98 | missed (59.5 to 73.6 over the corners), extracted array |
+| INL, model agreement, SFDR, logic bench, flow | see `signoff/ascr2r.limits.toml` | not measured | | open: not built yet |
 
-The project's own rows guard the architecture's budgets in the same run, all on the schematic:
+The project's own rows guard the architecture's budgets in the same runs:
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Driver on-resistance, share of the 2R leg | at most 0.15% at tt | 0.099% | tt_27C_1v80 |
-| Major carry of the ladders alone, no mismatch | 0.85 to 1.15 LSB | 0.980 LSB | ff_105C_1v98 |
-| Ladder current at the worst code | at most 460 uA at tt | 455.6 uA | tt_27C_1v80 |
-| Comparator, wrong decisions at 0.3 mV | 0 | 0 | every corner |
-| Comparator decision time at 0.3 mV | at most 20 ns | 2.19 ns | ss_n40C_1v62 |
-| Buffer CMFB control node from the nearer rail | at least 0.2 V | 0.302 V | ff_105C_1v98 |
-| Buffer current sources, smallest Vds - Vdsat | at least 0.1 V | 0.112 V | ss_n40C_1v62 |
-| Buffer output common-mode error at codes 0, 512 and 1023 | at most 10 mV | 1.62 mV | ff_105C_1v98 |
-| Buffer quiescent current | at most 0.65 mA at tt | 0.590 mA | tt_27C_1v80 |
-| Trim span, half the range of 64 codes | at least 20 mV | 21.9 mV | ss_n40C_1v62 |
-| Largest trim step | at most 1.75 mV | 1.69 mV | ff_105C_1v98 |
+| Row | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| Driver on-resistance, share of the 2R leg | at most 0.15% at tt | 0.099% | tt_27C_1v80 | extracted array |
+| Major carry of the ladders alone, no mismatch | 0.85 to 1.15 LSB | 0.981 LSB | ff_105C_1v98 | extracted array |
+| Ladder current at the worst code | at most 460 uA at tt | 455.6 uA | tt_27C_1v80 | extracted array |
+| Area of the drawn array | at most 0.15 mm2 | 0.126 mm2 | layout | layout |
+| Comparator, wrong decisions at 0.3 mV | 0 | 0 | every corner | schematic |
+| Comparator decision time at 0.3 mV | at most 20 ns | 1.92 ns | ss_n40C_1v62 | schematic |
+| Amplifier DC gain at codes 0 and 1023 | at least 57 dB | 63.4 dB | ff_105C_1v98 | extracted array |
+| Buffer CMFB control node from the nearer rail | at least 0.2 V | 0.303 V | ff_105C_1v98 | extracted array |
+| Buffer current sources, smallest Vds - Vdsat | at least 0.1 V | 0.110 V | ss_n40C_1v62 | extracted array |
+| Buffer output common-mode error at codes 0, 512 and 1023 | at most 10 mV | 1.45 mV | ff_105C_1v98 | extracted array |
+| Buffer quiescent current | at most 0.65 mA at tt | 0.591 mA | tt_27C_1v80 | extracted array |
+| Trim span, half the range of 64 codes | at least 20 mV | 21.7 mV | ss_n40C_1v62 | extracted array |
+| Largest trim step | at most 1.75 mV | 1.67 mV | ff_105C_1v98 | extracted array |
 
-Budgets of the architecture that are not yet held are listed on `signoff/pending` too. The stability bench of the same run reads the buffer's midscale gain as 60.9 dB at ff_105C_1v98 and 105 C (budget 66 dB) and its loop bandwidth as 13.8 MHz at ss_n40C_1v62 and -40 C (budget 15 MHz). A plain deck of the trim DAC, recorded in its design note, reads 22.6 uA at tt (budget 20 uA). The design notes in `doc/notes/` give each block's derivation, its failures with their cause and fix, and the runs behind its figures.
+The array passes DRC in KLayout's deck and Magic's rules and matches its schematic in LVS. The stability bench of the same run reads the buffer's midscale gain as 68.4 dB at its lowest (ff_105C_1v98, 105 C, budget 66 dB) and its loop bandwidth as 15.5 MHz at its lowest (ss_n40C_1v62, -40 C, budget 15 MHz). The crossings of the specification's ranges are recorded in `doc/crossings.md`, where the buffer misses its 0.1 V source margin at two of them. Budgets of the architecture that are not yet held are listed on `signoff/pending`. The design notes in `doc/notes/` give each block's derivation, its failures with their cause and fix, and the runs behind its figures, and `doc/calibration.md` gives the calibration sequence.
 
 ## Use
 
@@ -75,7 +78,7 @@ Pass the tests:
 
     make test
 
-Both commands install the Python packages that they need (numpy, scipy, pytest, matplotlib) with pip. `make signoff` runs `signoff run` on every configuration in `signoff/`, and `.ci/run` does all of the above in CI.
+Both commands install the Python packages that they need (numpy, scipy, pytest, matplotlib) with pip. `make layout` draws the ladder array into `build/gds/ladder_array.gds`, `make signoff` draws it and runs `signoff run` on every configuration in `signoff/`, and `.ci/run` does all of the above in CI. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI.
 
 ## Ports
 
@@ -102,4 +105,6 @@ The ideal output is OUTP - OUTM = (4/3) VDD (N - 511.5)/1024, so one LSB is 2.34
 | `ascr2r/` | Measurements (INL, DNL, endpoint error, settling) and the whole-circuit bench's code schedule |
 | `signoff/` | Locked limits, the project's configuration and the list of open items |
 | `tests/` | pytest cases of the measurements, and the planted faults (`tests/faults/`, each a patch applied to a copy) |
-| `doc/` | Design review, design notes and CI time |
+| `layout/` | The ladder array's layout script (klayout.db) and the script that plots it |
+| `crossings/` | The crossings configuration, its run script and its table |
+| `doc/` | Design review, design notes, calibration sequence, crossings and CI time |

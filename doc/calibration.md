@@ -16,19 +16,19 @@ The sequencer must follow this table. Each step begins with an edge that sets th
 |---|---|---|---|---|---|---|---|
 | 0 | 512 | 0 | 1 | 32 (S = 16) | nothing used | none | outputs settle |
 | 1 | 512 | 0 | 1 | 32 (S = 16, bit 4 trial) | COMP | d = COMP | bit 4 of T1 = 1 if d = 0 |
-| 2 | 512 | 0 | 1 | 2 (T1 so far + 8) | COMP | d = COMP | bit 3 of T1 = 1 if d = 0 |
-| 3 | 512 | 0 | 1 | 2 (T1 so far + 4) | COMP | d = COMP | bit 2 of T1 = 1 if d = 0 |
-| 4 | 512 | 0 | 1 | 2 (T1 so far + 2) | COMP | d = COMP | bit 1 of T1 = 1 if d = 0 |
-| 5 | 512 | 0 | 1 | 2 (T1 so far + 1) | COMP | d = COMP | bit 0 of T1 = 1 if d = 0, T1 done |
+| 2 | 512 | 0 | 1 | 2 x (T1 so far + 8) | COMP | d = COMP | bit 3 of T1 = 1 if d = 0 |
+| 3 | 512 | 0 | 1 | 2 x (T1 so far + 4) | COMP | d = COMP | bit 2 of T1 = 1 if d = 0 |
+| 4 | 512 | 0 | 1 | 2 x (T1 so far + 2) | COMP | d = COMP | bit 1 of T1 = 1 if d = 0 |
+| 5 | 512 | 0 | 1 | 2 x (T1 so far + 1) | COMP | d = COMP | bit 0 of T1 = 1 if d = 0, T1 done |
 | 6 | 511 | 1 | 1 | 32 (S = 16) | nothing used | none | outputs settle |
 | 7 | 511 | 1 | 1 | 32 (S = 16, bit 4 trial) | COMP | d = COMP XOR SWAP | bit 4 of T2 = 1 if d = 0 |
-| 8 | 511 | 1 | 1 | 2 (T2 so far + 8) | COMP | d = COMP XOR SWAP | bit 3 of T2 = 1 if d = 0 |
-| 9 | 511 | 1 | 1 | 2 (T2 so far + 4) | COMP | d = COMP XOR SWAP | bit 2 of T2 = 1 if d = 0 |
-| 10 | 511 | 1 | 1 | 2 (T2 so far + 2) | COMP | d = COMP XOR SWAP | bit 1 of T2 = 1 if d = 0 |
-| 11 | 511 | 1 | 1 | 2 (T2 so far + 1) | COMP | d = COMP XOR SWAP | bit 0 of T2 = 1 if d = 0, T2 done |
+| 8 | 511 | 1 | 1 | 2 x (T2 so far + 8) | COMP | d = COMP XOR SWAP | bit 3 of T2 = 1 if d = 0 |
+| 9 | 511 | 1 | 1 | 2 x (T2 so far + 4) | COMP | d = COMP XOR SWAP | bit 2 of T2 = 1 if d = 0 |
+| 10 | 511 | 1 | 1 | 2 x (T2 so far + 2) | COMP | d = COMP XOR SWAP | bit 1 of T2 = 1 if d = 0 |
+| 11 | 511 | 1 | 1 | 2 x (T2 so far + 1) | COMP | d = COMP XOR SWAP | bit 0 of T2 = 1 if d = 0, T2 done |
 | 12 | released | 0 | 0 | T1 + T2 + 1 | nothing | none | DONE raised |
 
-The trim column is in half steps, so "2 (T1 so far + 8)" sets T5 .. T1 to the kept bits of T1 with bit 3 added and T0 low. The whole sequence takes 13 steps, well inside the 64 clocks that the logic is given.
+The trim column is in half steps, so "2 x (T1 so far + 8)" sets T5 .. T1 to the kept bits of T1 with bit 3 added and T0 low. The whole sequence takes 13 steps, well inside the 64 clocks that the logic is given.
 
 ## Testbench
 
@@ -57,44 +57,47 @@ You can run it with:
 
     signoff sim signoff/ascr2r.toml calibration --corner tt_27C_1v80 --samples 3
 
-A run takes 31 to 43 s at tt_27C_1v80, about 43 s at ss_n40C_1v62 and about 27 s at ff_105C_1v98 with one core. The bench reads no measure that can fail, so it needs no `may_fail` entry.
+Every operating point of the bench is reached by ngspice's transient fallback with a supply ramp, because Newton's stepping methods fail at codes 511 and 512. A run took 1.7 minutes on average in the CI run of commit 3419d59, with one core and the extracted array. The bench reads no measure that can fail, so it needs no `may_fail` entry.
 
 ## Results
 
-All runs are `signoff sim` of the calibration bench on the schematic netlists with mismatch, one sample per seed.
-
-Bench calibration, tt_27C_1v80, 10 samples:
-
-| Sample | offset_untrimmed_mv | search_512 | search_511 | trim_loaded | offset_trimmed_mv | error_mv |
-|---|---|---|---|---|---|---|
-| 1 | 1.318 | 14 | 16 | 31 | 0.500 | 0.898 |
-| 2 | 5.626 | 12 | 10 | 23 | -0.352 | 0.736 |
-| 3 | -1.346 | 16 | 17 | 34 | 0.145 | 0.147 |
-| 4 | -8.518 | 20 | 21 | 42 | -0.785 | 1.221 |
-| 5 | -0.138 | 15 | 16 | 32 | -0.138 | 0.195 |
-| 6 | 7.083 | 10 | 13 | 24 | 1.205 | 1.477 |
-| 7 | 4.785 | 11 | 13 | 25 | -0.264 | 0.364 |
-| 8 | -5.627 | 20 | 20 | 41 | 0.817 | 0.821 |
-| 9 | -2.629 | 16 | 16 | 33 | -1.972 | 2.073 |
-| 10 | 3.899 | 12 | 12 | 25 | -1.467 | 1.645 |
-
-Sample 9 misses the specification's 2.0 mV. Its search at code 512 flips between -1.52 and -0.22 mV and its search at code 511 between -3.66 and -2.36 mV, so the comparator's threshold does not change sign with SWAP and about -2 mV of it is left in the midpoint. The cause is described under Known limits.
-
-The searches follow the sign of the offset. Negative untrimmed offsets (samples 3, 4, 8 and 9) load codes above 32 and positive ones (samples 1, 2, 6, 7 and 10) load codes below 32.
-
-Bench calibration, ss_n40C_1v62 and ff_105C_1v98, 3 samples each:
+The figures below come from the calibration bench in the CI run of commit 3419d59 (`signoff run signoff/ascr2r.toml`, ten mismatch samples at each corner, the ladder array from its extraction and every other block from its schematic).
 
 | Corner | Sample | offset_untrimmed_mv | search_512 | search_511 | trim_loaded | offset_trimmed_mv | error_mv |
 |---|---|---|---|---|---|---|---|
-| ss_n40C_1v62 | 1 | 1.764 | 12 | 17 | 30 | 0.254 | 0.625 |
-| ss_n40C_1v62 | 2 | 5.664 | 13 | 7 | 21 | -1.030 | 1.406 |
-| ss_n40C_1v62 | 3 | -1.665 | 18 | 16 | 35 | 0.378 | 0.392 |
-| ff_105C_1v98 | 1 | 1.165 | 14 | 15 | 30 | -0.571 | 1.032 |
-| ff_105C_1v98 | 2 | 5.901 | 13 | 11 | 25 | 0.398 | 0.867 |
-| ff_105C_1v98 | 3 | -1.165 | 16 | 17 | 34 | 0.507 | 0.534 |
+| tt_27C_1v80 | 1 | 6.00 | 11 | 12 | 24 | -0.13 | 0.32 |
+| tt_27C_1v80 | 2 | -1.51 | 17 | 16 | 34 | 0.05 | 0.36 |
+| tt_27C_1v80 | 3 | -3.29 | 17 | 18 | 36 | -0.62 | 0.72 |
+| tt_27C_1v80 | 4 | -0.31 | 15 | 16 | 32 | -0.31 | 0.56 |
+| tt_27C_1v80 | 5 | -2.43 | 16 | 18 | 35 | -0.11 | 0.22 |
+| tt_27C_1v80 | 6 | 1.57 | 14 | 15 | 30 | -0.13 | 0.49 |
+| tt_27C_1v80 | 7 | 3.04 | 13 | 14 | 28 | -0.04 | 0.15 |
+| tt_27C_1v80 | 8 | -4.42 | 20 | 16 | 37 | -0.47 | 0.51 |
+| tt_27C_1v80 | 9 | -4.27 | 19 | 18 | 38 | 0.39 | 0.52 |
+| tt_27C_1v80 | 10 | -4.56 | 17 | 20 | 38 | -0.05 | 0.66 |
+| ss_n40C_1v62 | 1 | 5.52 | 11 | 11 | 23 | -0.82 | 0.99 |
+| ss_n40C_1v62 | 2 | -2.01 | 17 | 15 | 33 | -1.29 | 1.58 |
+| ss_n40C_1v62 | 3 | -4.03 | 18 | 18 | 37 | -1.10 | 1.21 |
+| ss_n40C_1v62 | 4 | 0.79 | 14 | 16 | 31 | 0.07 | 0.31 |
+| ss_n40C_1v62 | 5 | -2.99 | 16 | 20 | 37 | 0.59 | 0.67 |
+| ss_n40C_1v62 | 6 | 1.92 | 15 | 14 | 30 | 0.28 | 0.59 |
+| ss_n40C_1v62 | 7 | 3.07 | 13 | 14 | 28 | 0.23 | 0.35 |
+| ss_n40C_1v62 | 8 | -5.79 | 22 | 17 | 40 | 0.13 | 0.19 |
+| ss_n40C_1v62 | 9 | -3.54 | 19 | 17 | 37 | 0.11 | 0.25 |
+| ss_n40C_1v62 | 10 | -4.22 | 17 | 21 | 39 | 0.60 | 1.13 |
+| ff_105C_1v98 | 1 | 6.35 | 11 | 12 | 24 | -0.41 | 0.61 |
+| ff_105C_1v98 | 2 | -1.10 | 17 | 15 | 33 | -0.24 | 0.61 |
+| ff_105C_1v98 | 3 | -3.09 | 16 | 18 | 35 | -0.78 | 0.91 |
+| ff_105C_1v98 | 4 | -1.13 | 15 | 17 | 33 | -0.28 | 0.57 |
+| ff_105C_1v98 | 5 | -1.93 | 16 | 18 | 35 | 0.65 | 0.73 |
+| ff_105C_1v98 | 6 | 1.53 | 14 | 15 | 30 | -0.30 | 0.67 |
+| ff_105C_1v98 | 7 | 2.93 | 13 | 14 | 28 | -0.48 | 0.62 |
+| ff_105C_1v98 | 8 | -3.87 | 20 | 16 | 37 | 0.48 | 0.55 |
+| ff_105C_1v98 | 9 | -4.85 | 19 | 18 | 38 | 0.27 | 0.44 |
+| ff_105C_1v98 | 10 | -4.71 | 17 | 20 | 38 | 0.30 | 0.94 |
 
-Every sample holds the 2.0 mV limit at both corners, and both signs of untrimmed offset appear at each corner.
+Every sample holds the specification's 2.0 mV, the worst being 1.58 mV at ss_n40C_1v62. Both signs of untrimmed offset appear at every corner, and the searches follow the sign: negative offsets load codes above 32 and positive ones codes below 32.
 
-## Known limits
+## Residual offset of the comparator
 
-The comparator's offset is only partly cancelled by SWAP. At the strobe the input pair draws its gate charge through the input switches, and the straight and the crossed switches are different devices whose on-resistances do not match. The resulting offset belongs to the switch pair in use and keeps its sign in the external frame, so the midpoint keeps half of the difference. In a plain deck of the comparator alone with the bench's 1 kOhm and 5 pF source (not committed), seeds 1 to 6 left 1.09, 0.61, -0.97, 0.36, 0.37 and 1.21 mV in the midpoint. Input switches four times as wide (w=16) left 0.12 and 0.24 mV for seeds 1 and 6. In a plain ngspice copy of one sample's deck of this bench, the same change took the trimmed midpoint from 1.39 mV to -0.09 mV and error_mv from 1.69 to 0.40 mV. The error budget of half a step, half the carry's distance from 1 LSB and 0.3 mV holds only once this term is small.
+The straight and the crossed input switches of the comparator are different devices. At the strobe the input pair draws its gate charge through the pair of switches that is closed, and the mismatch of their on-resistance gives an offset that keeps its sign in the outputs' frame when SWAP changes, so half of its difference stays in the midpoint. With switches of w=4 one sample of ten at tt_27C_1v80 ended at 2.07 mV. The switches are now w=16, which in two draws of a plain deck of the comparator alone took the term from 1.09 and 1.21 mV to 0.12 and 0.24 mV. The remaining term is still the largest part of the residual at ss_n40C_1v62, where sample 2 keeps -1.29 mV after trim against a half step of 0.69 mV.

@@ -81,31 +81,33 @@ The smaller Miller capacitors and the wider cascodes took the CMFB margin at ff 
 
 ## Results
 
-All runs are on the schematic netlists, with the trim DAC in the tree at midscale. The bench figures come from `signoff sim BENCH --corner CORNER` on a configuration that includes signoff/ascr2r.toml unchanged, each with the corner of its column, and settling at the temperatures named.
+The figures below come from the CI run of commit 3419d59 (`signoff run signoff/ascr2r.toml`), with the trim DAC in the tree at midscale, the ladder array from its extraction and every other block from its schematic.
 
 | Figure | Limit | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 |
 |---|---|---|---|---|
-| buffer_op.cmfb_headroom_v | at least 0.2 V | 0.479 | 0.653 | 0.303 |
-| buffer_op.source_margin_v | at least 0.1 V | 0.143 | 0.109 | 0.135 |
+| buffer_op.cmfb_headroom_v | at least 0.2 V | 0.478 | 0.653 | 0.303 |
+| buffer_op.source_margin_v | at least 0.1 V | 0.143 | 0.110 | 0.136 |
 | buffer_op.cascode_margin_v | | 0.197 | 0.334 | 0.028 |
-| buffer_op.common_mode_error_mv | at most 10 mV | 0.06 | 0.49 | 1.20 |
+| buffer_op.common_mode_error_mv | at most 10 mV | 0.13 | 0.45 | 1.45 |
 | buffer_op.quiescent_ma | at most 0.65 mA at tt | 0.591 | 0.322 | 1.011 |
-| fullscale.error_pct | within 1% | -0.065 | -0.083 | -0.121 |
-| settle.time_ns at -40 C and 105 C | at most 150 ns | | 101.9, 66.4 | 48.7, 49.8 |
-| dac.max_error_lsb | at most 1 LSB | 0.0063 | | |
-| dac.supply_ma | at most 1.4 mA (budget) | 0.960 | | |
+| fullscale.error_pct | within 1% | -0.067 | -0.084 | -0.125 |
+| settle.time_ns at -40 C and 105 C | at most 150 ns | 65.4, 65.3 | 101.4, 73.3 | 50.6, 51.6 |
+| dac.max_error_lsb | at most 1 LSB | 0.0056 | 0.0413 | 0.022 |
+| dac.supply_ma | at most 1.4 mA at tt (budget) | 0.963 | 0.627 | 1.494 |
 
-The loop gains come from the stability bench (Tian's method at codes 0, 512 and 1023), which runs each corner at -40 C and 105 C as well as at its own temperature. The loop bandwidth is the differential loop's crossover, 3/7 of the amplifier's GBW. The runs at ss 105 C and ff -40 C fall inside the ranges of this table.
+The loop gains come from the stability bench (Tian's method at codes 0, 512 and 1023), which runs each corner at -40 C and 105 C as well as at its own temperature. The loop bandwidth is the differential loop's crossover, 3/7 of the amplifier's GBW.
 
-| Figure | Target | tt 27 C | tt -40 C | tt 105 C | ss -40 C, 1.62 V | ff 105 C, 1.98 V |
-|---|---|---|---|---|---|---|
-| Differential phase margin | 60 deg | 71.0 | 69.2 | 72.4 | 67.0 | 70.3 |
-| CMFB phase margin | 60 deg | 64.2 | 64.5 | 63.8 | 63.6 | 60.8 |
-| Loop bandwidth, code 512 | 15 MHz | 21.7 | 21.9 | 21.7 | 15.6 | 27.9 |
-| DC gain, code 512 | 66 dB | 73.1 | 73.5 | 71.2 | 69.3 | 68.7 |
-| DC gain, codes 0 and 1023 | 57 dB | 71.1 | 74.5 | 66.5 | 73.0 | 63.7 |
+| Figure | Target | tt 27 C | tt -40 C | tt 105 C | ss -40 C, 1.62 V | ss 105 C, 1.62 V | ff -40 C, 1.98 V | ff 105 C, 1.98 V |
+|---|---|---|---|---|---|---|---|---|
+| Differential phase margin | 60 deg | 70.6 | 68.8 | 72.0 | 66.5 | 72.4 | 68.7 | 69.9 |
+| CMFB phase margin | 60 deg | 63.4 | 64.5 | 62.6 | 64.9 | 64.9 | 62.3 | 58.9 |
+| Loop bandwidth, code 512 | 15 MHz | 21.6 | 21.8 | 21.6 | 15.5 | 16.7 | 29.3 | 27.7 |
+| DC gain, code 512 | 66 dB | 72.9 | 73.2 | 70.9 | 69.1 | 69.9 | 75.4 | 68.4 |
+| DC gain, code 0 | 57 dB | 70.8 | 74.2 | 66.3 | 72.8 | 66.1 | 74.3 | 63.4 |
 
-The start-up times below come from a plain transient deck of the analog top built from its blocks (supplies ramped from zero to VDD in 1 us with `uic`, code 512, midscale trim, outputs loaded as in the application, 15 us). Each is the time after the end of the ramp at which the output common mode last leaves 10 mV of VDD/2. They were measured before the cascode gate, the Miller capacitors and XCint changed, and were not run again. The larger XCint slows the integral path by about 1.6 times, so you should run this deck again before you rely on them.
+The CMFB margin of 58.9 deg at ff 105 C is under the 60 deg design target and over the specification's 55 deg. It is listed on `signoff/pending`.
+
+The start-up times below come from a plain transient deck of the analog top built from its blocks (supplies ramped from zero to VDD in 1 us with `uic`, code 512, midscale trim, outputs loaded as in the application, 15 us). Each is the time after the end of the ramp at which the output common mode last leaves 10 mV of VDD/2. They were measured before the cascode gate, the Miller capacitors and XCint changed, and were not run again. The larger XCint slows the integral path by about 1.6 times, so you should run this deck again before you rely on them. That deck is not committed. The committed check of start-up is the whole-circuit bench, which ramps the supplies from zero at every corner and then converts within the limits above.
 
 | Corner | tt 27 C | tt -40 C | tt 105 C | ss -40 C, 1.62 V | ff 105 C, 1.98 V |
 |---|---|---|---|---|---|
