@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup build test typical signoff stimulus crossings clean
+.PHONY: setup build test typical signoff stimulus crossings layout layout-png clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -34,7 +34,6 @@ signoff: setup build layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # Draw the ladder array
-.PHONY: layout layout-png
 layout:
 	mkdir -p build/gds
 	$(PYTHON) layout/ladder_array.py build/gds/ladder_array.gds

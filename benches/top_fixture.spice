@@ -6,7 +6,6 @@
 .param t5={floor(trim/32)-2*floor(trim/64)} t4={floor(trim/16)-2*floor(trim/32)}
 .param t3={floor(trim/8)-2*floor(trim/16)} t2={floor(trim/4)-2*floor(trim/8)}
 .param t1={floor(trim/2)-2*floor(trim/4)} t0={trim-2*floor(trim/2)}
-.param swap=0 connect=0 comp_clk=0
 
 * supplies
 Vdda vdda 0 {vdd}
@@ -33,9 +32,9 @@ Rt3 t3s tr3 50
 Rt2 t2s tr2 50
 Rt1 t1s tr1 50
 Rt0 t0s tr0 50
-Vswap swap 0 {vdd*swap}
-Vconnect connect 0 {vdd*connect}
-Vcompclk compclk 0 {vdd*comp_clk}
+Vswap swap 0 0
+Vconnect connect 0 0
+Vcompclk compclk 0 0
 
 * comparator output into a logic input
 Xcompin comp 0 0 vddd vddd comp_in sky130_fd_sc_hd__buf_2

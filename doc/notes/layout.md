@@ -63,7 +63,7 @@ The full-scale error is the same on the schematic (-0.0674 % at tt_27C_1v80) bec
 
 **Merged vias on the VSSA track.** The stubs of dummy and Rs heads placed via1 pairs onto the VSSA track, where the tap's own via1 row already was, and some of them merged (via.1a_b, via.2). The VSSA stubs now end on the tap's metal1 strip without vias.
 
-**Area row without a bench.** The spec check refuses a configuration whose rows no bench measures, so the configuration also holds the reference-current row of the ladder bench. That bench first swept all 1024 codes, which took 272 s on the extracted array. It now solves only codes 0, 341, 511, 512, 682 and 1023 and runs in about 10 s.
+**Area row without a bench.** The spec check refuses a configuration whose rows no bench measures, so the configuration also holds the reference-current row of the ladder bench. That bench first swept all 1024 codes, which took 272 s on the extracted array. It now solves only codes 0, 341, 511, 512, 682 and 1023 and runs in about 10 s. Its first six-code version left the unsolved codes of its current vector at the values that `vector(1024)` fills in (0 to 1023), so the largest current read 1.02e9 uA. The vectors now start at zero.
 
 **Ideal capacitors in the schematic.** LVS refused CWP and CWM, the 50 fF routing estimates on INP and INM. They were removed from circuits/ladder_array.spice, since the extracted wiring now stands for them.
 
