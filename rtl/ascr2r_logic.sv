@@ -16,39 +16,111 @@ module ascr2r_logic (
     output logic       done
 );
 
-  localparam logic [9:0] MIDSCALE_CODE = 10'd512;
+  localparam logic [9:0] CODE_ABOVE = 10'd512;
+  localparam logic [9:0] CODE_BELOW = 10'd511;
   localparam logic [5:0] MIDSCALE_TRIM = 6'd32;
+  localparam logic [4:0] FIRST_TRIAL = 5'b10000;
 
-  // Hold midscale until done
+  typedef enum logic [2:0] {
+    START,
+    SETTLE,
+    STROBE,
+    DECIDE,
+    FINISHED
+  } state_t;
+
+  state_t state;
+  logic [4:0] trial;
+  logic [2:0] bit_index;
+  logic [4:0] first_result;
+  logic second_search;
+
+  // Decide and search
+  // The comparator reads OUTP above OUTM as 1 when the inputs are straight, and as 0 when
+  // SWAP exchanges them, so the decision is COMP XOR SWAP in both searches.
+  logic decision;
+  logic [4:0] kept;
+  assign decision = comp ^ swap;
+  assign kept = decision ? (trial & ~(5'd1 << bit_index)) : trial;
+
+  // Force the midscale codes until done
+  // Code 511 goes out on the edge that exchanges the comparator inputs.
+  logic starting_second;
   logic [9:0] next_code;
-  assign next_code = done ? code : MIDSCALE_CODE;
+  assign starting_second = (state == DECIDE) && (bit_index == 3'd0) && !second_search;
+  always_comb begin
+    if (done) next_code = code;
+    else if (second_search || starting_second) next_code = CODE_BELOW;
+    else next_code = CODE_ABOVE;
+  end
 
   // Register D and DN on the same edge
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      d  <= MIDSCALE_CODE;
-      dn <= ~MIDSCALE_CODE;
+      d  <= CODE_ABOVE;
+      dn <= ~CODE_ABOVE;
     end else begin
       d  <= next_code;
       dn <= ~next_code;
     end
   end
 
-  // Trim and comparator controls
-  // The search that drives these is not built yet, so the trim stays at midscale and the switches stay open.
+  // Run the two searches and load the midpoint
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      trim     <= MIDSCALE_TRIM;
-      swap     <= 1'b0;
-      connect  <= 1'b0;
-      comp_clk <= 1'b0;
-      done     <= 1'b0;
+      state         <= START;
+      trial         <= FIRST_TRIAL;
+      bit_index     <= 3'd4;
+      first_result  <= 5'd0;
+      second_search <= 1'b0;
+      trim          <= MIDSCALE_TRIM;
+      swap          <= 1'b0;
+      connect       <= 1'b0;
+      comp_clk      <= 1'b0;
+      done          <= 1'b0;
     end else begin
-      trim     <= MIDSCALE_TRIM;
-      swap     <= 1'b0;
-      connect  <= 1'b0;
-      comp_clk <= 1'b0;
-      done     <= 1'b1;
+      case (state)
+        START: begin
+          connect <= 1'b1;
+          trial   <= FIRST_TRIAL;
+          trim    <= {FIRST_TRIAL, 1'b0};
+          state   <= SETTLE;
+        end
+
+        SETTLE: state <= STROBE;
+
+        STROBE: begin
+          comp_clk <= 1'b1;
+          state    <= DECIDE;
+        end
+
+        DECIDE: begin
+          comp_clk <= 1'b0;
+          if (bit_index != 3'd0) begin
+            trial     <= kept | (5'd1 << (bit_index - 3'd1));
+            trim      <= {kept | (5'd1 << (bit_index - 3'd1)), 1'b0};
+            bit_index <= bit_index - 3'd1;
+            state     <= STROBE;
+          end else if (!second_search) begin
+            first_result  <= kept;
+            second_search <= 1'b1;
+            swap          <= 1'b1;
+            trial         <= FIRST_TRIAL;
+            trim          <= {FIRST_TRIAL, 1'b0};
+            bit_index     <= 3'd4;
+            state         <= SETTLE;
+          end else begin
+            trim          <= {1'b0, first_result} + {1'b0, kept} + 6'd1;
+            second_search <= 1'b0;
+            swap          <= 1'b0;
+            connect       <= 1'b0;
+            done          <= 1'b1;
+            state         <= FINISHED;
+          end
+        end
+
+        default: state <= FINISHED;
+      endcase
     end
   end
 
