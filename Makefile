@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup build test typical signoff stimulus crossings layout layout-png clean
+.PHONY: setup build test typical signoff stimulus crossings mismatch layout layout-png clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -29,6 +29,13 @@ typical: setup build
 # Run each block's shortest bench at the crossings, outside CI
 crossings: setup
 	bash crossings/run.sh
+
+# Run the long mismatch sweep at the typical corner, outside CI, and tabulate it
+MISMATCH_ROWS := major_carry midscale_offset_untrimmed midscale_offset_calibrated inl model_agreement
+mismatch: setup build layout
+	signoff sim signoff/ascr2r.toml carry calibration model --corner tt_27C_1v80 --samples 100 --out build/mismatch
+	$(PYTHON) -m ascr2r.mismatch doc/mismatch.md --values build/mismatch/spec/values.csv \
+		--rows $(MISMATCH_ROWS) --command "make mismatch"
 
 signoff: setup build layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done

@@ -1,0 +1,90 @@
+"""Three-sigma table of a mismatch sweep"""
+
+import pytest
+
+from ascr2r import mismatch
+from ascr2r.measure import BadRecord
+
+CONFIG = """
+[[spec]]
+name = "carry"
+figure = "carry.step_lsb"
+min = 0.25
+max = 1.75
+unit = "LSB"
+
+[[spec]]
+name = "error"
+figure = "calibration.error_mv"
+max = 2.0
+unit = "mV"
+"""
+
+
+def write_values(tmp_path, lines):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
+    return path
+
+
+def test_known_samples_give_their_mean_sigma_and_misses():
+    values = [0.2, 1.0, 1.0, 1.8]
+    result = mismatch.statistics(values, {"min": 0.25, "max": 1.75})
+    assert result["mean"] == pytest.approx(1.0)
+    assert result["sigma"] == pytest.approx((1.28 / 3) ** 0.5)
+    assert result["high"] == pytest.approx(1.0 + 3 * (1.28 / 3) ** 0.5)
+    assert result["misses"] == 2
+
+
+@pytest.mark.parametrize("values", [[0.5, 1.9, 1.2], [1.2, 1.9, 0.5]])
+def test_worst_against_a_maximum_in_both_orders(values):
+    assert mismatch.statistics(values, {"max": 2.0})["worst"] == 1.9
+
+
+@pytest.mark.parametrize("values", [[0.9, 0.3, 1.6], [1.6, 0.3, 0.9]])
+def test_worst_inside_a_band_in_both_orders(values):
+    assert mismatch.statistics(values, {"min": 0.25, "max": 1.75})["worst"] == 0.3
+
+
+def test_table_reads_samples_by_row(tmp_path):
+    config = tmp_path / "limits.toml"
+    config.write_text(CONFIG)
+    values = write_values(
+        tmp_path,
+        [
+            "carry,tt_27C_1v80 sample 1,0.9,LSB,extracted",
+            "carry,tt_27C_1v80 sample 2,1.1,LSB,extracted",
+            "error,tt_27C_1v80 sample 1,2.5,mV,schematic",
+            "error,tt_27C_1v80 sample 2,0.5,mV,schematic",
+        ],
+    )
+    text = mismatch.table(values, config, ["carry", "error"], "signoff sim")
+    assert "| carry | LSB | 2 | 1 |" in text
+    assert "| error | mV | 2 | 1.5 |" in text
+    assert text.rstrip().endswith("| at most 2 | 1 |")
+
+
+@pytest.mark.parametrize(
+    "line",
+    [
+        "carry,tt_27C_1v80 sample 1,abc,LSB,extracted",
+        "carry,tt_27C_1v80 sample 1,nan,LSB,extracted",
+        "carry,tt_27C_1v80,1.0,LSB,extracted",
+    ],
+)
+def test_garbled_values_fail(tmp_path, line):
+    with pytest.raises(BadRecord):
+        mismatch.read_samples(write_values(tmp_path, [line]), ["carry"])
+
+
+def test_missing_row_fails(tmp_path):
+    values = write_values(tmp_path, ["error,tt_27C_1v80 sample 1,0.5,mV,schematic"])
+    with pytest.raises(BadRecord):
+        mismatch.read_samples(values, ["carry"])
+
+
+def test_truncated_file_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,wh")
+    with pytest.raises(BadRecord):
+        mismatch.read_samples(path, ["carry"])
