@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup build test typical signoff stimulus crossings mismatch layout layout-png clean
+.PHONY: setup build test typical signoff stimulus crossings mismatch logic flow layout layout-png clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -25,6 +25,14 @@ test: setup
 # Run the whole DAC at the typical corner and print its figures
 typical: setup build
 	signoff sim signoff/ascr2r.toml dac --corner tt_27C_1v80
+
+# Run the calibration logic's testbench
+logic:
+	bash benches/logic/logic.sh
+
+# Place and route the logic at the slow and fast corners
+flow:
+	bash flow/run.sh
 
 # Run each block's shortest bench at the crossings, outside CI
 crossings: setup
