@@ -1,0 +1,246 @@
+"""ascr2r model bench"""
+
+import argparse
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from . import measure, model, spectrum
+
+# Operating points: the ends, both sides of the major carry and every one-hot code
+CODES = [0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 511, 1023]
+HOLD_NS = 300
+EDGE_NS = 2
+MIDSCALE = 512
+NOISE_FREQUENCY = 1e6
+TRIM = 32
+SIDES = {"p": "inp", "m": "inm"}
+COMMON_MODE_TOLERANCE = 0.05
+
+
+def ladder_nets(side):
+    return ([f"leg{side}{bit}" for bit in range(model.BITS)] + [f"leg{side}t"]
+            + [f"tap{side}{bit}" for bit in range(model.BITS - 1)])
+
+
+def columns():
+    names = ["time"]
+    for side in SIDES:
+        names += ladder_nets(side)
+    return names + ["inp", "inm", "outp", "outm", "vrefh", "iref"]
+
+
+def without_includes(path):
+    return "\n".join(line for line in path.read_text().splitlines() if not line.lower().startswith(".include"))
+
+
+def code_sources():
+    """Code and complement sources stepping through CODES, held HOLD_NS each, through 50 Ohm as in top_codes."""
+    lines = []
+    for bit in range(model.BITS):
+        for name, node, invert in (("Vd", "d", False), ("Vn", "n", True)):
+            levels = [((code >> bit) & 1) ^ invert for code in CODES]
+            points = [f"0 {{vdd*{levels[0]}}}"]
+            for index in range(1, len(levels)):
+                edge = index * HOLD_NS
+                points.append(f"{edge}n {{vdd*{levels[index - 1]}}}")
+                points.append(f"{edge + EDGE_NS}n {{vdd*{levels[index]}}}")
+            lines.append(f"{name}{bit} {node}{bit}s 0 pwl({' '.join(points)})")
+    for bit in range(model.BITS):
+        lines.append(f"Rd{bit} d{bit}s d{bit} 50")
+        lines.append(f"Rn{bit} n{bit}s dn{bit} 50")
+    return "\n".join(lines)
+
+
+def header_reltol(header):
+    """The reltol that the header sets, or ngspice's default."""
+    found = re.findall(r"reltol\s*=\s*([0-9.eE+-]+)", pathlib.Path(header).read_text(), flags=re.IGNORECASE)
+    return found[-1] if found else "1e-3"
+
+
+def control(vdd, reltol):
+    nets = {name: f"v(xdut.xlad.{name})" for side in SIDES for name in ladder_nets(side)}
+    nets.update({"inp": "v(xdut.inp)", "inm": "v(xdut.inm)", "outp": "v(outp)", "outm": "v(outm)",
+                 "vrefh": "v(vrefh)"})
+    stop = len(CODES) * HOLD_NS
+    lines = [".control", "set num_threads=1", "set numdgt=15", "set wr_singlescale", "set wr_vecnames",
+             "save " + " ".join(nets.values()) + " i(vrefh)", ""]
+
+    # step the codes in one transient, so that each point starts from the last
+    # Gear integration is used because trapezoidal ringing leaves false capacitor currents
+    # at the taps, which KCL would read as conductance. Settled points need no tighter reltol.
+    lines += ["* step the codes", "option method=gear reltol=1e-3 trtol=20", f"tran 100n {stop}n", ""]
+    lines += [f"let {name} = {probe}" for name, probe in nets.items()]
+    lines += ["let iref = -i(vrefh)", "wrdata points.txt " + " ".join(columns()[1:]), "delete all", ""]
+
+    # closed-loop response from the reference at code 0, the sources' value at time 0
+    # At midscale both ladders hold half of VREFH, so the reference moves only the common mode.
+    lines += ["* closed-loop response", "alter @vrefh[acmag] = 1", "ac dec 20 10k 100meg",
+              "let response = mag(v(outp) - v(outm))", "wrdata response.txt response", ""]
+
+    # output noise at midscale with every code source held
+    # The header's reltol is restored first, because with the looser one the operating point
+    # at code 512 fails gmin and source stepping and takes the slow transient fallback.
+    lines += ["* output noise at midscale", f"option reltol={reltol}"]
+    for bit in range(model.BITS):
+        level = (MIDSCALE >> bit) & 1
+        lines.append(f"alter @vd{bit}[pwl] = [ 0 {vdd * level:.6g} 1 {vdd * level:.6g} ]")
+        lines.append(f"alter @vn{bit}[pwl] = [ 0 {vdd * (1 - level):.6g} 1 {vdd * (1 - level):.6g} ]")
+    lines += ["noise v(outp, outm) vrefh dec 20 100k 10meg", "setplot noise1",
+              "wrdata density.txt onoise_spectrum", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def deck(root, header, netlist, vdd):
+    parts = [
+        "* ascr2r model parameters from the analog top",
+        f".include {header}",
+        f".include {netlist}",
+        without_includes(root / "circuits" / "ascr2r_analog.spice"),
+        without_includes(root / "benches" / "top_fixture.spice"),
+        f".param trim={TRIM}",
+        "",
+        "* code inputs",
+        code_sources(),
+        "",
+        "* KLU gives wrong noise",
+        ".options sparse",
+        "",
+        control(vdd, header_reltol(header)),
+    ]
+    return "\n".join(parts) + "\n"
+
+
+def simulate(folder, text):
+    path = folder / "model.sp"
+    path.write_text(text)
+    log = folder / "model.log"
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    errors = [line for line in log.read_text().splitlines() if line.lower().lstrip().startswith("error")]
+    if result.returncode != 0 or errors:
+        for line in errors[:5]:
+            print(f"ngspice: {line}", file=sys.stderr)
+        raise SystemExit(f"the simulation failed (ngspice exit {result.returncode}), see {log}")
+
+
+def operating_points(folder):
+    """Node voltages at the end of every code's hold."""
+    table = measure.read_table(folder / "points.txt", columns())
+    time = measure.check_time(table["time"])
+    points = {name: [] for name in table}
+    for index in range(len(CODES)):
+        instant = (index + 1) * HOLD_NS * 1e-9
+        nearest = int(np.argmin(np.abs(time - instant)))
+        if abs(time[nearest] - instant) > 1e-12:
+            raise measure.BadRecord(f"no time point at the end of code {CODES[index]}'s hold")
+        for name in table:
+            points[name].append(table[name][nearest])
+    return {name: np.array(values) for name, values in points.items()}
+
+
+def side_voltages(points, side):
+    legs = np.column_stack([points[f"leg{side}{bit}"] for bit in range(model.BITS)])
+    taps = np.column_stack([points[f"tap{side}{bit}"] for bit in range(model.BITS - 1)])
+    summing = points[SIDES[side]]
+    output = points["outm" if side == "p" else "outp"]
+    return legs, points[f"leg{side}t"], taps, summing, output
+
+
+def build(points, bandwidth, density):
+    """The model from the operating points, the closed-loop bandwidth and the noise density."""
+    vrefh = float(np.mean(points["vrefh"]))
+    found, currents = {}, []
+    for side in SIDES:
+        legs, terminal, taps, summing, output = side_voltages(points, side)
+        conductances = model.ladder_conductances(legs, terminal, taps, summing, output)
+
+        # read each leg's state from its node, so that the model follows the wiring
+        high = legs > vrefh / 2
+        current = np.sum(np.where(high, model.leg_currents(conductances, legs, taps, summing), 0), axis=1)
+        found[side] = (conductances, high, legs, terminal, taps, summing)
+        currents.append(current)
+
+    # scale both ladders by the reference current
+    scale, *_ = np.linalg.lstsq(np.column_stack(currents), points["iref"], rcond=None)
+    ladders = {}
+    for (side, (conductances, high, legs, terminal, taps, summing)), factor in zip(found.items(), scale):
+        scaled = {name: value * factor for name, value in conductances.items() if name != "singular"}
+        on_high, on_low, terminal_on = model.on_resistances(scaled, high, legs, terminal, taps, summing, vrefh, 0.0)
+        bit, inverted = model.wiring(CODES, high)
+        ladders[side] = model.Ladder(leg=scaled["leg"], series=scaled["series"], terminal=scaled["terminal"],
+                                     feedback=scaled["feedback"], shunt=scaled["shunt"], on_high=on_high,
+                                     on_low=on_low, terminal_on=terminal_on, bit=bit, inverted=inverted)
+
+    gain, offset = model.buffer_fit(points["inp"], points["inm"], points["outp"], points["outm"])
+    common_mode = float(np.mean((points["outp"] + points["outm"]) / 2))
+    buffer = model.Buffer(gain=gain, offset=offset, common_mode=common_mode, bandwidth=bandwidth,
+                          noise_density=density)
+    return model.Dac(ladder_p=ladders["p"], ladder_m=ladders["m"], buffer=buffer, vrefh=vrefh)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    arguments = parser.parse_args()
+    root = pathlib.Path.cwd()
+    folder = pathlib.Path(arguments.folder).resolve()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    print(f"simulating the analog top at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}")
+    simulate(folder, deck(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd))
+
+    # read the operating points, the response and the density
+    print("building the model from the operating points")
+    try:
+        points = operating_points(folder)
+        response = measure.read_table(folder / "response.txt", ["frequency", "response"])
+        density = measure.read_table(folder / "density.txt", ["frequency", "onoise_spectrum"])
+        bandwidth = spectrum.corner_frequency(response["frequency"], response["response"])
+        noise = spectrum.density_at(density["frequency"], density["onoise_spectrum"], NOISE_FREQUENCY)
+        dac = build(points, bandwidth, noise)
+    except measure.BadRecord as error:
+        raise SystemExit(f"the simulation's records are unusable: {error}") from None
+
+    # take the model's figures
+    inl, dnl = model.linearity(dac)
+    vd = dict(zip(CODES, points["outp"] - points["outm"]))
+    lsb = (vd[1023] - vd[0]) / measure.FULL_SCALE_CODE
+    modelled = model.transfer(dac, [511, 512])
+    carry_model = (modelled[1] - modelled[0]) / lsb
+    carry_transistor = (vd[512] - vd[511]) / lsb
+    record = model.tone(dac)
+    sfdr = spectrum.sfdr_dbc(record, model.TONE_CYCLES)
+
+    figures = {
+        "inl_lsb": inl,
+        "dnl_lsb": dnl,
+        "carry_model_lsb": carry_model,
+        "carry_transistor_lsb": carry_transistor,
+        "carry_difference_lsb": abs(carry_model - carry_transistor),
+        "sfdr_dbc": sfdr,
+        "gain": dac.buffer.gain,
+        "offset_mv": 1e3 * dac.buffer.offset,
+        "bandwidth_mhz": 1e-6 * bandwidth,
+        "noise_nv_rthz": 1e9 * noise,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    # refuse a circuit whose span or common mode is wrong
+    fault = measure.span_fault(vd[1023] - vd[0], 4 / 3 * measure.FULL_SCALE_CODE / measure.CODES * vdd)
+    index = CODES.index(MIDSCALE)
+    common_mode = (points["outp"][index] + points["outm"][index]) / 2 - vdd / 2
+    if not fault and abs(common_mode) > COMMON_MODE_TOLERANCE:
+        fault = f"the output common mode at code 512 is {1e3 * common_mode:.1f} mV from VDD/2"
+    if fault:
+        print(f"Error: refused, {fault}")
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
