@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup build test typical signoff stimulus crossings mismatch logic flow layout layout-png clean
+.PHONY: setup build test typical signoff stimulus crossings mismatch plots logic flow layout layout-png clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -47,6 +47,14 @@ mismatch: setup build layout
 
 signoff: setup build layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# Plot the datasheet's curves from runs at the typical corner
+plots: setup build layout-png
+	signoff sim signoff/ascr2r.toml settle --corner tt_27C_1v80 --out build/plots/settle
+	signoff sim signoff/ascr2r.toml calibration --corner tt_27C_1v80 --samples 3 --out build/plots/calibration
+	signoff sim signoff/ascr2r.toml model --corner tt_27C_1v80 --samples 3 --out build/plots/model
+	$(PYTHON) -m ascr2r.plots --settle build/plots/settle --calibration build/plots/calibration \
+		--model build/plots/model --out doc/plots
 
 # Draw the ladder array
 layout:

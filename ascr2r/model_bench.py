@@ -183,6 +183,16 @@ def build(points, bandwidth, density):
     return model.Dac(ladder_p=ladders["p"], ladder_m=ladders["m"], buffer=buffer, vrefh=vrefh)
 
 
+def load(folder):
+    """The model, the operating points, the bandwidth and the noise density of a finished run."""
+    points = operating_points(folder)
+    response = measure.read_table(folder / "response.txt", ["frequency", "response"])
+    density = measure.read_table(folder / "density.txt", ["frequency", "onoise_spectrum"])
+    bandwidth = spectrum.corner_frequency(response["frequency"], response["response"])
+    noise = spectrum.density_at(density["frequency"], density["onoise_spectrum"], NOISE_FREQUENCY)
+    return build(points, bandwidth, noise), points, bandwidth, noise
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -197,12 +207,7 @@ def main():
     # read the operating points, the response and the density
     print("building the model from the operating points")
     try:
-        points = operating_points(folder)
-        response = measure.read_table(folder / "response.txt", ["frequency", "response"])
-        density = measure.read_table(folder / "density.txt", ["frequency", "onoise_spectrum"])
-        bandwidth = spectrum.corner_frequency(response["frequency"], response["response"])
-        noise = spectrum.density_at(density["frequency"], density["onoise_spectrum"], NOISE_FREQUENCY)
-        dac = build(points, bandwidth, noise)
+        dac, points, bandwidth, noise = load(folder)
     except measure.BadRecord as error:
         raise SystemExit(f"the simulation's records are unusable: {error}") from None
 
