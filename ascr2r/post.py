@@ -27,8 +27,67 @@ def refuse(reason):
     sys.exit(1)
 
 
+LOGIC_COLUMNS = ["time", "v(clk_in)", "v(rst_in)", "v(done)", "v(t5)", "v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)",
+                 "v(swap)", "v(compclk)", "v(comp_in)"]
+
+
+def rising_edges(time, value, threshold):
+    """Instants at which the value rises through the threshold, interpolated between samples."""
+    value = np.asarray(value, dtype=float)
+    index = np.nonzero((value[:-1] < threshold) & (value[1:] >= threshold))[0]
+    before, after = value[index], value[index + 1]
+    return time[index] + (threshold - before) / (after - before) * (time[index + 1] - time[index])
+
+
+def trim_code(record, index, threshold):
+    """The trim code T5..T0 at one row of the logic record."""
+    return sum(int(record[f"v(t{bit})"][index] >= threshold) << bit for bit in range(6))
+
+
+def calibration(folder, vdd):
+    """Clock edges from the release of reset to DONE, the sequencer's steps and the trim code it loaded."""
+    record = measure.read_table(folder / "dac_logic.txt", LOGIC_COLUMNS)
+    time = measure.check_time(record["time"])
+    threshold = vdd / 2
+
+    # find the release of reset, the clock edges after it and DONE's rise
+    releases = rising_edges(time, record["v(rst_in)"], threshold)
+    if releases.size == 0:
+        refuse("RST_N is never released in the record")
+    release = releases[0]
+    edges = rising_edges(time, record["v(clk_in)"], threshold)
+    edges = edges[edges > release]
+    done_record = record["v(done)"]
+    if np.interp(release, time, done_record) >= threshold:
+        refuse(f"DONE is high when RST_N is released at {release * 1e6:.3f} us")
+    rises = rising_edges(time, done_record, threshold)
+    rises = rises[rises > release]
+    if rises.size == 0:
+        refuse(f"DONE never rises in the {edges.size} clock edges after RST_N is released at {release * 1e6:.3f} us")
+    done = rises[0]
+    if np.any(done_record[time > done] < threshold):
+        refuse(f"DONE falls again after it rises at {done * 1e6:.3f} us")
+    clocks = int(np.count_nonzero(edges <= done))
+
+    # list the controls after each edge, with the decision that the next edge reads
+    print(f"calibration: RST_N released at {release * 1e6:.4f} us, DONE at {done * 1e6:.4f} us")
+    for number, edge in enumerate(edges[:clocks], start=1):
+        row = min(int(np.searchsorted(time, edge + 0.9 * stimulus.PERIOD)), time.size - 1)
+        levels = [int(record[name][row] >= threshold) for name in ("v(swap)", "v(compclk)", "v(comp_in)")]
+        print(f"  edge {number:2d}  trim {trim_code(record, row, threshold):2d}  swap {levels[0]}  strobe {levels[1]}"
+              f"  comp {levels[2]}")
+
+    first_code = stimulus.clock_edges()[0]
+    if done >= first_code:
+        refuse(f"DONE rises at {done * 1e6:.4f} us ({clocks} clocks), after the first code's edge at "
+               f"{first_code * 1e6:.4f} us")
+    print(f"done_clocks = {clocks}")
+    print(f"trim_loaded = {trim_code(record, -1, threshold)}")
+
+
 def dac(folder, vdd):
-    """Settled error of each code from the endpoint line, and the output common mode."""
+    """Calibration, then the settled error of each code from the endpoint line, the midscale error and the common mode."""
+    calibration(folder, vdd)
     record = measure.read_table(folder / "dac_outputs.txt", ["time", "v(outp)", "v(outm)"])
     instants = stimulus.sample_instants()
     codes = np.array(stimulus.codes())
@@ -52,10 +111,20 @@ def dac(folder, vdd):
     worst_error, index = measure.worst(errors)
     for code, error in zip(codes, errors):
         print(f"  code {code:4d}  error {error:+.3f} LSB")
+
+    # judge codes 512 and 511 against +-0.5 LSB of the ideal transfer
+    above = differential[codes == 512] - lsb(vdd) / 2
+    below = differential[codes == 511] + lsb(vdd) / 2
+    if above.size == 0 or below.size == 0:
+        raise measure.BadRecord("the schedule holds no sample at code 511 or 512")
+    midscale_error, _ = measure.worst(np.concatenate([above, below]))
+    print(f"midscale: code 512 {1e3 * above.mean():+.3f} mV, code 511 {1e3 * below.mean():+.3f} mV from ideal")
+
     print(f"worst_code = {codes[index]}")
     print(f"span_error_pct = {100 * (span / ideal_span(vdd) - 1):.4f}")
     print(f"common_mode_error_mv = {1e3 * abs(common_error):.3f}")
     print(f"max_error_lsb = {abs(worst_error):.4f}")
+    print(f"midscale_error_mv = {1e3 * abs(midscale_error):.4f}")
 
 
 def settle(folder, vdd):

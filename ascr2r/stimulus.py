@@ -12,6 +12,11 @@ RESET_RELEASE = SUPPLY_RAMP + RESET_LOW_AFTER_SUPPLY
 SAMPLE_DELAY = 190e-9
 BITS = 10
 
+# The sequencer raises DONE on this rising edge after reset is released, and the
+# schedule leaves two spare clocks after it before the first code.
+DONE_EDGE = 23
+SPARE_CLOCKS = 2
+
 
 def codes():
     """Codes in the order the bench applies them."""
@@ -20,15 +25,21 @@ def codes():
     return [0, 1023, *walking_ones, *walking_zeros, 511, 512, 341, 682, 0, 1023, 0, 1023]
 
 
-def clock_edges():
-    """Rising clock edges on which the code register loads each code of the schedule.
-
-    DONE rises on the first edge after reset is released, and the register follows CODE from the next one.
-    """
+def first_edge_after_release():
     edge = FIRST_EDGE
     while edge <= RESET_RELEASE:
         edge += PERIOD
-    first = edge + PERIOD
+    return edge
+
+
+def done_edge():
+    """Rising clock edge on which the sequencer raises DONE."""
+    return first_edge_after_release() + (DONE_EDGE - 1) * PERIOD
+
+
+def clock_edges():
+    """Rising clock edges on which the code register loads each code of the schedule."""
+    first = done_edge() + SPARE_CLOCKS * PERIOD
     return [first + index * PERIOD for index in range(len(codes()))]
 
 
@@ -69,7 +80,7 @@ def deck_text():
         f"{(PERIOD / 2 - EDGE) * 1e9:g}n {PERIOD * 1e9:g}n)",
         "Rclk clk_source clk_pin 50",
         "",
-        f"* reset held {RESET_LOW_AFTER_SUPPLY * 1e6:g} us past the supply ramp",
+        f"* reset held {RESET_LOW_AFTER_SUPPLY * 1e6:g} us past the supply ramp, calibration from its release",
         f"Vrst rst_source 0 pwl(0 0 {RESET_RELEASE * 1e9:g}n 0 {(RESET_RELEASE + EDGE) * 1e9:g}n {{vdd}})",
         "Rrst rst_source rst_pin 50",
         "",
@@ -92,7 +103,8 @@ def main():
     args = parser.parse_args()
     path = pathlib.Path(args.output)
     path.write_text(deck_text())
-    print(f"wrote {path}: {len(codes())} codes, stop at {stop_time() * 1e6:.3f} us")
+    print(f"wrote {path}: DONE expected at {done_edge() * 1e6:.3f} us, {len(codes())} codes from "
+          f"{clock_edges()[0] * 1e6:.3f} us, stop at {stop_time() * 1e6:.3f} us")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-* ascr2r whole DAC at 5 MS/s with its logic
+* ascr2r whole DAC at 5 MS/s with its logic and calibration
 .include ../circuits/ascr2r_analog.spice
 .include dac_stimulus.spice
 
@@ -28,11 +28,14 @@ Xr2 code2_pin 0 0 vddd vddd code2_in sky130_fd_sc_hd__buf_2
 Xr1 code1_pin 0 0 vddd vddd code1_in sky130_fd_sc_hd__buf_2
 Xr0 code0_pin 0 0 vddd vddd code0_in sky130_fd_sc_hd__buf_2
 
+* comparator output into a logic input
+Xrcomp comp 0 0 vddd vddd comp_in sky130_fd_sc_hd__buf_2
+
 * logic in Icarus through bridges with explicit edges
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.3n t_fall=0.3n input_load=1f
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ascr2r_logic_cosim"]
-Ain [clk_in rst_in code9_in code8_in code7_in code6_in code5_in code4_in code3_in code2_in code1_in code0_in comp]
+Ain [clk_in rst_in code9_in code8_in code7_in code6_in code5_in code4_in code3_in code2_in code1_in code0_in comp_in]
 + [l_clk l_rst l_c9 l_c8 l_c7 l_c6 l_c5 l_c4 l_c3 l_c2 l_c1 l_c0 l_comp] to_logic
 Alogic [l_clk l_rst l_c9 l_c8 l_c7 l_c6 l_c5 l_c4 l_c3 l_c2 l_c1 l_c0 l_comp]
 + [l_d9 l_d8 l_d7 l_d6 l_d5 l_d4 l_d3 l_d2 l_d1 l_d0 l_n9 l_n8 l_n7 l_n6 l_n5 l_n4 l_n3 l_n2 l_n1 l_n0
@@ -50,8 +53,11 @@ Xdut d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 
 .control
 set num_threads=1
-save v(outp) v(outm) i(Vdda) i(Vrefh) i(Vddd) v(done)
-tran 0.5n $&stop_time uic
+save v(outp) v(outm) i(Vdda) i(Vrefh) i(Vddd)
+save v(clk_in) v(rst_in) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(swap) v(compclk) v(comp_in)
+* Cap the time step at 2 ns rather than at TSTEP. The default cap of 0.5 ns took twice
+* the CPU time for the same samples, and the source edges still set their breakpoints.
+tran 0.5n $&stop_time 0 2n uic
 
 * average supply current over the conversion window, every code included
 meas tran idda avg i(Vdda) from=$&window_start to=$&stop_time
@@ -60,9 +66,11 @@ meas tran iddd avg i(Vddd) from=$&window_start to=$&stop_time
 let supply_ma = -(idda + irefh + iddd) * 1e3
 echo "supply_ma = $&supply_ma"
 
-linearize v(outp) v(outm)
+* write the outputs and the logic's signals for the post
+linearize v(outp) v(outm) v(clk_in) v(rst_in) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(swap) v(compclk) v(comp_in)
 set wr_singlescale
 set wr_vecnames
 wrdata dac_outputs.txt v(outp) v(outm)
+wrdata dac_logic.txt v(clk_in) v(rst_in) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(swap) v(compclk) v(comp_in)
 .endc
 .end

@@ -244,8 +244,8 @@ def test_settle_post_refuses_a_common_mode_off_by_60_mv(tmp_path, capsys):
     assert "common mode is -60.0 mV" in capsys.readouterr().out
 
 
-def write_dac_record(folder, scale=1.0, common=VDD / 2, slip=None):
-    """Ideal outputs that hold each code of the schedule from its clock edge on."""
+def write_dac_record(folder, scale=1.0, common=VDD / 2, slips=None):
+    """Ideal outputs that hold each code of the schedule from its clock edge on, each slipped code off by its LSB."""
     edges = stimulus.clock_edges()
     lsb = 4 / 3 * VDD / 1024
     time = np.arange(0, stimulus.stop_time(), 5e-9)
@@ -253,26 +253,93 @@ def write_dac_record(folder, scale=1.0, common=VDD / 2, slip=None):
     held = np.searchsorted(edges, time, side="right") - 1
     code = np.where(held < 0, codes[0], codes[np.clip(held, 0, None)])
     differential = scale * lsb * (code - 511.5)
-    if slip:
-        differential = differential + np.where(code == slip[0], slip[1] * lsb, 0)
+    for slipped, amount in (slips or {}).items():
+        differential = differential + np.where(code == slipped, amount * lsb, 0)
     rows = [f"{t:.6e} {common + v / 2:.9f} {common - v / 2:.9f}" for t, v in zip(time, differential)]
     (folder / "dac_outputs.txt").write_text("time v(outp) v(outm)\n" + "\n".join(rows) + "\n")
 
 
+def write_logic_record(folder, done_edge=stimulus.DONE_EDGE, trim=33):
+    """Clock, reset and DONE as the receivers and the logic give them, DONE 1 ns after its edge (none for None)."""
+    time = np.arange(0, stimulus.stop_time(), 1e-9)
+    after_first = time - stimulus.FIRST_EDGE
+    clock = (after_first >= 0) & (np.mod(after_first, stimulus.PERIOD) < stimulus.PERIOD / 2)
+    reset = time > stimulus.RESET_RELEASE
+    done = np.zeros_like(time, dtype=bool)
+    if done_edge is not None:
+        rise = stimulus.first_edge_after_release() + (done_edge - 1) * stimulus.PERIOD + 1e-9
+        done = time >= rise
+    bits = [np.where(done, (trim >> bit) & 1, 0) for bit in range(5, -1, -1)]
+    columns = [clock, reset, done, *bits, np.zeros_like(time), np.zeros_like(time), np.zeros_like(time)]
+    rows = [f"{t:.6e} " + " ".join(f"{VDD * level:.3f}" for level in levels) for t, *levels in zip(time, *columns)]
+    header = "time v(clk_in) v(rst_in) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(swap) v(compclk) v(comp_in)"
+    (folder / "dac_logic.txt").write_text(header + "\n" + "\n".join(rows) + "\n")
+
+
+def run_dac_post(folder, capsys, record=None, logic=None):
+    write_dac_record(folder, **(record or {}))
+    write_logic_record(folder, **(logic or {}))
+    post.dac(folder, VDD)
+    return figures(capsys.readouterr().out)
+
+
 def test_dac_post_reads_an_ideal_record(tmp_path, capsys):
-    write_dac_record(tmp_path)
-    post.dac(tmp_path, VDD)
-    found = figures(capsys.readouterr().out)
+    found = run_dac_post(tmp_path, capsys)
     assert found["max_error_lsb"] == pytest.approx(0, abs=1e-3)
     assert found["span_error_pct"] == pytest.approx(0, abs=1e-3)
+    assert found["midscale_error_mv"] == pytest.approx(0, abs=1e-3)
+    assert found["done_clocks"] == stimulus.DONE_EDGE
+
+
+@pytest.mark.parametrize("trim", [37, 6])
+def test_dac_post_reads_the_trim_code_highest_bit_first(tmp_path, capsys, trim):
+    found = run_dac_post(tmp_path, capsys, logic={"trim": trim})
+    assert found["trim_loaded"] == trim
 
 
 def test_dac_post_finds_a_slipped_code(tmp_path, capsys):
-    write_dac_record(tmp_path, slip=(341, 0.5))
-    post.dac(tmp_path, VDD)
-    found = figures(capsys.readouterr().out)
+    found = run_dac_post(tmp_path, capsys, record={"slips": {341: 0.5}})
     assert found["max_error_lsb"] == pytest.approx(0.5, abs=1e-3)
     assert found["worst_code"] == 341
+
+
+@pytest.mark.parametrize("slips, code, error", [
+    ({341: 0.3, 682: -0.6}, 682, 0.6),
+    ({341: -0.6, 682: 0.3}, 341, 0.6),
+])
+def test_dac_post_picks_the_larger_slip_in_both_orders(tmp_path, capsys, slips, code, error):
+    found = run_dac_post(tmp_path, capsys, record={"slips": slips})
+    assert found["max_error_lsb"] == pytest.approx(error, abs=1e-3)
+    assert found["worst_code"] == code
+
+
+@pytest.mark.parametrize("slips, error_mv", [
+    ({512: 0.2, 511: -0.5}, 0.5),
+    ({512: -0.5, 511: 0.2}, 0.5),
+])
+def test_dac_post_picks_the_larger_midscale_error_in_both_orders(tmp_path, capsys, slips, error_mv):
+    found = run_dac_post(tmp_path, capsys, record={"slips": slips})
+    assert found["midscale_error_mv"] == pytest.approx(error_mv * 4 / 3 * VDD / 1024 * 1e3, abs=1e-3)
+
+
+def test_dac_post_counts_a_late_done_before_the_codes(tmp_path, capsys):
+    found = run_dac_post(tmp_path, capsys, logic={"done_edge": stimulus.DONE_EDGE + 1})
+    assert found["done_clocks"] == stimulus.DONE_EDGE + 1
+
+
+@pytest.mark.parametrize("logic, reason", [
+    ({"done_edge": None}, "DONE never rises"),
+    ({"done_edge": stimulus.DONE_EDGE + stimulus.SPARE_CLOCKS}, "after the first code's edge"),
+    ({"done_edge": stimulus.DONE_EDGE + 20}, "after the first code's edge"),
+])
+def test_dac_post_refuses_a_calibration_that_does_not_finish_in_time(tmp_path, capsys, logic, reason):
+    write_dac_record(tmp_path)
+    write_logic_record(tmp_path, **logic)
+    with pytest.raises(SystemExit):
+        post.dac(tmp_path, VDD)
+    output = capsys.readouterr().out
+    assert reason in output
+    assert "done_clocks =" not in output
 
 
 @pytest.mark.parametrize("options, reason", [
@@ -282,6 +349,7 @@ def test_dac_post_finds_a_slipped_code(tmp_path, capsys):
 ])
 def test_dac_post_refuses_a_wrong_circuit(tmp_path, capsys, options, reason):
     write_dac_record(tmp_path, **options)
+    write_logic_record(tmp_path)
     with pytest.raises(SystemExit):
         post.dac(tmp_path, VDD)
     assert reason in capsys.readouterr().out

@@ -2,6 +2,8 @@
 
 import re
 
+import pytest
+
 from ascr2r import stimulus
 
 
@@ -35,3 +37,22 @@ def test_reset_is_held_past_the_supply():
     assert stimulus.RESET_RELEASE - stimulus.SUPPLY_RAMP >= 10e-6
     assert stimulus.clock_edges()[0] > stimulus.RESET_RELEASE
     assert stimulus.sample_instants()[-1] < stimulus.stop_time()
+
+
+def test_reset_is_released_between_clock_edges():
+    since_edge = (stimulus.RESET_RELEASE - stimulus.FIRST_EDGE) % stimulus.PERIOD
+    assert stimulus.PERIOD / 4 <= since_edge <= 3 * stimulus.PERIOD / 4
+
+
+def test_codes_start_after_the_sequencer_is_done():
+    first = stimulus.first_edge_after_release()
+    assert stimulus.RESET_RELEASE < first <= stimulus.RESET_RELEASE + stimulus.PERIOD
+    assert stimulus.done_edge() == pytest.approx(first + (stimulus.DONE_EDGE - 1) * stimulus.PERIOD)
+    assert stimulus.clock_edges()[0] == pytest.approx(stimulus.done_edge() + 2 * stimulus.PERIOD)
+    assert stimulus.window_start() == stimulus.clock_edges()[0]
+
+
+def test_code_inputs_hold_still_during_calibration():
+    sources = [stimulus.bit_source(bit) for bit in range(stimulus.BITS)]
+    changes = [float(time) * 1e-9 for source in sources for time in re.findall(r"([\d.]+)n", source)[1:]]
+    assert min(changes) > stimulus.done_edge()
