@@ -12,9 +12,10 @@ RESET_RELEASE = SUPPLY_RAMP + RESET_LOW_AFTER_SUPPLY
 SAMPLE_DELAY = 190e-9
 BITS = 10
 
-# The sequencer raises DONE on this rising edge after reset is released, and the
-# schedule leaves two spare clocks after it before the first code.
-DONE_EDGE = 23
+# The sequencer raises DONE on this rising edge after reset is released (two clocks of
+# reset synchronisation and 23 of calibration), and the schedule leaves two spare
+# clocks after it before the first code.
+DONE_EDGE = 25
 SPARE_CLOCKS = 2
 
 

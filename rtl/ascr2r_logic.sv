@@ -29,6 +29,17 @@ module ascr2r_logic (
     FINISHED
   } state_t;
 
+  // Synchronise the release of reset
+  // RST_N clears every register at once, but its release reaches them two clocks later and
+  // on a clock edge, so it may rise at any time without a recovery violation.
+  logic [1:0] reset_sync;
+  logic run_n;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_sync <= 2'b00;
+    else reset_sync <= {reset_sync[0], 1'b1};
+  end
+  assign run_n = reset_sync[1];
+
   state_t state;
   logic [4:0] trial;
   logic [2:0] bit_index;
@@ -55,8 +66,8 @@ module ascr2r_logic (
   end
 
   // Register D and DN on the same edge
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n) begin
       d  <= CODE_ABOVE;
       dn <= ~CODE_ABOVE;
     end else begin
@@ -66,8 +77,8 @@ module ascr2r_logic (
   end
 
   // Run the two searches and load the midpoint
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n) begin
       state         <= START;
       trial         <= FIRST_TRIAL;
       bit_index     <= 3'd4;

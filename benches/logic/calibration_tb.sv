@@ -7,6 +7,7 @@ module calibration_tb;
   localparam real LSB_MV = 2.344;
   localparam int CLOCK_LIMIT = 64;
   localparam int SEARCH_BITS = 5;
+  localparam int SYNC_CLOCKS = 2;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
@@ -180,7 +181,7 @@ module calibration_tb;
       if (done === 1'b1) break;
       if (d !== (swap ? 10'd511 : 10'd512))
         fail($sformatf("clock %0d: code %0d with swap %b", clocks, d, swap));
-      if (connect !== 1'b1) fail($sformatf("clock %0d: connect %b", clocks, connect));
+      if (connect !== (clocks > SYNC_CLOCKS)) fail($sformatf("clock %0d: connect %b", clocks, connect));
     end
     if (done !== 1'b1) begin
       fail($sformatf("no DONE after %0d clocks", clocks));

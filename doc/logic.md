@@ -17,27 +17,28 @@ The calibration logic (`rtl/ascr2r_logic.sv`, module `ascr2r_logic`) drives the 
 | `comp_clk` (COMP_CLK) | out | Comparator strobe, high to decide |
 | `done` (DONE) | out | High once the trim code is loaded |
 
-While RST_N is low the outputs hold code 512, trim 32, and SWAP, CONNECT, COMP_CLK and DONE low. Every register has an asynchronous reset, and RST_N is not synchronized to CLK inside the logic. RST_N must therefore not rise in the 10 ns before a rising edge of CLK, which covers the recovery time that the flow times (see below). RST_N must also stay low for at least 10 us after the supplies are valid, so that the reference and the buffer are valid before the search.
+While RST_N is low the outputs hold code 512, trim 32, and SWAP, CONNECT, COMP_CLK and DONE low. RST_N clears every register at once, and its release passes through a two-flop synchronizer, so the other registers leave reset on the second rising edge of CLK after RST_N rises. RST_N can therefore rise at any time. It must stay low for at least 10 us after the supplies are valid, so that the reference and the buffer are valid before the search.
 
 ## Sequence
 
-Edge n is the n-th rising edge of CLK after RST_N rises. Each search step of the step table (Midscale calibration, Step order) takes two clocks here. The trial is set on one edge, COMP_CLK rises on the next, and on the edge after that COMP_CLK falls, COMP is read and the next trial is set. The controls are then stable for a full clock (200 ns at 5 MHz) before the strobe, and COMP is read a full clock after it, against the 100 ns that the step table asks for.
+Edge n is the n-th rising edge of CLK after RST_N rises. Edges 1 and 2 clock the reset synchronizer, and the sequence starts on edge 3. Each search step of the step table (Midscale calibration, Step order) takes two clocks here. The trial is set on one edge, COMP_CLK rises on the next, and on the edge after that COMP_CLK falls, COMP is read and the next trial is set. The controls are then stable for a full clock (200 ns at 5 MHz) before the strobe, and COMP is read a full clock after it, against the 100 ns that the step table asks for.
 
 | Edge | Code | SWAP | CONNECT | Trim set at the edge | COMP_CLK | Action |
 |---|---|---|---|---|---|---|
 | reset | 512 | 0 | 0 | 32 | low | |
-| 1 | 512 | 0 | 1 | 32 (S = 16) | low | first search starts |
-| 2 | 512 | 0 | 1 | | low | outputs settle |
-| 3, 5, 7, 9, 11 | 512 | 0 | 1 | | rises | strobe of bits 4 to 0 of T1 |
-| 4, 6, 8, 10 | 512 | 0 | 1 | next trial of T1 | falls | bits 4 to 1 of T1 decided on COMP |
-| 12 | 511 | 1 | 1 | 32 (S = 16) | falls | bit 0 of T1 decided, second search starts |
-| 13 | 511 | 1 | 1 | | low | outputs settle |
-| 14, 16, 18, 20, 22 | 511 | 1 | 1 | | rises | strobe of bits 4 to 0 of T2 |
-| 15, 17, 19, 21 | 511 | 1 | 1 | next trial of T2 | falls | bits 4 to 1 of T2 decided on COMP XOR SWAP |
-| 23 | 511 | 0 | 0 | T1 + T2 + 1 | falls | bit 0 of T2 decided, DONE rises |
-| 24 on | CODE | 0 | 0 | held | low | D and DN follow CODE sampled at the edge |
+| 1, 2 | 512 | 0 | 0 | 32 | low | reset synchronizer |
+| 3 | 512 | 0 | 1 | 32 (S = 16) | low | first search starts |
+| 4 | 512 | 0 | 1 | | low | outputs settle |
+| 5, 7, 9, 11, 13 | 512 | 0 | 1 | | rises | strobe of bits 4 to 0 of T1 |
+| 6, 8, 10, 12 | 512 | 0 | 1 | next trial of T1 | falls | bits 4 to 1 of T1 decided on COMP |
+| 14 | 511 | 1 | 1 | 32 (S = 16) | falls | bit 0 of T1 decided, second search starts |
+| 15 | 511 | 1 | 1 | | low | outputs settle |
+| 16, 18, 20, 22, 24 | 511 | 1 | 1 | | rises | strobe of bits 4 to 0 of T2 |
+| 17, 19, 21, 23 | 511 | 1 | 1 | next trial of T2 | falls | bits 4 to 1 of T2 decided on COMP XOR SWAP |
+| 25 | 511 | 0 | 0 | T1 + T2 + 1 | falls | bit 0 of T2 decided, DONE rises |
+| 26 on | CODE | 0 | 0 | held | low | D and DN follow CODE sampled at the edge |
 
-A bit is kept when its decision is 0 and cleared when it is 1, so each search returns the largest trial below its threshold. DONE rises 23 clocks after the release (4.6 us at 5 MHz), inside the 64 clocks that the logic is given. Note that D still holds 511 at the edge that raises DONE and follows CODE from the next edge.
+A bit is kept when its decision is 0 and cleared when it is 1, so each search returns the largest trial below its threshold. DONE rises 25 clocks after the release (5.0 us at 5 MHz), inside the 64 clocks that the logic is given. Note that D still holds 511 at the edge that raises DONE and follows CODE from the next edge.
 
 ## Testbench
 
@@ -55,7 +56,7 @@ The bench sweeps the output offset over every half step of the trim range and mi
 | Clamp | The loaded code is 1 when both thresholds lie below the range and 63 when both lie above it |
 | Rails | No search returns 0 or 31 while its own threshold lies at least one full step inside the range |
 | DONE | DONE rises within 64 clocks |
-| Outputs | D and DN are complements at every edge, the code is 512 with SWAP low and 511 with SWAP high until DONE, and CONNECT is high from edge 1 until DONE |
+| Outputs | D and DN are complements at every edge, the code is 512 with SWAP low and 511 with SWAP high until DONE, and CONNECT is high from edge 3 until DONE |
 | Release | For four clocks after DONE, D follows CODE, DN its complement, CONNECT, SWAP and COMP_CLK stay low and the trim holds |
 
 The midpoint is judged where both searches can reach their thresholds. A search's threshold, in full steps, is where the decision changes, and it includes the half LSB and the comparator offset that the search sees. The rail check uses the same threshold, because with 0.5 LSB and 2 mV of comparator offset a search threshold lies up to 2.5 full steps from the midpoint, so a rule on the output offset alone would fail a correct sequencer.
@@ -76,14 +77,14 @@ Both runs used Icarus Verilog 13, where no process corner applies.
 
 | Figure | Value | Run |
 |---|---|---|
-| `logic.cases` | 2166 | logic bench |
+| `logic.cases` | 2170 | logic bench |
 | `logic.failures` | 0 | logic bench |
 | Worst midpoint error | 0.50 half steps in each of the 15 sweeps | logic bench |
 | Cases judged against the ideal code | 1799 of 2115 in the sweeps | logic bench |
-| Clocks to DONE | 23 | logic bench |
+| Clocks to DONE | 25 | logic bench |
 | `reset.unknown_outputs` | 0 of 4 checks | reset test |
 
-With the planted fault `tests/faults/comp_xor_swap_dropped.patch`, which makes the decision COMP alone, the logic bench completes and prints `failures = 12826` of 2166 cases, and exits 0.
+With the planted fault `tests/faults/comp_xor_swap_dropped.patch`, which makes the decision COMP alone, the logic bench completes and prints `failures = 12850` over 2170 cases (a case can fail several checks), and exits 0.
 
 ## Flow
 
@@ -100,7 +101,7 @@ With the planted fault `tests/faults/comp_xor_swap_dropped.patch`, which makes t
 | Inputs | driven by `sky130_fd_sc_hd__inv_2` |
 | D, DN, TRIM, SWAP, CONNECT, COMP_CLK, DONE | output delay 40 ns max, 0 min, 20 fF load |
 
-RST_N is timed as an input launched by CLK, so its recovery and removal checks are counted.
+RST_N is timed as an input launched by CLK, so the recovery and removal checks of the synchronizer's two flops are counted.
 
 The script prints three figures.
 
@@ -116,11 +117,10 @@ It exits non-zero when the flow fails or a figure cannot be read. You can run it
 
 ### Results
 
-The figures below come from the flow bench (`signoff sim` with the flow bench, OpenROAD-flow-scripts as installed, no analog corner). Two runs gave the same figures, and the flow took 103 s and 110 s.
+The figures below come from the flow bench (`signoff sim` with the logic, reset and flow benches, OpenROAD-flow-scripts as installed, no analog corner), run on the logic with its reset synchronizer. The flow took 124 s.
 
 | Figure | Value |
 |---|---|
 | `flow.violations` | 0 (0 route DRC errors, 0 antenna nets, 0 setup and 0 hold violations) |
-| `flow.worst_slack_ns` | 0.100 (hold, fast corner). Setup: 144.13 ns at the slow corner |
-| `flow.power_uw` | 60.6 at the fast corner (36.6 at the slow corner) |
-| Cells | 333 with 77 tap cells, 47 flip-flops and 76 timing repair buffers, 2978 um2 |
+| `flow.worst_slack_ns` | 0.080 (hold, fast corner). Setup: 144.25 ns at the slow corner |
+| `flow.power_uw` | 57.4 at the fast corner |

@@ -7,9 +7,9 @@ The DAC bench (`benches/dac.sp`) runs the whole circuit as it starts in the appl
 | Supplies valid | 1.0 us |
 | RST_N released | 11.0 us |
 | First rising CLK edge after the release | 11.1 us |
-| DONE expected (23rd edge) | 15.5 us |
-| First code | 15.9 us |
-| End of the run | 21.9 us |
+| DONE expected (25th edge) | 15.9 us |
+| First code | 16.3 us |
+| End of the run | 22.3 us |
 
 ## Figures
 
@@ -40,6 +40,8 @@ Each run is `signoff sim` of the bench at one corner without mismatch. The extra
 | span_error_pct | within 2% | -0.066 | -0.066 | -0.084 | -0.125 |
 | common_mode_error_mv | at most 50 mV | 0.90 | 0.90 | 5.74 | 2.04 |
 | CPU time | | 3.4 min | 11.2 min | 12.4 min | 10.3 min |
+
+These runs were made before the logic's reset synchronizer, when DONE rose on edge 23. With the synchronizer the same bench at tt_27C_1v80 on the schematic (`signoff sim` of the dac bench with `--schematic`) counted 25 clocks and gave midscale_error_mv 0.372, max_error_lsb 0.006 and supply_ma 0.959.
 
 Codes 512 and 511 sit 0.32 to 0.44 mV below their ideal at every corner. That is about half a step of the 6-bit trim code (0.76 mV at 1.8 V, in proportion to VDDA), so the circuit without mismatch needs a trim near 31.5, and the loaded 31 is as close as the code allows. At ss_n40C_1v62 the outputs rest at VDD/2 from 5 us on, well before the release of RST_N.
 
