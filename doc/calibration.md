@@ -10,7 +10,7 @@ The decision is COMP XOR SWAP, which is 1 when the comparator finds OUTP above O
 
 ## Step order
 
-The sequencer must follow this table. Each step begins with an edge that sets the controls of its row, and a step with a strobe strobes the comparator at least 100 ns after that edge and reads COMP before the next edge. COMP is held by the comparator's SR latch through the precharge, so it can be read after COMP_CLK falls.
+The sequencer must follow this table. In the logic each strobed step takes two clocks, and its edge-by-edge timing is given in Calibration logic (section Sequence). Each step begins with an edge that sets the controls of its row, and a step with a strobe strobes the comparator at least 100 ns after that edge and reads COMP before the next edge. COMP is held by the comparator's SR latch through the precharge, so it can be read after COMP_CLK falls.
 
 | Step | Code | SWAP | CONNECT | Trim set at the edge | Strobed | Decision rule | Result |
 |---|---|---|---|---|---|---|---|
