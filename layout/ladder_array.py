@@ -108,17 +108,41 @@ def resistor(x0, y0, length, contacted=True):
     head(x0, y0 + length, 1, contacted)
 
 
-# Driver pair: nfet_01v8_lvt w=36 nf=6 below, pfet_01v8 w=195 nf=30 above
-N_BOTTOM, N_TOP = 212.0, 218.0
-P_BOTTOM, P_TOP = 219.6, 226.1
-BAR_BOTTOM, BAR_TOP = 218.5, 219.0
-NTAP_Y = 227.3
-N_DRAIN_Y, VREFL_Y, P_DRAIN_Y = 213.15, 216.55, 220.75
-DEVICE_X = 1.8
+# Driver pair: nfet_01v8_lvt w=36 nf=1 and pfet_01v8 w=195 nf=4, fingers upright.
+# Every gate finger runs from a contacted poly bar below the devices to another
+# above them, and the gate input reaches both bars, so a finger is fed from both
+# ends and its poly RC stays under 0.2 ns.
+N_FINGERS, N_FINGER = 1, 36.0
+P_FINGERS, P_FINGER = 4, 48.75
 GATE_X = 0.7
+PTAP_X = 3.55
+N_X = 4.6
+P_X = 6.53
+
+# Center both devices on the taller one
+FINGER_BOTTOM = 212.3
+FINGER_TOP = FINGER_BOTTOM + max(N_FINGER, P_FINGER)
+N_BOTTOM = FINGER_BOTTOM + (FINGER_TOP - FINGER_BOTTOM - N_FINGER) / 2
+N_TOP = N_BOTTOM + N_FINGER
+P_BOTTOM = FINGER_BOTTOM + (FINGER_TOP - FINGER_BOTTOM - P_FINGER) / 2
+P_TOP = P_BOTTOM + P_FINGER
+LOW_BAR = (FINGER_BOTTOM - 1.1, FINGER_BOTTOM - 0.3)
+HIGH_BAR = (FINGER_TOP + 0.3, FINGER_TOP + 1.1)
+
+# Horizontal metal2 rows across the fingers, repeating leg, VREFH, leg, VREFL
+ROW_PITCH = 1.0
+ROWS = [(FINGER_BOTTOM + 0.75 + k * ROW_PITCH, ("leg", "VREFH", "leg", "VREFL")[k % 4])
+        for k in range(int(FINGER_TOP - FINGER_BOTTOM - 0.5))]
+
+# Drop the reference rows that miss their own device
+ROWS = [(y, net) for y, net in ROWS
+        if net == "leg"
+        or net == "VREFH" and P_BOTTOM + 0.25 <= y <= P_TOP - 0.25
+        or net == "VREFL" and N_BOTTOM + 0.25 <= y <= N_TOP - 0.25]
+LEG_TOP_Y = max(y for y, net in ROWS if net == "leg")
 
 
-def source_drain(x, y_bottom, y_top, m1_top=None):
+def source_drain(x, y_bottom, y_top):
     """Contacted source or drain stripe, 0.29 um wide."""
     center = x + 0.145
     y = y_bottom + 0.12
@@ -130,62 +154,109 @@ def source_drain(x, y_bottom, y_top, m1_top=None):
     while y + 0.17 <= y_top - 0.15:
         box("mcon", center - 0.085, y, center + 0.085, y + 0.17)
         y += 0.4
-    box("m1", center - 0.13, y_bottom + 0.08, center + 0.13, m1_top or y_top - 0.08)
+    box("m1", center - 0.13, y_bottom + 0.08, center + 0.13, y_top - 0.08)
     return center
 
 
+def tap_column(x, y_bottom, y_top, implant):
+    """Contacted tap stripe, 0.5 um wide, with metal1 on top."""
+    box("tap", x, y_bottom, x + 0.5, y_top)
+    box(implant, x - 0.125, y_bottom - 0.125, x + 0.625, y_top + 0.125)
+    center = x + 0.25
+    y = y_bottom + 0.12
+    while y + 0.17 <= y_top - 0.12:
+        box("licon", center - 0.085, y, center + 0.085, y + 0.17)
+        box("mcon", center - 0.085, y, center + 0.085, y + 0.17)
+        y += 0.5
+    box("li", center - 0.165, y_bottom + 0.04, center + 0.165, y_top - 0.04)
+    return center
+
+
+def gate_bar(x_left, x_right, y_bottom, y_top, x_input):
+    """Poly bar strapped with li1, contacted up to metal3 at x_input."""
+    y = (y_bottom + y_top) / 2
+    box("poly", x_left, y_bottom, x_right, y_top)
+    columns = [x_input + k * 0.5 for k in range(int((x_right - 0.2 - x_input) / 0.5) + 1)]
+    for x in columns:
+        square("licon", x, y, 0.17)
+    box("npc", columns[0] - 0.185, y - 0.185, columns[-1] + 0.185, y + 0.185)
+    box("li", columns[0] - 0.165, y - 0.25, columns[-1] + 0.165, y + 0.25)
+    square("mcon", x_input, y, 0.17)
+    square("m1", x_input, y, 0.4)
+    square("via1", x_input, y, 0.15)
+    square("m2", x_input, y, 0.5)
+    square("via2", x_input, y, 0.2)
+    return y
+
+
 def driver(x0, gate_net, leg_x):
-    left = x0 + DEVICE_X
+    vssa_y = track_y("VSSA")
 
-    # Draw the NMOS, sources on VREFL
-    for finger in range(7):
-        x = left + finger * 0.44
+    # Tie the NMOS body to the VSSA tap below
+    center = tap_column(x0 + PTAP_X, N_BOTTOM, N_TOP, "psdm")
+    box("m1", center - 0.2, vssa_y - 0.2, center + 0.2, N_TOP - 0.08)
+
+    # Draw the NMOS, source on the left
+    n_left = x0 + N_X
+    n_drains, n_sources = [], []
+    for stripe in range(N_FINGERS + 1):
+        x = n_left + stripe * 0.44
         center = source_drain(x, N_BOTTOM, N_TOP)
-        square("via1", center, VREFL_Y if finger % 2 == 0 else N_DRAIN_Y, 0.15)
-        if finger < 6:
-            box("poly", x + 0.29, N_BOTTOM - 0.13, x + 0.44, BAR_BOTTOM + 0.1)
-    n_right = left + 6 * 0.44 + 0.29
-    box("diff", left, N_BOTTOM, n_right, N_TOP)
-    box("nsdm", left - 0.125, N_BOTTOM - 0.125, n_right + 0.125, N_TOP + 0.125)
-    box("lvtn", left - 0.18, N_BOTTOM - 0.18, n_right + 0.18, N_TOP + 0.18)
-    box("m2", left, N_DRAIN_Y - 0.25, n_right, N_DRAIN_Y + 0.25)
+        (n_sources if stripe % 2 == 0 else n_drains).append(center)
+        if stripe < N_FINGERS:
+            box("poly", x + 0.29, LOW_BAR[0], x + 0.44, HIGH_BAR[1])
+    n_right = n_left + N_FINGERS * 0.44 + 0.29
+    box("diff", n_left, N_BOTTOM, n_right, N_TOP)
+    box("nsdm", n_left - 0.125, N_BOTTOM - 0.125, n_right + 0.125, N_TOP + 0.125)
+    box("lvtn", n_left - 0.18, N_BOTTOM - 0.18, n_right + 0.18, N_TOP + 0.18)
 
-    # Draw the PMOS, sources up to the well tap
-    for finger in range(31):
-        x = left + finger * 0.47
-        source = finger % 2 == 0
-        center = source_drain(x, P_BOTTOM, P_TOP, NTAP_Y + 0.2 if source else None)
-        if not source:
-            square("via1", center, P_DRAIN_Y, 0.15)
-        if finger < 30:
-            box("poly", x + 0.29, BAR_TOP - 0.1, x + 0.47, P_TOP + 0.13)
-    p_right = left + 30 * 0.47 + 0.29
-    box("diff", left, P_BOTTOM, p_right, P_TOP)
-    box("psdm", left - 0.125, P_BOTTOM - 0.125, p_right + 0.125, P_TOP + 0.125)
-    box("m2", left, P_DRAIN_Y - 0.25, p_right, P_DRAIN_Y + 0.25)
+    # Draw the PMOS, sources on both outer stripes
+    p_left = x0 + P_X
+    p_drains, p_sources = [], []
+    for stripe in range(P_FINGERS + 1):
+        x = p_left + stripe * 0.47
+        center = source_drain(x, P_BOTTOM, P_TOP)
+        (p_sources if stripe % 2 == 0 else p_drains).append(center)
+        if stripe < P_FINGERS:
+            box("poly", x + 0.29, LOW_BAR[0], x + 0.47, HIGH_BAR[1])
+    p_right = p_left + P_FINGERS * 0.47 + 0.29
+    box("diff", p_left, P_BOTTOM, p_right, P_TOP)
+    box("psdm", p_left - 0.125, P_BOTTOM - 0.125, p_right + 0.125, P_TOP + 0.125)
 
-    # Join the gates and lift them to metal3
-    gate_y = (BAR_BOTTOM + BAR_TOP) / 2
-    box("poly", x0 + GATE_X - 0.35, BAR_BOTTOM, p_right - 0.29, BAR_TOP)
-    square("licon", x0 + GATE_X, gate_y, 0.17)
-    square("npc", x0 + GATE_X, gate_y, 0.37)
-    square("li", x0 + GATE_X, gate_y, 0.33)
-    square("mcon", x0 + GATE_X, gate_y, 0.17)
-    square("m1", x0 + GATE_X, gate_y, 0.4)
-    square("via1", x0 + GATE_X, gate_y, 0.15)
-    square("m2", x0 + GATE_X, gate_y, 0.5)
-    square("via2", x0 + GATE_X, gate_y, 0.2)
+    # Draw the well and its VREFH tap
+    ntap = tap_column(p_right + 0.4, P_BOTTOM, P_TOP, "nsdm")
+    box("m1", ntap - 0.2, P_BOTTOM + 0.08, ntap + 0.2, P_TOP - 0.08)
+    well_right = p_right + 1.2
+    box("nwell", p_left - 0.4, P_BOTTOM - 0.5, well_right, P_TOP + 0.5)
+
+    # Feed the gates from both bars
+    gate_x = x0 + GATE_X
+    low_y = gate_bar(gate_x - 0.35, p_right - 0.29, *LOW_BAR, gate_x)
+    high_y = gate_bar(gate_x - 0.35, p_right - 0.29, *HIGH_BAR, gate_x)
     if gate_net == "VREFH":
-        box("m3", x0 + GATE_X - 0.2, gate_y - 0.2, x0 + GATE_X + 0.2, NTAP_Y + 0.25)
-        square("via2", x0 + GATE_X, NTAP_Y, 0.2)
+        box("m3", gate_x - 0.2, low_y - 0.2, gate_x + 0.2, high_y + 0.2)
+        for y, net in ROWS:
+            if net == "VREFH":
+                via2(gate_x, y)
     else:
-        box("m3", x0 + GATE_X - 0.2, gate_y - 0.2, x0 + GATE_X + 0.2, TOP_Y)
-        label("m3", gate_net, x0 + GATE_X, TOP_Y - 0.2)
+        box("m3", gate_x - 0.2, low_y - 0.2, gate_x + 0.2, TOP_Y)
+        label("m3", gate_net, gate_x, TOP_Y - 0.2)
 
-    # Land the leg spine on both drain buses
-    square("via2", leg_x, N_DRAIN_Y, 0.2)
-    square("via2", leg_x, P_DRAIN_Y, 0.2)
-    return p_right
+    # Join drains to the leg spine and sources to the reference rows
+    for y, net in ROWS:
+        if net == "leg":
+            box("m2", leg_x - 0.45, y - 0.25, p_drains[-1] + 0.3, y + 0.25)
+            via2(leg_x, y)
+            centers = n_drains + p_drains
+        elif net == "VREFH":
+            centers = p_sources + [ntap]
+        else:
+            centers = n_sources
+        for center in centers:
+            bottom, top = (N_BOTTOM, N_TOP) if center < p_left else (P_BOTTOM, P_TOP)
+            if bottom + 0.25 <= y <= top - 0.25:
+                square("via1", center, y, 0.15)
+    return well_right
 
 
 # Feedback capacitor: top plate on metal4, bottom plate on metal3
@@ -250,7 +321,7 @@ for bit in bits:
         cells.append(leg_cell(side, bit, gate))
 cells += [feedback_cell("INM", "OUTP", "rfm"), dummy_cell()]
 
-TOP_Y = max(230.6, 212.8 + CF_L + 0.8)
+TOP_Y = max(HIGH_BAR[1] + 1.2, 212.8 + CF_L + 0.8)
 X0 = 3.0
 stripes = []
 x = X0
@@ -315,7 +386,7 @@ for end in ("top", "bottom"):
             continue
         if net.startswith("leg"):
             stack_to_m3(x, y_head)
-            box("m3", x - 0.3, y_head - 0.3, x + 0.3, P_DRAIN_Y + 0.3)
+            box("m3", x - 0.3, y_head - 0.3, x + 0.3, LEG_TOP_Y + 0.3)
             spines[net] = x
         elif end == "top":
             y = track_y(net)
@@ -369,25 +440,12 @@ box("m1", left_edge, VSSA_BAR[0], right_edge, VSSA_BAR[1])
 for x in (left_edge, right_edge - 1.0):
     box("m1", x, VSSA_BAR[0], x + 1.0, vssa_y + 0.2)
 
-# Draw the well tap and the supply buses of the driver row
-box("nwell", driver_left + 0.2, BAR_TOP - 0.2, driver_right + 0.5, NTAP_Y + 0.7)
-box("tap", driver_left + 0.5, NTAP_Y - 0.3, driver_right, NTAP_Y + 0.3)
-box("nsdm", driver_left + 0.375, NTAP_Y - 0.425, driver_right + 0.125, NTAP_Y + 0.425)
-box("li", driver_left + 0.5, NTAP_Y - 0.17, driver_right, NTAP_Y + 0.17)
-box("m1", driver_left + 1.7, NTAP_Y - 0.2, driver_right, NTAP_Y + 0.2)
-x = driver_left + 0.7
-while x + 0.17 <= driver_right - 0.2:
-    box("licon", x, NTAP_Y - 0.085, x + 0.17, NTAP_Y + 0.085)
-    x += 0.5
-x = driver_left + 1.9
-while x + 0.17 <= driver_right - 0.2:
-    box("mcon", x, NTAP_Y - 0.085, x + 0.17, NTAP_Y + 0.085)
-    square("via1", x + 0.085, NTAP_Y, 0.15)
-    x += 1.0
-box("m2", left_edge, NTAP_Y - 0.25, right_edge, NTAP_Y + 0.25)
-box("m2", left_edge, VREFL_Y - 0.25, right_edge, VREFL_Y + 0.25)
-label("m2", "VREFH", left_edge + 0.5, NTAP_Y)
-label("m2", "VREFL", left_edge + 0.5, VREFL_Y)
+# Run the reference rows along the driver row
+for y, net in ROWS:
+    if net != "leg":
+        box("m2", driver_left + 0.3, y - 0.25, driver_right + 0.3, y + 0.25)
+for net in ("VREFH", "VREFL"):
+    label("m2", net, driver_left + 0.5, next(y for y, row in ROWS if row == net))
 
 # Draw the channel tracks and name the probed nets
 for net, xs in pins.items():
