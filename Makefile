@@ -40,8 +40,9 @@ crossings: setup
 
 # Run the long mismatch sweep at the typical corner, outside CI, and tabulate it
 MISMATCH_ROWS := major_carry midscale_offset_untrimmed midscale_offset_calibrated inl model_agreement
+JOBS ?= $(shell nproc)
 mismatch: setup build layout
-	signoff sim signoff/ascr2r.toml carry calibration model --corner tt_27C_1v80 --samples 100 --out build/mismatch
+	signoff sim signoff/ascr2r.toml carry calibration model --corner tt_27C_1v80 --samples 100 -j $(JOBS) --out build/mismatch
 	$(PYTHON) -m ascr2r.mismatch doc/mismatch.md --values build/mismatch/spec/values.csv \
 		--rows $(MISMATCH_ROWS) --command "make mismatch"
 

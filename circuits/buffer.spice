@@ -31,11 +31,14 @@ XMinm TRIMM INM tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1.5 ad=23.2 as=23.2
 * Tail steering
 * When the outputs sit high, the summing nodes rise to 0.92 V at ss -40 C and starve the
 * pair, which takes its current out of the fold and holds the outputs there. These devices
-* then carry the tail into the fold nodes instead. Gates at VDDA/2, 0.14 VDDA above the
-* input common mode, so they leak 1.4 uA at tt and 4 uA at ff 105 C. Same size as the
-* pair, so that the tail source keeps most of its current while they carry it.
-XMstp TRIMP vcm tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XMstm TRIMM vcm tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* then carry the tail into the fold nodes instead. Same size as the pair, so that the tail
+* source keeps most of its current while they carry it.
+* Gates at 0.47 VDDA from the vcm divider, 0.11 VDDA above the input common mode, so they
+* leak 3.5 uA at tt. At VDDA/2 the tail node rose to 1.56 V at ss -40 C once they carried
+* the tail, the tail source fell into triode, and in one mismatch draw the common mode swung
+* between the rails with the integrator as a relaxation oscillator.
+XMstp TRIMP vst tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMstm TRIMM vst tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * Fold sinks, 92 uA
 * Sized for half tail, 7.5 uA of trim and 32 uA of cascode current. W/L 48 puts Vdsat
@@ -131,8 +134,10 @@ XRpcs VDDA pcs VSSA sky130_fd_pr__res_high_po w=1 l=56
 XRpcb vbpc VSSA VSSA sky130_fd_pr__res_high_po w=1 l=260
 
 * Common-mode reference VDDA/2
+* The lower half is tapped at 0.47 VDDA for the tail steering gates.
 XRvh VDDA vcm VSSA sky130_fd_pr__res_high_po w=1 l=300
-XRvl vcm VSSA VSSA sky130_fd_pr__res_high_po w=1 l=300
+XRvl vcm vst VSSA sky130_fd_pr__res_high_po w=1 l=18
+XRvs vst VSSA VSSA sky130_fd_pr__res_high_po w=1 l=282
 * Split bypass, so that vcm follows VDDA/2 and the tail steering gates do not couple
 * the tail node into the CMFB reference.
 XCvh VDDA vcm sky130_fd_pr__cap_mim_m3_1 w=16 l=16

@@ -63,6 +63,8 @@ The PMOS cascode gate is a diode-connected copy of the cascodes (XMpcd, at their
 
 **Common mode swinging between the rails at ss -40 C.** With the proportional CMFB sources at w=12, two of ten mismatch draws of the carry bench at ss_n40C_1v62 (with the extracted array) were refused with the output common mode 806 mV from VDD/2. A plain copy of sample 4 run as a 60 us transient from that point showed the outputs moving together between 0 V and 1.6 V with a period near 40 us, while `cmint` moved only between 0.86 and 0.94 V. The proportional path could not hold the outputs as they passed VDD/2, so the integrator alone closed the loop and acted as a relaxation oscillator. With the sources back at w=15 the same draw settled at VDD/2 within 5 us and stayed there, and all ten draws of the carry bench at ss_n40C_1v62 were measured (0.73 to 1.51 LSB). The operating point of that draw still came from ngspice's transient fallback, whose default 10 us ended while the integrator was slewing, so the sign-off configuration now runs the fallback for 50 us with a 10 us supply ramp.
 
+**Common-mode relaxation at ss -40 C with the tail steering at VDDA/2.** After the ladder drivers were redrawn, the mismatch draws changed, and in the CI run of commit fb25a9f sample 5 at ss_n40C_1v62 was refused by both the carry and the calibration bench with the output common mode 229 and 246 mV from VDD/2. A transient from that operating point (the run's own deck with a `tran` added, not committed) showed the common mode swinging between the rails with a period of about 3 us. With the outputs high, the steering devices carried the tail with the tail node at their gate (0.81 V) plus their Vsg (0.75 V), 1.56 V, which left the tail source 0.06 V and starved the fold. The cascodes then sank far more than the top sources could give, the integrator ran to the far end of its range to pull the outputs down, and the outputs overshot to the other rail. The steering gates now sit at 0.47 VDDA on a tap of the vcm divider. With that change the same sample settles at 4.1 mV from VDD/2, and it recovers within 6 us from a 10 mA pull of both outputs to either rail, which the old gate voltage did not survive. Gates at 0.42, 0.45, 0.48 and 0.49 VDDA also settled, but 0.42 VDDA took 11 uA per device at tt and cut the pair's gm by 10%. At 0.47 VDDA the leak is 3.5 uA and the gm falls by 0.4% at tt. The CMFB margin at ff 105 C rose from 58.9 to 61.5 deg, the largest trim step rose from 1.67 to 1.73 mV at ff_105C_1v98, and the noise at 1 MHz there from 73.6 to 76.2 nV/rtHz (`signoff sim` of the trim, buffer_op, stability and noise benches at the three corners, schematic buffer, extracted array).
+
 ## Corner work
 
 The attempts below were run on a renamed copy of the buffer through copies of the stability and buffer_op benches (`signoff sim` on a configuration that includes signoff/ascr2r.toml, the stability copy at the corner's own temperature only). The figures in the Results section come from the committed benches.
