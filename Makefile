@@ -52,7 +52,7 @@ signoff: setup build layout
 # Plot the datasheet's curves from runs at the typical corner
 plots: setup build layout-png
 	signoff sim signoff/ascr2r.toml settle --corner tt_27C_1v80 --out build/plots/settle
-	signoff sim signoff/ascr2r.toml calibration --corner tt_27C_1v80 --samples 3 --out build/plots/calibration
+	signoff sim signoff/ascr2r.toml calibration --corner tt_27C_1v80 --samples 4 --out build/plots/calibration
 	signoff sim signoff/ascr2r.toml model --corner tt_27C_1v80 --samples 3 --out build/plots/model
 	$(PYTHON) -m ascr2r.plots --settle build/plots/settle --calibration build/plots/calibration \
 		--model build/plots/model --out doc/plots

@@ -57,46 +57,46 @@ You can run it with:
 
     signoff sim signoff/ascr2r.toml calibration --corner tt_27C_1v80 --samples 3
 
-Every operating point of the bench is reached by ngspice's transient fallback with a supply ramp, because Newton's stepping methods fail at codes 511 and 512. A run took 1.7 minutes on average in the CI run of commit 3419d59, with one core and the extracted array. The bench reads no measure that can fail, so it needs no `may_fail` entry.
+Every operating point of the bench is reached by ngspice's transient fallback with a supply ramp, because Newton's stepping methods fail at codes 511 and 512. A run took about 0.7 minutes on average in the CI run of commit 6b949e6, with one core and the extracted array. The bench reads no measure that can fail, so it needs no `may_fail` entry.
 
 ## Results
 
-The figures below come from the calibration bench in the CI run of commit 3419d59 (`signoff run signoff/ascr2r.toml`, ten mismatch samples at each corner, the ladder array from its extraction and every other block from its schematic).
+The figures below come from the calibration bench in the CI run of commit 6b949e6 (`signoff run signoff/ascr2r.toml`, ten mismatch samples at each corner, the ladder array from its extraction and every other block from its schematic).
 
 | Corner | Sample | offset_untrimmed_mv | search_512 | search_511 | trim_loaded | offset_trimmed_mv | error_mv |
 |---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | 1 | 6.00 | 11 | 12 | 24 | -0.13 | 0.32 |
-| tt_27C_1v80 | 2 | -1.51 | 17 | 16 | 34 | 0.05 | 0.36 |
-| tt_27C_1v80 | 3 | -3.29 | 17 | 18 | 36 | -0.62 | 0.72 |
-| tt_27C_1v80 | 4 | -0.31 | 15 | 16 | 32 | -0.31 | 0.56 |
-| tt_27C_1v80 | 5 | -2.43 | 16 | 18 | 35 | -0.11 | 0.22 |
-| tt_27C_1v80 | 6 | 1.57 | 14 | 15 | 30 | -0.13 | 0.49 |
-| tt_27C_1v80 | 7 | 3.04 | 13 | 14 | 28 | -0.04 | 0.15 |
-| tt_27C_1v80 | 8 | -4.42 | 20 | 16 | 37 | -0.47 | 0.51 |
-| tt_27C_1v80 | 9 | -4.27 | 19 | 18 | 38 | 0.39 | 0.52 |
-| tt_27C_1v80 | 10 | -4.56 | 17 | 20 | 38 | -0.05 | 0.66 |
-| ss_n40C_1v62 | 1 | 5.52 | 11 | 11 | 23 | -0.82 | 0.99 |
-| ss_n40C_1v62 | 2 | -2.01 | 17 | 15 | 33 | -1.29 | 1.58 |
-| ss_n40C_1v62 | 3 | -4.03 | 18 | 18 | 37 | -1.10 | 1.21 |
-| ss_n40C_1v62 | 4 | 0.79 | 14 | 16 | 31 | 0.07 | 0.31 |
-| ss_n40C_1v62 | 5 | -2.99 | 16 | 20 | 37 | 0.59 | 0.67 |
-| ss_n40C_1v62 | 6 | 1.92 | 15 | 14 | 30 | 0.28 | 0.59 |
-| ss_n40C_1v62 | 7 | 3.07 | 13 | 14 | 28 | 0.23 | 0.35 |
-| ss_n40C_1v62 | 8 | -5.79 | 22 | 17 | 40 | 0.13 | 0.19 |
-| ss_n40C_1v62 | 9 | -3.54 | 19 | 17 | 37 | 0.11 | 0.25 |
-| ss_n40C_1v62 | 10 | -4.22 | 17 | 21 | 39 | 0.60 | 1.13 |
-| ff_105C_1v98 | 1 | 6.35 | 11 | 12 | 24 | -0.41 | 0.61 |
-| ff_105C_1v98 | 2 | -1.10 | 17 | 15 | 33 | -0.24 | 0.61 |
-| ff_105C_1v98 | 3 | -3.09 | 16 | 18 | 35 | -0.78 | 0.91 |
-| ff_105C_1v98 | 4 | -1.13 | 15 | 17 | 33 | -0.28 | 0.57 |
-| ff_105C_1v98 | 5 | -1.93 | 16 | 18 | 35 | 0.65 | 0.73 |
-| ff_105C_1v98 | 6 | 1.53 | 14 | 15 | 30 | -0.30 | 0.67 |
-| ff_105C_1v98 | 7 | 2.93 | 13 | 14 | 28 | -0.48 | 0.62 |
-| ff_105C_1v98 | 8 | -3.87 | 20 | 16 | 37 | 0.48 | 0.55 |
-| ff_105C_1v98 | 9 | -4.85 | 19 | 18 | 38 | 0.27 | 0.44 |
-| ff_105C_1v98 | 10 | -4.71 | 17 | 20 | 38 | 0.30 | 0.94 |
+| tt_27C_1v80 | 1 | -1.12 | 15 | 18 | 34 | 0.37 | 0.38 |
+| tt_27C_1v80 | 2 | -7.14 | 19 | 21 | 41 | -0.29 | 0.32 |
+| tt_27C_1v80 | 3 | -2.33 | 16 | 18 | 35 | 0.13 | 0.49 |
+| tt_27C_1v80 | 4 | 3.35 | 12 | 15 | 28 | 0.44 | 0.78 |
+| tt_27C_1v80 | 5 | 3.09 | 13 | 15 | 29 | 0.54 | 0.71 |
+| tt_27C_1v80 | 6 | 1.03 | 15 | 14 | 30 | -0.36 | 0.47 |
+| tt_27C_1v80 | 7 | -0.67 | 14 | 17 | 32 | -0.67 | 0.68 |
+| tt_27C_1v80 | 8 | -0.97 | 16 | 16 | 33 | -0.23 | 0.51 |
+| tt_27C_1v80 | 9 | -0.66 | 14 | 18 | 33 | 0.19 | 0.49 |
+| tt_27C_1v80 | 10 | -1.84 | 15 | 18 | 34 | -0.24 | 0.24 |
+| ss_n40C_1v62 | 1 | -2.04 | 17 | 18 | 36 | 0.68 | 0.69 |
+| ss_n40C_1v62 | 2 | -7.08 | 20 | 22 | 43 | 0.56 | 0.58 |
+| ss_n40C_1v62 | 3 | -0.81 | 15 | 18 | 34 | 0.75 | 1.06 |
+| ss_n40C_1v62 | 4 | 3.22 | 12 | 14 | 27 | -0.09 | 0.38 |
+| ss_n40C_1v62 | 5 | 2.87 | 12 | 14 | 27 | -0.96 | 1.12 |
+| ss_n40C_1v62 | 6 | 1.32 | 16 | 13 | 30 | 0.10 | 0.19 |
+| ss_n40C_1v62 | 7 | -0.56 | 14 | 17 | 32 | -0.56 | 0.58 |
+| ss_n40C_1v62 | 8 | -1.14 | 16 | 16 | 33 | -0.48 | 0.73 |
+| ss_n40C_1v62 | 9 | 0.11 | 14 | 18 | 33 | 0.90 | 1.19 |
+| ss_n40C_1v62 | 10 | -0.73 | 13 | 18 | 32 | -0.73 | 0.74 |
+| ff_105C_1v98 | 1 | -0.37 | 14 | 17 | 32 | -0.37 | 0.40 |
+| ff_105C_1v98 | 2 | -7.04 | 19 | 20 | 40 | -0.22 | 0.22 |
+| ff_105C_1v98 | 3 | -3.55 | 16 | 18 | 35 | -0.84 | 1.22 |
+| ff_105C_1v98 | 4 | 3.74 | 12 | 15 | 28 | 0.42 | 0.77 |
+| ff_105C_1v98 | 5 | 3.16 | 13 | 15 | 29 | 0.36 | 0.58 |
+| ff_105C_1v98 | 6 | 0.92 | 15 | 15 | 31 | 0.15 | 0.24 |
+| ff_105C_1v98 | 7 | -0.76 | 15 | 17 | 33 | 0.10 | 0.14 |
+| ff_105C_1v98 | 8 | -0.72 | 16 | 15 | 32 | -0.72 | 1.05 |
+| ff_105C_1v98 | 9 | -1.18 | 14 | 18 | 33 | -0.25 | 0.61 |
+| ff_105C_1v98 | 10 | -2.50 | 15 | 18 | 34 | -0.72 | 0.74 |
 
-Every sample holds the specification's 2.0 mV, the worst being 1.58 mV at ss_n40C_1v62. Both signs of untrimmed offset appear at every corner, and the searches follow the sign: negative offsets load codes above 32 and positive ones codes below 32.
+Every sample holds the specification's 2.0 mV, the worst being 1.22 mV at ff_105C_1v98 (sample 3). Both signs of untrimmed offset appear at every corner, and the searches follow the sign: negative offsets load codes above 32 and positive ones codes below 32, except ss_n40C_1v62 sample 9, whose untrimmed offset of +0.11 mV is less than a trim step and which loads 33.
 
 ## Residual offset of the comparator
 
