@@ -26,51 +26,59 @@ ascr2r is a self-calibrating 10-bit differential voltage DAC for SKY130 at 1.8 V
 
 ## Results
 
-The figures below are from `signoff run` on `signoff/ascr2r.toml` and `signoff/ladder_array.toml`, run by `.ci/run` in a fresh clone of commit 3419d59 with an empty HOME (their `build/signoff/*/spec/table.md`). The ladder array is simulated from its drawn layout, extracted with capacitance only, in every bench. The buffer, bias, comparator, trim DAC and the kit's predrivers are simulated from their schematics with junction areas and estimated wire loads. The ascr2r run ended SIGNOFF OPEN, with both planted circuit faults caught, and the ladder_array run ended SIGNOFF PASS, with its layout fault caught. The model, the calibration logic and its flow are not built yet, so their rows are not measured. Every item that is not met is on `signoff/pending` with its reason.
+The figures below are from `signoff run` on `signoff/ascr2r.toml` and `signoff/ladder_array.toml`, run by `.ci/run` in a fresh clone of commit 6b949e6 with an empty HOME (their `build/signoff/*/spec/table.md`). Both configurations ended SIGNOFF PASS, with all five planted faults caught. The ladder array is simulated from its drawn layout, extracted with capacitance only, in every bench. The buffer, bias, comparator, trim DAC and the kit's predrivers are simulated from their schematics with junction areas and estimated wire loads, and the logic runs in Icarus through ngspice's d_cosim. Items that are open are on `signoff/pending` with their reasons.
 
-| Row | Limit | Worst | Where | Status |
+| Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Whole DAC at 5 MS/s, typical corner (function_typical) | at most 1 LSB | 0.0056 LSB | tt_27C_1v80 | met, extracted array |
-| Whole DAC at 5 MS/s (function) | at most 1 LSB | 0.0413 LSB | ss_n40C_1v62 | met, extracted array |
-| Supply current at 5 MS/s (supply_current) | at most 1.8 mA | 0.963 mA | tt_27C_1v80 | met, extracted array |
-| Full-scale output, signed (full_scale) | within 1% | -0.125% | ff_105C_1v98 | met, extracted array |
-| Major-carry step, 10 mismatch samples (major_carry) | 0.25 to 1.75 LSB | 0.717 to 1.521 LSB | tt_27C_1v80 sample 10 | met, extracted array |
-| Midscale offset after calibration, 10 mismatch samples (midscale_offset_calibrated) | at most 2 mV | 1.58 mV | ss_n40C_1v62 sample 2 | met, extracted array |
-| Full-scale settling to 0.5 LSB (settling) | at most 150 ns | 101.4 ns | ss_n40C_1v62, -40 C | met, extracted array |
-| Differential loop phase margin (phase_margin_differential) | at least 55 deg | 66.5 deg | ss_n40C_1v62, -40 C | met, extracted array |
-| CMFB loop phase margin (phase_margin_common_mode) | at least 55 deg | 58.9 deg | ff_105C_1v98, 105 C | met, extracted array |
-| Reference up after the supply ramp (startup_time) | at most 10 us | 0.1 us | every corner | met, schematic |
-| Reference current at the end of start-up (startup_current) | at least 2 uA | 6.6 uA | ss_n40C_1v62 | met, schematic |
-| Outputs unknown after reset in Icarus (logic_reset) | 0 | 0 | Icarus | met |
-| Midscale offset before trim, 10 samples (stretch) | printed | -5.79 to +6.35 mV | tt, ss and ff | both signs at every corner |
-| Output noise at 1 MHz (stretch) | at most 60 nV/rtHz | 73.6 nV/rtHz | ff_105C_1v98 | missed (59.5 to 73.6 over the corners), extracted array |
-| INL, model agreement, SFDR, logic bench, flow | see `signoff/ascr2r.limits.toml` | not measured | | open: not built yet |
+| Whole DAC at 5 MS/s after calibration, typical corner (function_typical) | at most 1 LSB | 0.0069 LSB | tt_27C_1v80 | extracted array |
+| Whole DAC at 5 MS/s after calibration (function) | at most 1 LSB | 0.0413 LSB | ss_n40C_1v62 | extracted array |
+| Supply current at 5 MS/s (supply_current) | at most 1.8 mA | 0.964 mA | tt_27C_1v80 | extracted array |
+| Full-scale output, signed (full_scale) | within 1% | -0.131% | ff_105C_1v98 | extracted array |
+| Major-carry step, 10 mismatch samples (major_carry) | 0.25 to 1.75 LSB | 0.721 to 1.312 LSB | ff_105C_1v98 sample 9, tt_27C_1v80 sample 3 | extracted array |
+| Largest INL over all codes, 10 mismatch samples (inl) | at most 1.5 LSB | 0.161 LSB | tt_27C_1v80 sample 4 | model |
+| Model against transistors on the major carry (model_agreement) | at most 0.2 LSB | 0.0045 LSB | ss_n40C_1v62 sample 4 | model and extracted array |
+| Midscale offset after calibration, 10 mismatch samples (midscale_offset_calibrated) | at most 2 mV | 1.22 mV | ff_105C_1v98 sample 3 | extracted array |
+| Full-scale settling to 0.5 LSB (settling) | at most 150 ns | 102.6 ns | ss_n40C_1v62, -40 C | extracted array |
+| Differential loop phase margin (phase_margin_differential) | at least 55 deg | 66.9 deg | ss_n40C_1v62, -40 C | extracted array |
+| CMFB loop phase margin (phase_margin_common_mode) | at least 55 deg | 61.5 deg | ff_105C_1v98, 105 C | extracted array |
+| Reference up after the supply ramp (startup_time) | at most 10 us | 0.1 us | every corner | schematic |
+| Reference current at the end of start-up (startup_current) | at least 2 uA | 6.6 uA | ss_n40C_1v62 | schematic |
+| Calibration logic testbench (logic_bench) | 0 failures | 0 of 2170 cases | Icarus | logic |
+| Outputs unknown after reset (logic_reset) | 0 | 0 | Icarus | logic |
+| Flow violations (flow_violations) | 0 | 0 | slow and fast | flow |
+| Worst slack with a 5% derate (flow_slack) | at least 0 ns | 0.080 ns (hold) | fast | flow |
+| Midscale offset before trim, 10 samples (stretch) | printed | -7.14 to +3.74 mV | tt, ss and ff | both signs at every corner, extracted array |
+| SFDR of a 2.489 MHz tone at 5 MS/s (stretch) | at least 62 dBc | 75.5 dBc | ff_105C_1v98 sample 9 | model |
+| Output noise at 1 MHz (stretch) | at most 60 nV/rtHz | 76.2 nV/rtHz | ff_105C_1v98 | missed (60.4 to 76.2 over the corners), estimate from .noise |
 
 The project's own rows guard the architecture's budgets in the same runs:
 
-| Row | Limit | Worst | Where | Netlist |
+| Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
+| Rising clock edges from reset to DONE | at most 64 | 25 | every corner | extracted array, logic in Icarus |
+| Midscale error after the logic's calibration, no mismatch | at most 2 mV | 0.458 mV | ff_105C_1v98 | extracted array |
+| Model INL without mismatch | at most 1.5 LSB at tt | 0.0002 LSB | tt_27C_1v80 | model |
 | Driver on-resistance, share of the 2R leg | at most 0.15% at tt | 0.099% | tt_27C_1v80 | extracted array |
-| Major carry of the ladders alone, no mismatch | 0.85 to 1.15 LSB | 0.981 LSB | ff_105C_1v98 | extracted array |
+| Major carry of the ladders alone, no mismatch | 0.85 to 1.15 LSB | 0.978 LSB | ff_105C_1v98 | extracted array |
 | Ladder current at the worst code | at most 460 uA at tt | 455.6 uA | tt_27C_1v80 | extracted array |
-| Area of the drawn array | at most 0.15 mm2 | 0.126 mm2 | layout | layout |
+| Area of the drawn array | at most 0.15 mm2 | 0.142 mm2 | layout | layout |
 | Comparator, wrong decisions at 0.3 mV | 0 | 0 | every corner | schematic |
 | Comparator decision time at 0.3 mV | at most 20 ns | 1.92 ns | ss_n40C_1v62 | schematic |
-| Amplifier DC gain at codes 0 and 1023 | at least 57 dB | 63.4 dB | ff_105C_1v98 | extracted array |
+| Amplifier DC gain at codes 0 and 1023 | at least 57 dB | 63.0 dB | ff_105C_1v98 | extracted array |
 | Buffer CMFB control node from the nearer rail | at least 0.2 V | 0.303 V | ff_105C_1v98 | extracted array |
 | Buffer current sources, smallest Vds - Vdsat | at least 0.1 V | 0.110 V | ss_n40C_1v62 | extracted array |
-| Buffer output common-mode error at codes 0, 512 and 1023 | at most 10 mV | 1.45 mV | ff_105C_1v98 | extracted array |
+| Buffer output common-mode error at codes 0, 512 and 1023 | at most 10 mV | 2.04 mV | ss_n40C_1v62 | extracted array |
 | Buffer quiescent current | at most 0.65 mA at tt | 0.591 mA | tt_27C_1v80 | extracted array |
-| Trim span, half the range of 64 codes | at least 20 mV | 21.7 mV | ss_n40C_1v62 | extracted array |
-| Largest trim step | at most 1.75 mV | 1.67 mV | ff_105C_1v98 | extracted array |
+| Trim span, half the range of 64 codes | at least 20 mV | 22.1 mV | ss_n40C_1v62 | extracted array |
+| Largest trim step | at most 1.75 mV | 1.73 mV | ff_105C_1v98 | extracted array |
 
-The array passes DRC in KLayout's deck and Magic's rules and matches its schematic in LVS. The stability bench of the same run reads the buffer's midscale gain as 68.4 dB at its lowest (ff_105C_1v98, 105 C, budget 66 dB) and its loop bandwidth as 15.5 MHz at its lowest (ss_n40C_1v62, -40 C, budget 15 MHz). The crossings of the specification's ranges are recorded in `doc/crossings.md`, where the buffer misses its 0.1 V source margin at two of them. Budgets of the architecture that are not yet held are listed on `signoff/pending`. The design notes in `doc/notes/` give each block's derivation, its failures with their cause and fix, and the runs behind its figures, and `doc/calibration.md` gives the calibration sequence.
+The logic is not on transistors in the whole-circuit run, so its supply comes from the flow's power report: 57.4 uW at 5 MHz at the flow's fast corner, about 0.03 mA at 1.8 V, which brings the DAC to about 1.00 mA at tt. The CI run took 10.6 minutes and 63 CPU-minutes (`doc/ci_time.md`). `doc/datasheet.md` is the user guide with every characteristic over the corners and its plots. The crossings of the specification's ranges are recorded in `doc/crossings.md`, where the buffer misses its 0.1 V source margin at two of them, and `doc/mismatch.md` holds the 100-sample sweep at tt. The design notes in `doc/notes/` give each block's derivation, its failures with their cause and fix, and the runs behind its figures.
 
 ## Use
 
-You need the tools that this machine image carries: ngspice 45 with its d_cosim Icarus bridge, Icarus Verilog, the SKY130 kit under `PDK_ROOT`, and `signoff`, the sign-off command that judges the design. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
+You need the tools that this machine image carries: ngspice 45 with its d_cosim Icarus bridge, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, the SKY130 kit under `PDK_ROOT`, and `signoff`, the sign-off command that judges the design. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
 
-Run the whole DAC at the typical corner and print its figures:
+Run the whole DAC at the typical corner, with its calibration, and print its figures:
 
     make typical
 
@@ -78,15 +86,24 @@ Pass the tests:
 
     make test
 
-Both commands install the Python packages that they need (numpy, scipy, pytest, matplotlib) with pip. `make layout` draws the ladder array into `build/gds/ladder_array.gds`, `make signoff` draws it and runs `signoff run` on every configuration in `signoff/`, and `.ci/run` does all of the above in CI. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI.
+Both commands install the Python packages that they need (numpy, scipy, pytest, matplotlib) with pip. The other targets are listed below. `.ci/run` builds, tests and signs off every configuration in CI.
+
+| Target | What it does |
+|---|---|
+| `make signoff` | Draws the ladder array and runs `signoff run` on every configuration in `signoff/` |
+| `make layout` | Draws the ladder array into `build/gds/ladder_array.gds` |
+| `make logic`, `make flow` | Runs the calibration logic's testbench in Icarus, and the stock OpenROAD flow on the logic at the slow and fast corners |
+| `make plots` | Runs the settle, calibration and model benches at tt and writes the datasheet's plots into `doc/plots/` |
+| `make mismatch` | Runs the carry, calibration and model benches with 100 mismatch samples at tt, outside CI, and writes `doc/mismatch.md` |
+| `make crossings` | Runs each block's shortest bench at the crossings of the specification's ranges, outside CI |
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
 | CLK | in | Sampling and calibration clock, up to 5 MHz |
-| RST_N | in | Asynchronous reset, low active. It must stay low for at least 10 us after VDDA, VREFH and VDDD are valid, so that the reference and the amplifier have settled before calibration starts when it is released |
-| CODE[9:0] | in | Input code, straight binary, sampled on the rising edge of CLK |
+| RST_N | in | Asynchronous reset, low active, synchronized inside the logic. It must stay low for at least 10 us after VDDA, VREFH and VDDD are valid, so that the reference and the amplifier have settled before calibration starts when it is released. DONE rises 25 clocks after the release |
+| CODE[9:0] | in | Input code, straight binary, sampled on the rising edge of CLK once DONE is high |
 | DONE | out | High once calibration has loaded its trim code |
 | OUTP, OUTM | out | Differential output, common mode VDD/2, for 5 pF and 20 kOhm to VDD/2 on each side |
 | VDDA, VSSA | supply | Amplifier, bias, comparator and trim DAC |
@@ -100,11 +117,12 @@ The ideal output is OUTP - OUTM = (4/3) VDD (N - 511.5)/1024, so one LSB is 2.34
 | Path | Contents |
 |---|---|
 | `circuits/` | One SPICE subcircuit a block, and `ascr2r_analog.spice`, the analog top, which holds only instances |
-| `rtl/ascr2r_logic.sv` | Code register and control logic |
-| `benches/` | ngspice benches of the sign-off, and the Icarus reset test |
-| `ascr2r/` | Measurements (INL, DNL, endpoint error, settling) and the whole-circuit bench's code schedule |
-| `signoff/` | Locked limits, the project's configuration and the list of open items |
-| `tests/` | pytest cases of the measurements, and the planted faults (`tests/faults/`, each a patch applied to a copy) |
+| `rtl/ascr2r_logic.sv` | Code register, reset synchronizer and calibration sequencer |
+| `benches/` | ngspice benches of the sign-off, and the Icarus testbench and reset test of the logic (`benches/logic/`) |
+| `flow/` | The OpenROAD flow settings, constraints and run script of the logic |
+| `ascr2r/` | The model of errors and noise and its bench, the measurements (INL, DNL, endpoint error, settling, spectrum), the whole-circuit bench's code schedule, the mismatch table and the plots |
+| `signoff/` | Locked limits, the project's configurations and the list of open items |
+| `tests/` | pytest cases of the measurements and the model, and the planted faults (`tests/faults/`, each a patch applied to a copy) |
 | `layout/` | The ladder array's layout script (klayout.db) and the script that plots it |
 | `crossings/` | The crossings configuration, its run script and its table |
-| `doc/` | Design review, design notes, calibration sequence, crossings and CI time |
+| `doc/` | Datasheet, design review, design notes, model, calibration sequence and logic, crossings, mismatch sweep and CI time |

@@ -33,7 +33,9 @@ All runs are on the schematic netlists with `signoff sim` and the bench named, a
 | dac.max_error_lsb | at most 1 LSB | 0.0022 | refused | 0.015 |
 | dac.supply_ma | at most 1.8 mA at tt | 0.941 | refused | 1.461 |
 
-The DAC bench refuses the ss_n40C_1v62 run because the output common mode is 216 mV low at the first sample (code 0, 11.49 us). In that run both outputs sit at the VDDA rail from 1.5 us to about 9 us after the supply ramp starts, fall to VSSA by 11 us and come to VDD/2 only about 1 us after reset is released, which is a start-up fault of the buffer.
+The DAC bench refused the ss_n40C_1v62 run of that time because the output common mode was 216 mV low at the first sample (code 0, 11.49 us), with both outputs at a rail until about 1 us after reset was released. That fault no longer appears. In the CI run of commit 6b949e6, with the calibration by the logic in the run and the extracted array, the dac bench gave max_error_lsb 0.0069, 0.0413 and 0.0233 and supply_ma 0.964, 0.629 and 1.501 at tt_27C_1v80, ss_n40C_1v62 and ff_105C_1v98, and the outputs rest at VDD/2 from 5 us on at ss_n40C_1v62.
+
+signoff prints the note 'resistors were typical in every run: no corner sets res' (and the same for capacitors) for the ladder array's configuration, although its ss and ff corners set res and cap. The deck of one ladder-bench run at ff_105C_1v98, under a copy of that configuration, was read: it includes the kit's parameters_res_low and parameters_cap_low, so the corners do reach the simulation and the note is wrong. It changes no check.
 
 ## Failures met and mended
 
