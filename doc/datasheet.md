@@ -1,0 +1,173 @@
+# ascr2r datasheet
+
+ascr2r is a self-calibrating 10-bit differential voltage DAC for SKY130 at 1.8 V. You use it as the reference of a fast dynamic-voltage-scaling buck's error amplifier, updated at up to 5 MS/s. Two R-2R ladders of res_high_po, one driven by the code and one by its complement, feed a fully differential amplifier in the inverting connection with a gain of 2/3. The on-resistance of the inverter that switches each 2R leg is part of that leg, so the switch does not bend the transfer curve. After reset, a comparator across the outputs and a 5-bit trim DAC with a half-weight bit cancel the midscale offset, and DONE rises when the trim code is loaded.
+
+## Block diagram
+
+```
+                ┌─────────────────── ascr2r_logic ───────────────────┐
+  CODE[9:0] ──► │ code register, calibration sequencer, trim register │ ──► DONE
+  CLK, RST_N ─► │                                                     │
+                └───┬──────────────┬──────────────┬──────────────▲────┘
+               D, DN[9:0]      TRIM[5:0]   SWAP, CONNECT,       COMP
+                    │              │        COMP_CLK             │
+                    ▼              ▼              ▼              │
+  VREFH ──► ┌──────────────┐   ┌──────────┐   ┌──────────────────┴┐
+  VREFL ──► │ ladder_array │   │ trim_dac │   │ comparator        │
+            │ drivers,     │   └────┬─────┘   │ StrongARM, input  │
+            │ ladder P, M, │        │ trim    │ switches          │
+            │ Rs to VSSA   │        ▼ currents└────────▲──────────┘
+            │          INP ├──► ┌────────────────┐     │
+            │          INM ├──► │ buffer         ├─────┴───► OUTP
+            │ Rf, Cf ◄───────── │ 2-stage, CMFB  ├─────────► OUTM
+            └──────────────┘    └───────▲────────┘
+                        ┌──────┐        │
+                        │ bias ├────────┴── bias currents to buffer and trim_dac
+                        └──────┘
+```
+
+| Block | Contents |
+|---|---|
+| ladder_array | Ladders P and M with 22 sized inverter drivers, feedback resistors Rf = 2R/3 with their capacitors Cf, and level-shift resistors Rs to VSSA, drawn as one interleaved array with a dummy ring |
+| buffer | Two-stage fully differential amplifier with a pfet_01v8_lvt input pair, class-AB output, Miller compensation on cap_mim_m3_1 and a resistive-sense CMFB loop holding VDD/2 |
+| trim_dac | Five binary-weighted current bits and a half-weight bit into the buffer's first stage, with a unit current that tracks the input pair's gm and VDDA |
+| comparator | StrongARM latch with an SR latch, and input switches that connect the outputs straight, exchanged or not at all |
+| bias | Self-biased beta multiplier near 10 uA with a start-up circuit that turns off once the reference runs |
+| ascr2r_logic | Code register, calibration sequencer with a reset synchronizer, trim register |
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | in | Sampling and calibration clock, up to 5 MHz |
+| RST_N | in | Asynchronous reset, low active. Its release is synchronized inside the logic, and calibration starts two clocks after it. Hold it low for at least 10 us after VDDA, VREFH and VDDD are valid |
+| CODE[9:0] | in | Input code, straight binary, sampled on the rising edge of CLK once DONE is high |
+| DONE | out | High once calibration has loaded its trim code |
+| OUTP, OUTM | out | Differential output, common mode VDD/2, for 5 pF and 20 kOhm to VDD/2 on each side |
+| VDDA, VSSA | supply | Amplifier, bias, comparator and trim DAC |
+| VREFH, VREFL | supply | Ladder drivers only. Tie them to VDDA and VSSA by separate wires at the top level |
+| VDDD, VSSD | supply | Logic and predrivers |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDA = VREFH = VDDD | 1.62 | 1.80 | 1.98 | V |
+| Junction temperature | -40 | 27 | 105 | C |
+| CLK frequency | | | 5 | MHz |
+| Load on each output, to VDD/2 | | 5 pF and 20 kOhm | | |
+| RST_N low after the supplies are valid | 10 | | | us |
+
+## Transfer function
+
+The ideal differential output is
+
+OUTP - OUTM = (4/3) VDD (N - 511.5) / 1024
+
+for the code N from 0 to 1023, so one LSB is (4/3) VDD/1024 (2.109, 2.344 and 2.578 mV at 1.62, 1.80 and 1.98 V). Code 512 gives +0.5 LSB and code 511 gives -0.5 LSB. The output is ratiometric to VREFH - VREFL, and each output swings VDD/2 +- VDD/3. The code reaches the ladders one clock after it is sampled.
+
+## Electrical characteristics
+
+The figures below come from the CI run of commit 6b949e6 (`.ci/run`, `signoff run signoff/ascr2r.toml` and `signoff/ladder_array.toml`) at the three corners tt_27C_1v80, ss_n40C_1v62 (res and cap high) and ff_105C_1v98 (res and cap low), with each output loaded by 5 pF and 20 kOhm to VDD/2. Min and Max are over the three corners, and over the ten mismatch samples at each corner where a row has samples. Typ is the tt_27C_1v80 run without mismatch, or the range of its ten samples. The source column says how each figure was made: "extracted" is a transistor simulation with the ladder array from its extracted layout and every other block from its schematic, "schematic" is a block alone from its schematic, and "model" is the Python model built from the operating points of the same transistor run.
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Source |
+|---|---|---|---|---|---|---|
+| Resolution | | | 10 | | | |
+| Full-scale error, signed | codes 0 to 1023 against (4/3)(1023/1024) VDD | -0.131% | -0.069% | -0.069% | within 1% | extracted |
+| Settled error from the endpoint line | 5 MS/s, 30 codes after calibration | 0.0069 | 0.0069 | 0.0413 LSB | at most 1 LSB | extracted |
+| INL, largest over 1024 codes | 10 samples a corner | 0.031 | 0.031 to 0.161 | 0.161 LSB | at most 1.5 LSB | model |
+| INL without mismatch | tt only | | 0.0002 LSB | | at most 1.5 LSB | model |
+| DNL, largest over 1024 codes | 10 samples a corner | 0.031 | 0.036 to 0.312 | 0.312 LSB | | model |
+| DNL without mismatch | tt only | | 0.0004 LSB | | | model |
+| Major-carry step 511 to 512 | 10 samples a corner | 0.721 | 0.743 to 1.312 | 1.312 LSB | 0.25 to 1.75 LSB | extracted |
+| Model against transistors on the major carry | same run and sample | 0.00004 | | 0.0045 LSB | at most 0.2 LSB | model and extracted |
+| SFDR, 2.489 MHz full-scale tone at 5 MS/s | 10 samples a corner, settling and noise included | 75.5 | 75.9 to 82.1 (82.1 without mismatch) | 82.1 dBc | at least 62 dBc (stretch) | model |
+| Midscale offset before calibration | 10 samples a corner | -7.14 | -7.14 to +3.35 | +3.74 mV | printed | extracted |
+| Midscale error after calibration, calibration bench | 10 samples a corner | 0.14 | 0.24 to 0.78 | 1.22 mV | at most 2 mV | extracted |
+| Midscale error after calibration by the logic | whole circuit, no mismatch | 0.355 | 0.382 | 0.458 mV | at most 2 mV | extracted |
+| Calibration time | rising CLK edges from RST_N to DONE | | 25 | | at most 64 | extracted, and the logic testbench |
+| Full-scale settling to 0.5 LSB | both directions, -40 and 105 C at each corner | 50.7 | 66.4 | 102.6 ns | at most 150 ns | extracted |
+| Differential loop phase margin | codes 0, 512, 1023, -40 and 105 C | 66.9 | 69.0 | 73.0 deg | at least 55 deg | extracted |
+| CMFB loop phase margin | codes 0, 512, 1023, -40 and 105 C | 61.5 | 64.6 | 66.3 deg | at least 55 deg | extracted |
+| Amplifier DC gain at codes 0 and 1023 | full load, -40 and 105 C | 63.0 | 65.9 | 74.1 dB | at least 57 dB (budget) | extracted |
+| Amplifier DC gain at code 512 | full load, -40 and 105 C | 68.1 | 70.6 | 75.3 dB | at least 66 dB (budget) | extracted |
+| Loop bandwidth at code 512 | feedback factor times GBW | 15.3 | 20.9 | 29.0 MHz | at least 15 MHz (budget) | extracted |
+| Closed-loop bandwidth | -3 dB of OUTP - OUTM from VREFH at code 0 | 13.6 | 18.7 to 20.4 | 25.6 MHz | | extracted |
+| Output common-mode error | 30 codes at 5 MS/s | 0.55 | 2.14 | 7.20 mV | | extracted |
+| Output noise density at 1 MHz | differential, code 512, estimate from .noise | 60.4 | 68.1 | 76.2 nV/rtHz | at most 60 (stretch) | extracted |
+| Supply current of the analog part | VDDA, VREFH and VDDD at 5 MS/s over 30 codes | 0.629 | 0.964 | 1.501 mA | at most 1.8 mA at tt | extracted |
+| Logic power | 5 MHz, from the flow's power report at its fast corner | | 57.4 uW | | | flow |
+| Reference current at the end of start-up | supply ramp from zero | 6.62 | 10.07 | 15.26 uA | at least 2 uA | schematic |
+| Reference start-up time | to 90% of the final current | | 0.1 us | 0.1 us | at most 10 us | schematic |
+| Trim range, half of the 64 codes | code 512 | 22.1 | 24.3 | 27.2 mV | at least 20 mV (budget) | extracted |
+| Largest full trim step | code 512 | 1.41 | 1.55 | 1.73 mV | at most 1.75 mV (budget) | extracted |
+| Comparator decision time at 0.3 mV | from the strobe | 0.87 | 1.09 | 1.92 ns | at most 20 ns (budget) | schematic |
+
+The supply current of the logic is not simulated on transistors, because the logic runs in Icarus during the whole-circuit run. Its 57.4 uW at 5 MHz, 0.03 mA at 1.8 V, is the flow's estimate with its default switching activity, so the whole DAC draws about 1.00 mA at tt. The noise figure is an estimate from a small-signal .noise analysis at code 512, because ngspice has no periodic noise analysis and its devices are silent in transient. The comparator, which is disconnected in operation, is left out of it, and the model's spectrum adds that density as white noise over the Nyquist band.
+
+## Calibration
+
+Calibration runs once after every release of RST_N, and you need do nothing but wait for DONE. The logic holds code 512, connects the comparator straight across the outputs and runs a 5-bit successive-approximation search of the trim code. It then holds code 511, exchanges the comparator inputs, reads the decision as COMP XOR SWAP and repeats the search. Each search returns the largest trim code below its threshold, and the logic loads their midpoint T1 + T2 + 1 in half steps with the half-weight bit. This cancels the comparator's offset and the half-LSB step between the two codes and leaves at most half a trim step. The output stays at codes 511 and 512 until DONE rises.
+
+| Phase | Rising CLK edges after RST_N rises |
+|---|---|
+| Reset synchronizer | 1 and 2 |
+| Search at code 512, comparator straight | 3 to 14 (one clock of settling, then two clocks a bit) |
+| Search at code 511, comparator exchanged | 14 to 25 |
+| Trim code loaded, comparator disconnected, DONE high | 25 |
+| First code that you present is sampled | 26 |
+
+At 5 MHz DONE rises 5.0 us after RST_N. Each trim trial is held for a full clock before the comparator is strobed, and the comparator's decision is read one clock after the strobe. The trim covers at least +-20 mV at the output in 63 half steps at every supply, and the largest full step is at most 1.75 mV. The logic's edge-by-edge sequence is given in Calibration logic, and the step table and the transistor-level calibration runs in Midscale calibration.
+
+![Calibration searches](plots/calibration.png)
+
+The plot shows the calibration bench at tt_27C_1v80 for mismatch samples 1 to 4, from `make plots` at commit 6b949e6 (the same seeds as CI, so the same untrimmed offsets of -1.12, -7.14, -2.33 and +3.35 mV). Each search closes on its threshold from either sign of offset, and the trimmed midpoints lie within 0.44 mV of zero.
+
+## Curves
+
+The curves come from `make plots` at commit 6b949e6: the settle bench at tt_27C_1v80 at both temperatures, and the model bench at tt_27C_1v80 without mismatch and with mismatch samples 1 to 3. `make plots` writes them again from new runs.
+
+![Full-scale steps](plots/full_scale_step.png)
+
+The full-scale step settles to 0.5 LSB within 67 ns of the input edge at tt at both temperatures. The rising step at 105 C overshoots by about 2 LSB before it settles.
+
+![Modelled transfer, INL and DNL](plots/transfer.png)
+
+The error from the ideal line is dominated by the buffer's offset and the gain error of its finite loop gain. INL and DNL are taken against the endpoint line, and with mismatch the largest INL stays under 0.17 LSB.
+
+![Spectrum](plots/spectrum.png)
+
+The spectrum is that of the model's 4096-sample record of a 2.489 MHz full-scale tone at 5 MS/s, with first-order settling of each sample and the output noise added. Without mismatch the largest spur is a bin of the noise floor, 82.1 dBc below the tone, and the ladder's mismatch brings it to 75.5 dBc in the worst of the 30 samples.
+
+## Mismatch
+
+`make mismatch` runs the carry, calibration and model benches with 100 mismatch samples at tt_27C_1v80, outside CI, and writes the table in Mismatch sweep at the typical corner. Its run at commit 6b949e6 (`make mismatch JOBS=3`) gave the figures below, with no sample outside any limit.
+
+| Row | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Worst of 100 | Limit |
+|---|---|---|---|---|---|---|
+| Major-carry step (LSB) | 1.016 | 0.194 | 0.432 | 1.599 | 1.49 | 0.25 to 1.75 |
+| Midscale offset before calibration (mV) | 0.26 | 4.82 | -14.19 | 14.72 | 15.05 | printed |
+| Midscale error after calibration (mV) | 0.511 | 0.291 | | 1.384 | 1.221 | at most 2 |
+| INL, model (LSB) | 0.110 | 0.052 | | 0.267 | 0.245 | at most 1.5 |
+| Model against transistors on the major carry (LSB) | 0.0003 | 0.0003 | | 0.0013 | 0.0020 | at most 0.2 |
+
+The untrimmed offset's three-sigma band of +-14.7 mV lies inside the trim range of +-22.1 mV at ss_n40C_1v62.
+
+## Unmet and open items
+
+Every binding row of the specification is met in the CI run of commit 6b949e6, and both configurations end SIGNOFF PASS. The items below are open and are listed on `signoff/pending`.
+
+| Item | Best figure | Target |
+|---|---|---|
+| Output noise at 1 MHz (stretch row) | 60.4 nV/rtHz at ss_n40C_1v62, 76.2 at ff_105C_1v98 | at most 60 nV/rtHz |
+| Smallest Vds - Vdsat of the buffer's current sources at the crossings (budget) | 0.062 V at ss -40 C with res and cap low, 0.089 V at ff 105 C and 1.62 V, from the crossing runs listed in Crossings | at least 0.1 V |
+| Trim step under mismatch (budget) | three samples of the trim bench at tt moved the step by up to -7.8% | the span margin that the corners leave |
+| Thermometer-coded MSB segment | not in this release | guaranteed monotonicity |
+
+The noise is set by the buffer's fold sinks, whose gm is about 2.5 times the input pair's. The output noise density enters the spectrum, where SFDR still reaches 75.5 dBc.
+
+## Layout
+
+The ladder array is drawn by `layout/ladder_array.py` with klayout.db. Each unit cell holds one driver, one R and two R' in the same orientation, ladder P and ladder M cells alternate, the most significant bits sit in the middle, and Rf, Cf and Rs sit among the ladder units inside a ring of dummy units. It covers 142,450 um2 (0.142 mm2), passes DRC with zero errors and matches its schematic in LVS in the CI run of commit 6b949e6. Each driver is drawn as four PMOS fingers of 48.75 um and one NMOS finger of 36 um with gates fed from both ends. The other blocks are not drawn in this release, so every figure of theirs is from the schematic with junction areas and estimated wire loads.
+
+![Ladder array](ladder_array_layout.png)
