@@ -21,12 +21,12 @@ The plan was read by reviewers who had no part in it and were given only the req
      - Each 5-bit search returns the largest code below its threshold, so both searches err the same way and their midpoint can land 1.5 steps off (2.03 mV at tt with a +3.6 mV buffer and +0.9 mV comparator offset).
      - major
      - A half-weight trim bit. The logic loads T1 + T2 + 1 in half steps, which leaves at most half a step.
-     - Trim DAC bit T0. Logic bench with offsets at every half step, both signs (open, with the sequencer).
+     - Trim DAC bit T0. Logic bench (``benches/logic/calibration_tb.sv``) with offsets at every half step and midway, both signs, three step sizes and five comparator offsets. Calibration bench with ten samples at each corner.
    * - 3
      - With the comparator inputs exchanged the loop sign reverses, and reusing the first search's rule drives the second search to a rail (T2 = 31, an 11 mV error).
      - major
      - The sequencer uses COMP XOR SWAP.
-     - Logic bench with seeded offsets of both signs (open, with the sequencer).
+     - Logic bench with offsets of both signs, rail check on each search's threshold. Planted fault ``comp_xor_swap_dropped`` fails logic_bench.
    * - 4
      - Every 0.1% of the leg that the drivers' average Ron drifts against R moves the major carry by -0.34 LSB. At 0.5% of the leg, one of ten mismatch samples falls under 0.25 LSB in 30 to 43% of runs.
      - major
@@ -56,12 +56,12 @@ The plan was read by reviewers who had no part in it and were given only the req
      - ngspice draws mismatch in netlist order, so a ladder-only deck and the whole-circuit deck get other unit values under one seed, and model and transistors then differ by 0.4 LSB sigma.
      - major
      - The model takes its parameters from the same run as the transistor carry.
-     - Model bench (open, the model is not built yet).
+     - Model bench (``ascr2r/model_bench.py``): the model's carry against the transistor carry of the same deck and sample, row model_agreement. A known wrong leg in ``tests/test_model.py`` is followed.
    * - 10
      - A configuration of kind models runs no DRC or LVS, so the drawn array and the layout fault would go unjudged.
      - major
      - The array gets its own configuration of kind analog.
-     - ``signoff/ladder_array.toml`` (open, the array is not drawn yet).
+     - ``signoff/ladder_array.toml``: DRC, LVS, extraction and the layout fault in CI.
    * - 11
      - The first per-run limits add to 222 CPU-minutes, over CI's time on two cores.
      - major
@@ -91,7 +91,7 @@ The plan was read by reviewers who had no part in it and were given only the req
      - R' = R - Ron/2 is not the same unit as R.
      - minor
      - Every unit has one width and layout. R' is the same unit shortened by the length worth Ron/2.
-     - Ladder netlist comments, LVS of the array (open).
+     - Ladder netlist comments, LVS of the array, and the unit lengths of the extraction compared with the schematic (``doc/notes/layout.md``).
    * - 17
      - RST_N had no minimum low time. Released at the end of the supply ramp, calibration at 5 MHz can finish in 2.6 us, before the reference (up to 10 us) and the buffer are valid, and a wrong trim stays until the next reset.
      - major
@@ -146,17 +146,17 @@ The first cut was read block by block and the buffer's operating point was rerun
      - Once the array is drawn, a fault patched into the ladder's schematic changes no bench, and one R' drawn at R's length moves the INL by only 0.04 LSB.
      - major
      - The fault that moves the model is a wiring slip in the analog top: two code bits exchanged at the predrivers.
-     - Planted fault on the model's INL row at tt (open, with the model).
+     - Planted fault ``code_bits_exchanged`` fails model_inl_typical at tt as a figure (64 LSB).
    * - 25
      - A planted fault that makes a bench refuse voids the run, and a void run is not counted as a catch.
      - major
      - The start-up slip ties the start-up device's gate to its source, so the reference current reads far under 2 uA as a figure. The logic bench exits 0 whenever it completes.
-     - Planted start-up and sequencer faults (open).
+     - Planted faults ``startup_gate_tied`` and ``comp_xor_swap_dropped``, both caught in CI as figures.
    * - 26
      - At the outermost in-range offsets both searches rightly return 0 or 31, so a rail check over the whole range fails a correct sequencer.
      - minor
      - No result at a rail is checked only while the offset lies at least one step inside the range.
-     - Logic bench (open, with the sequencer).
+     - Logic bench, rail check while a search's own threshold lies at least one full step inside the range.
    * - 27
      - Exchanging a unit of ladder P with its twin in ladder M leaves identical resistors between the same nets, so LVS still matches.
      - major
@@ -177,3 +177,13 @@ The first cut was read block by block and the buffer's operating point was rerun
      - major
      - Each settling window starts at the last sample before the edge, with a test whose edge falls between samples. The noise density is interpolated from the spectrum, and the noise deck gets a convergent operating point.
      - Settling and noise benches, ``tests/test_measure.py``.
+   * - 31
+     - After the ladder drivers were redrawn, mismatch sample 5 at ss_n40C_1v62 left the output common mode swinging between the rails. With the outputs high the tail steering devices, gated at VDDA/2, held the tail node at 1.56 V, the tail source fell into triode, and the integrator overshot to the other rail.
+     - major
+     - The steering gates sit at 0.47 VDDA on a tap of the vcm divider.
+     - Carry and calibration benches with ten samples at ss_n40C_1v62 in CI. A 10 mA pull of both outputs to either rail recovers within 6 us (``doc/notes/buffer.md``).
+   * - 32
+     - RST_N reached every register's asynchronous reset, so a release within the recovery time before a clock edge could start the sequencer from a mixed state.
+     - minor
+     - A two-flop synchronizer releases the other registers on the second clock edge, and DONE rises on edge 25.
+     - Logic bench with resets at every clock, reset test, flow timing of the synchronizer's recovery, calibration_clocks row.
