@@ -189,6 +189,22 @@ def gate_bar(x_left, x_right, y_bottom, y_top, x_input):
     return y
 
 
+def fingers(left, bottom, top, count, length, implant):
+    """Gate fingers of one transistor between contacted stripes, even stripes first."""
+    pitch = 0.29 + length
+    even, odd = [], []
+    for stripe in range(count + 1):
+        x = left + stripe * pitch
+        center = source_drain(x, bottom, top)
+        (even if stripe % 2 == 0 else odd).append(center)
+        if stripe < count:
+            box("poly", x + 0.29, LOW_BAR[0], x + pitch, HIGH_BAR[1])
+    right = left + count * pitch + 0.29
+    box("diff", left, bottom, right, top)
+    box(implant, left - 0.125, bottom - 0.125, right + 0.125, top + 0.125)
+    return even, odd, right
+
+
 def driver(x0, gate_net, leg_x):
     vssa_y = track_y("VSSA")
 
@@ -198,30 +214,12 @@ def driver(x0, gate_net, leg_x):
 
     # Draw the NMOS, source on the left
     n_left = x0 + N_X
-    n_drains, n_sources = [], []
-    for stripe in range(N_FINGERS + 1):
-        x = n_left + stripe * 0.44
-        center = source_drain(x, N_BOTTOM, N_TOP)
-        (n_sources if stripe % 2 == 0 else n_drains).append(center)
-        if stripe < N_FINGERS:
-            box("poly", x + 0.29, LOW_BAR[0], x + 0.44, HIGH_BAR[1])
-    n_right = n_left + N_FINGERS * 0.44 + 0.29
-    box("diff", n_left, N_BOTTOM, n_right, N_TOP)
-    box("nsdm", n_left - 0.125, N_BOTTOM - 0.125, n_right + 0.125, N_TOP + 0.125)
+    n_sources, n_drains, n_right = fingers(n_left, N_BOTTOM, N_TOP, N_FINGERS, 0.15, "nsdm")
     box("lvtn", n_left - 0.18, N_BOTTOM - 0.18, n_right + 0.18, N_TOP + 0.18)
 
     # Draw the PMOS, sources on both outer stripes
     p_left = x0 + P_X
-    p_drains, p_sources = [], []
-    for stripe in range(P_FINGERS + 1):
-        x = p_left + stripe * 0.47
-        center = source_drain(x, P_BOTTOM, P_TOP)
-        (p_sources if stripe % 2 == 0 else p_drains).append(center)
-        if stripe < P_FINGERS:
-            box("poly", x + 0.29, LOW_BAR[0], x + 0.47, HIGH_BAR[1])
-    p_right = p_left + P_FINGERS * 0.47 + 0.29
-    box("diff", p_left, P_BOTTOM, p_right, P_TOP)
-    box("psdm", p_left - 0.125, P_BOTTOM - 0.125, p_right + 0.125, P_TOP + 0.125)
+    p_sources, p_drains, p_right = fingers(p_left, P_BOTTOM, P_TOP, P_FINGERS, 0.18, "psdm")
 
     # Draw the well and its VREFH tap
     ntap = tap_column(p_right + 0.4, P_BOTTOM, P_TOP, "nsdm")
