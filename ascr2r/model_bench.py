@@ -129,18 +129,10 @@ def simulate(folder, text):
 
 
 def operating_points(folder):
-    """Node voltages at the end of every code's hold."""
+    """Node voltages at the end of every code's hold, 1 ns before the next code's edge."""
     table = measure.read_table(folder / "points.txt", columns())
-    time = measure.check_time(table["time"])
-    points = {name: [] for name in table}
-    for index in range(len(CODES)):
-        instant = (index + 1) * HOLD_NS * 1e-9
-        nearest = int(np.argmin(np.abs(time - instant)))
-        if abs(time[nearest] - instant) > 1e-12:
-            raise measure.BadRecord(f"no time point at the end of code {CODES[index]}'s hold")
-        for name in table:
-            points[name].append(table[name][nearest])
-    return {name: np.array(values) for name, values in points.items()}
+    instants = [((index + 1) * HOLD_NS - 1) * 1e-9 for index in range(len(CODES))]
+    return {name: measure.sample(table["time"], table[name], instants) for name in table}
 
 
 def side_voltages(points, side):
