@@ -8,8 +8,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# Compile the logic for ngspice's d_cosim
-build: build/ascr2r_logic_cosim
+# Build everything that the benches read: the logic for d_cosim and the drawn array
+build: build/ascr2r_logic_cosim layout
 
 build/ascr2r_logic_cosim: rtl/ascr2r_logic.sv benches/cosim/ascr2r_logic_cosim.sv
 	mkdir -p build
@@ -35,18 +35,18 @@ flow:
 	bash flow/run.sh
 
 # Run each block's shortest bench at the crossings, outside CI
-crossings: setup
+crossings: setup build
 	bash crossings/run.sh
 
 # Run the long mismatch sweep at the typical corner, outside CI, and tabulate it
 MISMATCH_ROWS := major_carry midscale_offset_untrimmed midscale_offset_calibrated inl model_agreement
 JOBS ?= $(shell nproc)
-mismatch: setup build layout
+mismatch: setup build
 	signoff sim signoff/ascr2r.toml carry calibration model --corner tt_27C_1v80 --samples 100 -j $(JOBS) --out build/mismatch
 	$(PYTHON) -m ascr2r.mismatch doc/mismatch.md --values build/mismatch/spec/values.csv \
 		--rows $(MISMATCH_ROWS) --command "make mismatch"
 
-signoff: setup build layout
+signoff: setup build
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # Plot the datasheet's curves from runs at the typical corner
