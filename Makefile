@@ -38,13 +38,24 @@ flow:
 crossings: setup build
 	bash crossings/run.sh
 
-# Run the long mismatch sweep at the typical corner, outside CI, and tabulate it
-MISMATCH_ROWS := major_carry midscale_offset_untrimmed midscale_offset_calibrated inl model_agreement
+# Run the long mismatch sweep at every corner, outside CI, and tabulate it
+MISMATCH_ROWS := major_carry midscale_offset_untrimmed midscale_offset_calibrated midscale_error_512 midscale_error_511 \
+	inl model_agreement trim_span trim_step
+MISMATCH_CORNERS := tt_27C_1v80 ss_n40C_1v62 ff_105C_1v98
+SAMPLES ?= 100
+TRIM_SAMPLES ?= 100
 JOBS ?= $(shell nproc)
+comma := ,
+empty :=
+space := $(empty) $(empty)
 mismatch: setup build
-	signoff sim signoff/ascr2r.toml carry calibration model --corner tt_27C_1v80 --samples 100 -j $(JOBS) --out build/mismatch
-	$(PYTHON) -m ascr2r.mismatch doc/mismatch.md --values build/mismatch/spec/values.csv \
-		--rows $(MISMATCH_ROWS) --command "make mismatch"
+	signoff sim signoff/ascr2r.toml carry calibration model --corner $(subst $(space),$(comma),$(MISMATCH_CORNERS)) \
+		--samples $(SAMPLES) -j $(JOBS) --out build/mismatch
+	signoff sim signoff/ascr2r.toml trim --corner $(subst $(space),$(comma),$(MISMATCH_CORNERS)) \
+		--samples $(TRIM_SAMPLES) -j $(JOBS) --out build/mismatch_trim
+	$(PYTHON) -m ascr2r.mismatch doc/mismatch.md --values build/mismatch/spec/values.csv build/mismatch_trim/spec/values.csv \
+		--rows $(MISMATCH_ROWS) --corners $(MISMATCH_CORNERS) \
+		--command "make mismatch SAMPLES=$(SAMPLES) TRIM_SAMPLES=$(TRIM_SAMPLES)"
 
 signoff: setup build
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done

@@ -181,7 +181,11 @@ if error511 gt error512
   let error_mv = 1e3 * error511
 end
 let offset_trimmed_mv = 1e3 * ($trimmed512 + $trimmed511) / 2
+let error_512_mv = 1e3 * ($trimmed512 - half_lsb)
+let error_511_mv = 1e3 * ($trimmed511 + half_lsb)
 echo "offset_trimmed_mv = $&offset_trimmed_mv"
+echo "error_512_mv = $&error_512_mv"
+echo "error_511_mv = $&error_511_mv"
 echo "error_mv = $&error_mv"
 .endc
 .end

@@ -1,6 +1,7 @@
 * Comparator decisions at 0.3 mV
 
 .include ../circuits/comparator.spice
+.include ../circuits/bias.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * Supply and input common mode
@@ -29,7 +30,10 @@ Rswap swap_src swap 50
 Vconnect connect_src 0 pwl(0 0 40n 0 40.5n {vdd})
 Rconnect connect_src connect 50
 
-Xdut vinp vinm clk swap connect out vdda 0 comparator
+Xdut vinp vinm clk swap connect out ib_cmp vdda 0 comparator
+
+* Preamplifier tail from the reference
+Xbias ib_buf ib_trim ib_cmp vdda 0 bias
 
 * Logic input load
 Xload out 0 0 vdda vdda out_load sky130_fd_sc_hd__buf_2

@@ -22,7 +22,7 @@ Xlad d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + vrefh 0 inp inm outp outm 0 ladder_array
 Xbuf inp inm outp outm outp outm trimp trimm ib_buf vdda 0 buffer
 Xtrim tr5 tr4 tr3 tr2 tr1 tr0 trimp trimm ib_trim vdda 0 trim_dac
-Xbias ib_buf ib_trim vdda 0 bias
+Xbias ib_buf ib_trim ib_cmp vdda 0 bias
 
 * midscale trim at the predrivers' levels
 Vtrim_high tr5 0 {vdd}

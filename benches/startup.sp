@@ -5,7 +5,7 @@
 * Supply ramp and sense
 Vdda vdda 0 pwl(0 0 1u {vdd})
 Vsupply vdda vdda_dut 0
-Xdut ib_buf ib_trim vdda_dut 0 bias
+Xdut ib_buf ib_trim ib_cmp vdda_dut 0 bias
 
 * Consumer loads
 Vbuf buf_load ib_buf 0

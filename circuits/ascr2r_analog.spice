@@ -52,9 +52,9 @@ XBUF INP INM OUTP OUTM OUTP OUTM TRIMP TRIMM IB_BUF VDDA VSSA buffer
 XTRIM TB5 TB4 TB3 TB2 TB1 TB0 TRIMP TRIMM IB_TRIM VDDA VSSA trim_dac
 
 * reference
-XBIAS IB_BUF IB_TRIM VDDA VSSA bias
+XBIAS IB_BUF IB_TRIM IB_CMP VDDA VSSA bias
 
 * calibration comparator
-XCMP OUTP OUTM COMP_CLKB SWAPB CONNECTB COMP VDDA VSSA comparator
+XCMP OUTP OUTM COMP_CLKB SWAPB CONNECTB COMP IB_CMP VDDA VSSA comparator
 
 .ends ascr2r_analog

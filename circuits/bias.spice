@@ -1,6 +1,6 @@
 * Bias reference
 
-.subckt bias IB_BUF IB_TRIM VDDA VSSA
+.subckt bias IB_BUF IB_TRIM IB_CMP VDDA VSSA
 
 * Core PMOS mirror
 * Low-threshold devices, so that one PMOS and one NMOS gate-source voltage fit in 1.62 V at -40 C.
@@ -21,6 +21,8 @@ XR1 VR VSSA VSSA sky130_fd_pr__res_high_po w=1.41 l=28
 * Output mirrors
 XMOB IB_BUF VN VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMOT IB_TRIM VN VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The comparator's preamplifier tail, which carries current only while the comparator is connected
+XMOC IB_CMP VN VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Start-up sense
 * The long pull-up draws well under 1 uA, and XMSDN holds VS low once VN carries the reference.
@@ -38,5 +40,6 @@ C2 VP VSSA 10f
 * routes to the consumers
 C3 IB_BUF VSSA 30f
 C4 IB_TRIM VSSA 30f
+C5 IB_CMP VSSA 30f
 
 .ends bias

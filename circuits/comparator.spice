@@ -1,14 +1,12 @@
 * StrongARM comparator with input switches
 
-.subckt comparator VINP VINM CLK SWAP CONNECT OUT VDDA VSSA
+.subckt comparator VINP VINM CLK SWAP CONNECT OUT IBIAS VDDA VSSA
 
 * Invert the controls
 XMSWN SWAP_N SWAP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSWN_N SWAP_N SWAP VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCNN CONN_N CONNECT VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCNN_N CONN_N CONNECT VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMCNB CONN_B CONN_N VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCNB_N CONN_B CONN_N VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Decode straight and exchanged
 XMSTRA STR_N CONNECT VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -25,32 +23,41 @@ XMCRSP CRS CRS_N VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 XMCRSN CRS CRS_N VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Input switches
-* Low-threshold transmission gates, because a regular pfet is off at a 0.81 V input and 1.62 V.
-* The input pair's gate charge at the strobe flows through the closed pair of switches, and the
-* straight and crossed pairs mismatch, so their offset does not reverse with SWAP. At w=4 it
-* left up to 1.2 mV in the calibrated midpoint. In two mismatch draws w=16 cut it to 0.12 and 0.24 mV.
-XMSSTPN VINP STR GP VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMSSTPP VINP STR_N GP VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMSSTMN VINM STR GM VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMSSTMP VINM STR_N GM VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMSCRPN VINM CRS GP VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMSCRPP VINM CRS_N GP VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMSCRMN VINP CRS GM VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMSCRMP VINP CRS_N GM VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* They close onto the preamplifier's gates, which draw no current, so the mismatch of the
+* straight and crossed pairs leaves no offset. On the latch's own inputs, its gate charge
+* at every strobe flowed through whichever pair was closed, and the two pairs' on-resistance
+* mismatch gave each path its own offset, which SWAP did not cancel.
+XMSSTPN VINP STR GP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSSTPP VINP STR_N GP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSSTMN VINM STR GM VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSSTMP VINM STR_N GM VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSCRPN VINM CRS GP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSCRPP VINM CRS_N GP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSCRMN VINP CRS GM VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSCRMP VINP CRS_N GM VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Short the latch inputs while disconnected
-XMSHN GP CONN_N GM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSHP GP CONN_B GM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Hold the preamplifier gates low while disconnected
+* This turns the preamplifier off, so the comparator draws no current outside calibration.
+XMOFFP GP CONN_N VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOFFM GM CONN_N VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Preamplifier
+* The tail is the bias block's sink on IBIAS. Static, so the latch's kickback stays behind it. Low-threshold pair, because its sources
+* must keep the tail sink in saturation under a 0.81 V input at ss -40 C. Gain near 10
+* (weak inversion at 5 uA a side into 76 kOhm), so 0.3 mV reaches the latch as 3 mV.
+* 32 um2 a device for 1.4 mV sigma of the pair, output-referred.
+XMPAP PAM GP IBIAS VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPAM PAP GM IBIAS VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRPAP VDDA PAP VSSA sky130_fd_pr__res_high_po w=0.69 l=160
+XRPAM VDDA PAM VSSA sky130_fd_pr__res_high_po w=0.69 l=160
 
 * Tail switch
 XMTAIL TAIL CLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Input pair
-* Two devices a side for 16 um2 a side, about 1.2 mV sigma for the pair.
-XMINPA DM GP TAIL VSSA sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMINPB DM GP TAIL VSSA sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMINMA DP GM TAIL VSSA sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMINMB DP GM TAIL VSSA sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Latch input pair
+* Small, because the preamplifier's gain divides its offset, and SWAP cancels it.
+XMINP DM PAP TAIL VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMINM DP PAM TAIL VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Cross-coupled latch
 * LM falls when the + input is higher.
@@ -94,7 +101,11 @@ C2 LP VSSA 2f
 * input routes
 C3 GP VSSA 5f
 C4 GM VSSA 5f
+* preamplifier outputs and the tail route
+C5 PAP VSSA 2f
+C6 PAM VSSA 2f
+C7 IBIAS VSSA 20f
 * output route
-C5 OUT VSSA 5f
+C8 OUT VSSA 5f
 
 .ends comparator

@@ -58,10 +58,54 @@ def test_table_reads_samples_by_row(tmp_path):
             "error,tt_27C_1v80 sample 2,0.5,mV,schematic",
         ],
     )
-    text = mismatch.table(values, config, ["carry", "error"], "signoff sim")
+    text = mismatch.table(values, config, ["carry", "error"], "signoff sim", ["tt_27C_1v80"])
     assert "| carry | LSB | 2 | 1 |" in text
     assert "| error | mV | 2 | 1.5 |" in text
-    assert text.rstrip().endswith("| at most 2 | 1 |")
+    assert text.rstrip().endswith("| at most 2 | no | 1 |")
+
+
+def test_table_keeps_the_corners_apart(tmp_path):
+    config = tmp_path / "limits.toml"
+    config.write_text(CONFIG)
+    values = write_values(
+        tmp_path,
+        [
+            "carry,tt_27C_1v80 sample 1,0.9,LSB,extracted",
+            "carry,tt_27C_1v80 sample 2,1.1,LSB,extracted",
+            "carry,ss_n40C_1v62 sample 1,0.5,LSB,extracted",
+            "carry,ss_n40C_1v62 sample 2,0.7,LSB,extracted",
+        ],
+    )
+    text = mismatch.table(values, config, ["carry"], "signoff sim", ["tt_27C_1v80", "ss_n40C_1v62"])
+    typical, slow = text.split("## tt_27C_1v80")[1].split("## ss_n40C_1v62")
+    assert "| carry | LSB | 2 | 1 |" in typical
+    assert "| carry | LSB | 2 | 0.6 |" in slow
+
+
+def test_table_fails_on_a_corner_without_samples(tmp_path):
+    config = tmp_path / "limits.toml"
+    config.write_text(CONFIG)
+    values = write_values(tmp_path, ["carry,tt_27C_1v80 sample 1,0.9,LSB,extracted"])
+    with pytest.raises(BadRecord):
+        mismatch.table(values, config, ["carry"], "signoff sim", ["tt_27C_1v80", "ff_105C_1v98"])
+
+
+@pytest.mark.parametrize(
+    "values, band",
+    [([-0.3, 0.3], "yes"), ([0.3, -0.3], "yes"), ([1.0, 1.8], "no"), ([1.8, 1.0], "no")],
+)
+def test_signed_band_against_a_symmetric_limit(values, band):
+    result = mismatch.statistics(values, {"min": -2.0, "max": 2.0})
+    assert result["band"] == band
+    mean = sum(values) / 2
+    sigma = abs(values[0] - values[1]) / 2 ** 0.5
+    assert result["magnitude"] == pytest.approx(abs(mean) + 3 * sigma)
+
+
+def test_one_sided_bands():
+    assert mismatch.statistics([20.5, 21.5], {"min": 20.0})["band"] == "no"
+    assert mismatch.statistics([21.9, 22.1], {"min": 20.0})["band"] == "yes"
+    assert mismatch.statistics([1.6, 1.62], {"max": 1.75})["band"] == "yes"
 
 
 @pytest.mark.parametrize(
