@@ -187,3 +187,38 @@ The first cut was read block by block and the buffer's operating point was rerun
      - minor
      - A two-flop synchronizer releases the other registers on the second clock edge, and DONE rises on edge 25.
      - Logic bench with resets at every clock, reset test, flow timing of the synchronizer's recovery, calibration_clocks row.
+
+Review of the signed-off first release
+--------------------------------------
+
+The signed-off first release was run on mismatch draws outside CI's seeds and on a near-Nyquist tone on transistors, and the orders that followed were read against the specification and the built project. The findings that the calibration work covers continue the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - In ten mismatch draws outside CI's seeds at ss_n40C_1v62, one draw ended 2.06 mV from the ideal midscale. Its two searches put the comparator's offset on the straight path 2.6 to 5.1 mV away from its offset on the exchanged path, so SWAP left about 2 mV. The input switches sat on the latch's inputs, and the latch's gate charge at each strobe flowed through whichever pair was closed, whose on-resistance mismatch differs between the pairs.
+     - critical
+     - A static preamplifier stands between the switches and the StrongARM latch, so the switches carry no current and every offset behind them changes sign with SWAP.
+     - Row comparator_path_difference (``benches/comparator_paths.sp``, ten samples at every corner). Calibration rows with ten samples at every corner, and ``make mismatch`` with 100 samples at each corner (``doc/mismatch.md``).
+   * - 38
+     - Trim samples at three corners, comparator samples and a long tone record would take CI from 69 to 140 CPU-minutes before the second release.
+     - major
+     - Trim samples only where each trim limit binds, and comparator samples on a deck of the comparator alone, within 15 CPU-minutes for the calibration work.
+     - ``doc/ci_time.md`` from the final CI run.
+   * - 39
+     - One trim mismatch draw moved the step by -7.8%, which takes the span at ss to about its 20 mV limit. A check of the step alone passes that draw, because the step shrinks.
+     - major
+     - Mismatch samples on both trim rows, the span at ss and the step at ff in CI, and both at three sigma at every corner in the sweep.
+     - Rows trim_span_mismatch and trim_step_mismatch, and ``make mismatch``.
+   * - 42
+     - A lone maximum on a signed path difference fails a comparator whose difference is -0.1 mV, and a signed midscale error needs the magnitude of its mean beside three sigma.
+     - minor
+     - The path-difference row judges a magnitude, and the sweep judges abs(mean) + 3 sigma of the signed errors at codes 511 and 512.
+     - Row comparator_path_difference, rows midscale_error_512 and midscale_error_511, ``make mismatch``.

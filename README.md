@@ -20,7 +20,7 @@ ascr2r is a self-calibrating 10-bit differential voltage DAC for SKY130 at 1.8 V
             │ Rf, Cf ◄───────── │ 2-stage, CMFB  ├─────────► OUTM
             └──────────────┘    └───────▲────────┘
                         ┌──────┐        │
-                        │ bias ├────────┴── bias currents to buffer and trim_dac
+                        │ bias ├────────┴── bias currents to buffer, trim_dac, comparator
                         └──────┘
 ```
 
@@ -94,7 +94,7 @@ Both commands install the Python packages that they need (numpy, scipy, pytest, 
 | `make layout` | Draws the ladder array into `build/gds/ladder_array.gds` |
 | `make logic`, `make flow` | Runs the calibration logic's testbench in Icarus, and the stock OpenROAD flow on the logic at the slow and fast corners |
 | `make plots` | Runs the settle, calibration and model benches at tt and writes the datasheet's plots into `doc/plots/` |
-| `make mismatch` | Runs the carry, calibration and model benches with 100 mismatch samples at tt, outside CI, and writes `doc/mismatch.md` |
+| `make mismatch` | Runs the carry, calibration, model and trim benches with 100 mismatch samples at each of the three corners, outside CI, and writes `doc/mismatch.md` (`SAMPLES` and `TRIM_SAMPLES` set the counts, `JOBS` the parallel runs) |
 | `make crossings` | Runs each block's shortest bench at the crossings of the specification's ranges, outside CI |
 
 ## Ports

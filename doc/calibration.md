@@ -51,6 +51,7 @@ Each step prints the code, the trim, OUTP - OUTM at its end and the decision, an
 | `search_512`, `search_511` | T1 and T2 |
 | `trim_loaded` | T1 + T2 + 1, half steps |
 | `offset_trimmed_mv` | Midpoint of codes 511 and 512 at the loaded code, mV |
+| `error_512_mv`, `error_511_mv` | Signed errors vd512 - 0.5 LSB and vd511 + 0.5 LSB, mV |
 | `error_mv` | Larger of abs(vd512 - 0.5 LSB) and abs(vd511 + 0.5 LSB), mV |
 
 You can run it with:
@@ -100,4 +101,5 @@ Every sample holds the specification's 2.0 mV, the worst being 1.22 mV at ff_105
 
 ## Residual offset of the comparator
 
-The straight and the crossed input switches of the comparator are different devices. At the strobe the input pair draws its gate charge through the pair of switches that is closed, and the mismatch of their on-resistance gives an offset that keeps its sign in the outputs' frame when SWAP changes, so half of its difference stays in the midpoint. With switches of w=4 one sample of ten at tt_27C_1v80 ended at 2.07 mV. The switches are now w=16, which in two draws of a plain deck of the comparator alone took the term from 1.09 and 1.21 mV to 0.12 and 0.24 mV. The remaining term is still the largest part of the residual at ss_n40C_1v62, where sample 2 keeps -1.29 mV after trim against a half step of 0.69 mV.
+The midpoint of the two searches keeps half the difference between the comparator's offsets on its straight and exchanged paths. In the first release the input switches sat on the StrongARM latch's inputs, and at every strobe the latch's gate charge flowed through whichever pair of switches was closed. The two pairs are separate devices with their own on-resistance mismatch, so the two paths had different offsets, up to 1.26 mV apart in CI's ten draws at ss_n40C_1v62 and far enough apart in one draw outside them to leave 2.06 mV in the calibrated midscale. The switches now close onto a static preamplifier, which draws no gate current, and the latch's kickback stays behind it. The path difference is measured on the comparator alone by `benches/comparator_paths.sp` (row comparator_path_difference, at most 0.5 mV, ten samples at every corner), and `doc/notes/comparator.md` gives the design and the runs.
+

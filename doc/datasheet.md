@@ -22,7 +22,7 @@ ascr2r is a self-calibrating 10-bit differential voltage DAC for SKY130 at 1.8 V
             │ Rf, Cf ◄───────── │ 2-stage, CMFB  ├─────────► OUTM
             └──────────────┘    └───────▲────────┘
                         ┌──────┐        │
-                        │ bias ├────────┴── bias currents to buffer and trim_dac
+                        │ bias ├────────┴── bias currents to buffer, trim_dac, comparator
                         └──────┘
 ```
 
@@ -31,8 +31,8 @@ ascr2r is a self-calibrating 10-bit differential voltage DAC for SKY130 at 1.8 V
 | ladder_array | Ladders P and M with 22 sized inverter drivers, feedback resistors Rf = 2R/3 with their capacitors Cf, and level-shift resistors Rs to VSSA, drawn as one interleaved array with a dummy ring |
 | buffer | Two-stage fully differential amplifier with a pfet_01v8_lvt input pair, class-AB output, Miller compensation on cap_mim_m3_1 and a resistive-sense CMFB loop holding VDD/2 |
 | trim_dac | Five binary-weighted current bits and a half-weight bit into the buffer's first stage, with a unit current that tracks the input pair's gm and VDDA |
-| comparator | StrongARM latch with an SR latch, and input switches that connect the outputs straight, exchanged or not at all |
-| bias | Self-biased beta multiplier near 10 uA with a start-up circuit that turns off once the reference runs |
+| comparator | Input switches that connect the outputs straight, exchanged or not at all, a static preamplifier that is on only while they are closed, and a StrongARM latch with an SR latch |
+| bias | Self-biased beta multiplier near 10 uA with a start-up circuit that turns off once the reference runs, and one mirrored sink for each of the buffer, the trim DAC and the comparator's preamplifier |
 | ascr2r_logic | Code register, calibration sequencer with a reset synchronizer, trim register |
 
 ## Ports

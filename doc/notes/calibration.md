@@ -10,4 +10,4 @@ The calibration bench runs the sequencer's trim search on the analog top with mi
 
 **A convergence message at the first pause.** The first pause prints 'doAnalyses: Too many iterations without convergence', which is left over from the failed gmin stepping of the operating point, and the transient continues normally. So that a transient that really stops early voids the run, the bench checks after every step that the last time point has reached the step's end and prints an error line otherwise.
 
-**Comparator offset left by SWAP.** At tt_27C_1v80 sample 9 of 10 ended at 2.07 mV against the 2.0 mV limit, with about -2 mV of the comparator's threshold left in the midpoint. The straight and crossed input switches are separate devices, and the input pair's gate charge at the strobe flows through whichever pair is closed, so the on-resistance mismatch of each pair gives an offset that does not change sign with SWAP. The switches went from w=4 to w=16, and the comparator bench still decides 0.3 mV within 2 ns at every corner. In the CI run of commit 3419d59 the worst of the thirty samples is 1.58 mV.
+**Comparator offset left by SWAP.** At tt_27C_1v80 sample 9 of 10 ended at 2.07 mV against the 2.0 mV limit, with about -2 mV of the comparator's threshold left in the midpoint. The straight and crossed input switches are separate devices, and the input pair's gate charge at the strobe flows through whichever pair is closed, so the on-resistance mismatch of each pair gives an offset that does not change sign with SWAP. The switches went from w=4 to w=16, and the comparator bench still decides 0.3 mV within 2 ns at every corner. In the CI run of commit 3419d59 the worst of the thirty samples is 1.58 mV. Wider switches only shrank the term, and a draw at ss_n40C_1v62 outside CI's seeds still ended at 2.06 mV. The switches now close onto a static preamplifier ahead of the latch, which draws no gate current, so the term is gone (doc/notes/comparator.md).
