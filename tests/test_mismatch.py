@@ -21,6 +21,11 @@ unit = "mV"
 """
 
 
+def write_config(tmp_path):
+    config = write_config(tmp_path)
+    return config
+
+
 def write_values(tmp_path, lines):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
@@ -47,8 +52,7 @@ def test_worst_inside_a_band_in_both_orders(values):
 
 
 def test_table_reads_samples_by_row(tmp_path):
-    config = tmp_path / "limits.toml"
-    config.write_text(CONFIG)
+    config = write_config(tmp_path)
     values = write_values(
         tmp_path,
         [
@@ -65,8 +69,7 @@ def test_table_reads_samples_by_row(tmp_path):
 
 
 def test_table_keeps_the_corners_apart(tmp_path):
-    config = tmp_path / "limits.toml"
-    config.write_text(CONFIG)
+    config = write_config(tmp_path)
     values = write_values(
         tmp_path,
         [
@@ -83,8 +86,7 @@ def test_table_keeps_the_corners_apart(tmp_path):
 
 
 def test_table_fails_on_a_corner_without_samples(tmp_path):
-    config = tmp_path / "limits.toml"
-    config.write_text(CONFIG)
+    config = write_config(tmp_path)
     values = write_values(tmp_path, ["carry,tt_27C_1v80 sample 1,0.9,LSB,extracted"])
     with pytest.raises(BadRecord):
         mismatch.table(values, config, ["carry"], "signoff sim", ["tt_27C_1v80", "ff_105C_1v98"])
