@@ -22,7 +22,8 @@ unit = "mV"
 
 
 def write_config(tmp_path):
-    config = write_config(tmp_path)
+    config = tmp_path / "limits.toml"
+    config.write_text(CONFIG)
     return config
 
 
