@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup build test typical signoff stimulus crossings mismatch plots logic flow layout layout-png clean
+.PHONY: setup build test typical signoff stimulus crossings mismatch mismatch-linearity mismatch-calibration mismatch-trim mismatch-table plots logic flow layout layout-png clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -39,23 +39,37 @@ crossings: setup build
 	bash crossings/run.sh
 
 # Run the long mismatch sweep at every corner, outside CI, and tabulate it
+# Each part writes its own folder, so a part can be run again alone before the table.
 MISMATCH_ROWS := major_carry midscale_offset_untrimmed midscale_offset_calibrated midscale_error_512 midscale_error_511 \
-	inl model_agreement trim_span trim_step
-MISMATCH_CORNERS := tt_27C_1v80 ss_n40C_1v62 ff_105C_1v98
+	inl model_agreement trim_span_mismatch trim_step_mismatch
+MISMATCH_CORNERS := tt_27C_1v80,ss_n40C_1v62,ff_105C_1v98
 SAMPLES ?= 100
 TRIM_SAMPLES ?= 100
 JOBS ?= $(shell nproc)
+mismatch: mismatch-linearity mismatch-calibration mismatch-trim mismatch-table
+
+mismatch-linearity: setup build
+	signoff sim signoff/ascr2r.toml carry model --corner $(MISMATCH_CORNERS) --samples $(SAMPLES) -j $(JOBS) \
+		--out build/mismatch/linearity
+
+mismatch-calibration: setup build
+	signoff sim signoff/ascr2r.toml calibration --corner $(MISMATCH_CORNERS) --samples $(SAMPLES) -j $(JOBS) \
+		--out build/mismatch/calibration
+
+mismatch-trim: setup build
+	signoff sim signoff/ascr2r.toml trim --corner $(MISMATCH_CORNERS) --samples $(TRIM_SAMPLES) -j $(JOBS) \
+		--out build/mismatch/trim
+
+mismatch-table: setup
+	$(PYTHON) -m ascr2r.mismatch doc/mismatch.md \
+		--values $(foreach part,linearity calibration trim,build/mismatch/$(part)/spec/values.csv) \
+		--rows $(MISMATCH_ROWS) --corners $(subst $(comma),$(space),$(MISMATCH_CORNERS)) \
+		--command "$(MISMATCH_COMMAND)"
+
+MISMATCH_COMMAND ?= make mismatch SAMPLES=$(SAMPLES) TRIM_SAMPLES=$(TRIM_SAMPLES)
 comma := ,
 empty :=
 space := $(empty) $(empty)
-mismatch: setup build
-	signoff sim signoff/ascr2r.toml carry calibration model --corner $(subst $(space),$(comma),$(MISMATCH_CORNERS)) \
-		--samples $(SAMPLES) -j $(JOBS) --out build/mismatch
-	signoff sim signoff/ascr2r.toml trim --corner $(subst $(space),$(comma),$(MISMATCH_CORNERS)) \
-		--samples $(TRIM_SAMPLES) -j $(JOBS) --out build/mismatch_trim
-	$(PYTHON) -m ascr2r.mismatch doc/mismatch.md --values build/mismatch/spec/values.csv build/mismatch_trim/spec/values.csv \
-		--rows $(MISMATCH_ROWS) --corners $(MISMATCH_CORNERS) \
-		--command "make mismatch SAMPLES=$(SAMPLES) TRIM_SAMPLES=$(TRIM_SAMPLES)"
 
 signoff: setup build
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
