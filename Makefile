@@ -40,7 +40,7 @@ crossings: setup build
 
 # Run the long mismatch sweep at every corner, outside CI, and tabulate it
 # Each part writes its own folder, so a part can be run again alone before the table.
-MISMATCH_ROWS := major_carry midscale_offset_untrimmed midscale_offset_calibrated midscale_error_512 midscale_error_511 \
+MISMATCH_ROWS := major_carry midscale_offset_untrimmed midscale_offset_calibrated midscale_error_512 midscale_error_511 comparator_path_difference \
 	inl model_agreement trim_span_mismatch trim_step_mismatch
 MISMATCH_CORNERS := tt_27C_1v80,ss_n40C_1v62,ff_105C_1v98
 SAMPLES ?= 100
@@ -53,7 +53,7 @@ mismatch-linearity: setup build
 		--out build/mismatch/linearity
 
 mismatch-calibration: setup build
-	signoff sim signoff/ascr2r.toml calibration --corner $(MISMATCH_CORNERS) --samples $(SAMPLES) -j $(JOBS) \
+	signoff sim signoff/ascr2r.toml calibration comparator_paths --corner $(MISMATCH_CORNERS) --samples $(SAMPLES) -j $(JOBS) \
 		--out build/mismatch/calibration
 
 mismatch-trim: setup build
@@ -77,7 +77,7 @@ signoff: setup build
 # Plot the datasheet's curves from runs at the typical corner
 plots: setup build layout-png
 	signoff sim signoff/ascr2r.toml settle --corner tt_27C_1v80 --out build/plots/settle
-	signoff sim signoff/ascr2r.toml calibration --corner tt_27C_1v80 --samples 4 --out build/plots/calibration
+	signoff sim signoff/ascr2r.toml calibration comparator_paths --corner tt_27C_1v80 --samples 4 --out build/plots/calibration
 	signoff sim signoff/ascr2r.toml model --corner tt_27C_1v80 --samples 3 --out build/plots/model
 	$(PYTHON) -m ascr2r.plots --settle build/plots/settle --calibration build/plots/calibration \
 		--model build/plots/model --out doc/plots

@@ -94,7 +94,7 @@ Both commands install the Python packages that they need (numpy, scipy, pytest, 
 | `make layout` | Draws the ladder array into `build/gds/ladder_array.gds` |
 | `make logic`, `make flow` | Runs the calibration logic's testbench in Icarus, and the stock OpenROAD flow on the logic at the slow and fast corners |
 | `make plots` | Runs the settle, calibration and model benches at tt and writes the datasheet's plots into `doc/plots/` |
-| `make mismatch` | Runs the carry, calibration, model and trim benches with 100 mismatch samples at each of the three corners, outside CI, and writes `doc/mismatch.md`. Its parts `mismatch-linearity` (carry and model), `mismatch-calibration`, `mismatch-trim` and `mismatch-table` can be run alone. `SAMPLES` and `TRIM_SAMPLES` set the counts and `JOBS` the parallel runs |
+| `make mismatch` | Runs the carry, calibration, comparator_paths, model and trim benches with 100 mismatch samples at each of the three corners, outside CI, and writes `doc/mismatch.md`. Its parts `mismatch-linearity` (carry and model), `mismatch-calibration` (calibration and comparator_paths), `mismatch-trim` and `mismatch-table` can be run alone. `SAMPLES` and `TRIM_SAMPLES` set the counts and `JOBS` the parallel runs |
 | `make crossings` | Runs each block's shortest bench at the crossings of the specification's ranges, outside CI |
 
 ## Ports
