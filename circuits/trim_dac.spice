@@ -1,14 +1,14 @@
 * ascr2r trim current DAC
 
 * Step per 5-bit code, with gm1 the transconductance of one buffer input device:
-*   the replica pair sees dV = 2 VDDA/67 and its drains differ by dI = gmr dV,
+*   the replica pair sees dV = 2 VDDA/66 and its drains differ by dI = gmr dV,
 *   where gmr is the replica's large-signal transconductance at the input device's
 *   inversion level (gm1/gmr reads 39.2, 42.5 and 43.3 at ss, tt and ff).
 *   dI reaches 8 unit sources, so one unit carries Iu = dI/8, and one step
 *   moves two units from TRIMP to TRIMM: 4 Iu = dI/2 of differential current.
-*   Vstep = (7/3) (dI/2) / gm1 = (7/3) 2 VDDA / (67 * 2 * 42.5) = 0.82e-3 VDDA.
+*   Vstep = (7/3) (dI/2) / gm1 = (7/3) 2 VDDA / (66 * 2 * 42.5) = 0.83e-3 VDDA.
 * gm1 cancels, so the step follows VDDA and the ratio of two like devices at
-* one current density, 1.47 mV at 1.8 V.
+* one current density, 1.50 mV at 1.8 V.
 
 .subckt trim_dac T5 T4 T3 T2 T1 T0 TRIMP TRIMM IBIAS VDDA VSSA
 
@@ -31,8 +31,8 @@ XMRA_2 da ga ma tail sky130_fd_pr__pfet_01v8_lvt w=40 l=15 ad=11.6 as=11.6 pd=80
 XMRB_1 mb gb tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMRB_2 db gb mb tail sky130_fd_pr__pfet_01v8_lvt w=40 l=15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* Drive the replica gates with 2 VDDA/67
-* 67 equal segments, GA at 16/67 and GB at 18/67 of VDDA. 47 kOhm each,
+* Drive the replica gates with 2 VDDA/66
+* 66 equal segments, GA at 16/66 and GB at 18/66 of VDDA. 47 kOhm each,
 * 0.57 uA at 1.8 V.
 XRD1 tap1 VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=100
 XRD2 tap2 tap1 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
@@ -99,8 +99,7 @@ XRD62 tap62 tap61 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
 XRD63 tap63 tap62 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
 XRD64 tap64 tap63 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
 XRD65 tap65 tap64 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD66 tap66 tap65 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
-XRD67 VDDA tap66 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
+XRD66 VDDA tap65 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
 
 * Take the drain difference
 * XMNA copies the B current into node da, which leaves dI for XMNX. Each unit is
