@@ -33,7 +33,7 @@ XMRB_2 db gb mb tail sky130_fd_pr__pfet_01v8_lvt w=40 l=15 ad=11.6 as=11.6 pd=80
 
 * Drive the replica gates with 2 VDDA/66
 * 66 equal segments, GA at 16/66 and GB at 18/66 of VDDA. 47 kOhm each,
-* 0.57 uA at 1.8 V.
+* 0.58 uA at 1.8 V.
 XRD1 tap1 VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=100
 XRD2 tap2 tap1 VSSA sky130_fd_pr__res_high_po w=0.69 l=100
 XRD3 tap3 tap2 VSSA sky130_fd_pr__res_high_po w=0.69 l=100

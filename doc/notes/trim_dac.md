@@ -13,62 +13,64 @@ The trim DAC cancels the midscale offset of the buffer by steering current into 
 
 ## Design
 
-The output step per 5-bit code is (7/3) dI / gm1, where dI is the change of the differential current into the fold nodes, 7/3 is the noise gain of the inverting network and gm1 is the transconductance of one buffer input device (pfet_01v8_lvt w=80 l=1.5 at 50 uA). A unit current copied from the bias reference would make the step follow kT/q or 1/(mu R) over the corners. The unit current is therefore made proportional to gm1 and to VDDA, so that the step follows VDDA alone.
+The output step per 5-bit code is (7/3) dI / gm1, where dI is the change of the differential current into the fold nodes, 7/3 is the noise gain of the inverting network and gm1 is the transconductance of one buffer input device (pfet_01v8_lvt w=80 l=1.5 at 50 uA). A unit current copied from the bias reference would make the step follow kT/q or 1/(mu R) over the corners. The unit current is therefore made proportional to gm1 and to VDDA, so that the step follows VDDA.
 
 The circuit has four parts:
 
-- A replica pair (XMRA, XMRB, w=8 l=6) runs from a 2.5 uA tail, a quarter of IB_TRIM. It has the same inversion level as the buffer's input devices and carries 1/40 of their current, because both tails are copies of the same reference.
-- A divider of 33 equal res_high_po segments drives the replica gates 1/33 of VDDA apart (55 mV at 1.8 V). The pair's drain currents then differ by dI = gmr VDDA/33, where gmr is the replica's transconductance.
-- An NMOS mirror takes this difference. Half of it is folded up by XMNY and the cascode XMNC into four diode-connected unit PMOS, which set the gate of the unit arrays. One unit therefore carries dI/8.
+- A replica pair (XMRA, XMRB) runs from a 2.6 uA tail, a quarter of IB_TRIM. Each side is two w=40 l=15 devices in series, which act as one w=40 l=30 device. It has the inversion level of the buffer's input devices (I/(W/L) 0.98 uA against 0.94 uA) and carries about 1/40 of their current.
+- A divider of 66 equal res_high_po segments drives the replica gates 2/66 of VDDA apart (54.5 mV at 1.8 V). The pair's drain currents then differ by dI = gmr 2 VDDA/66, where gmr is the replica's large-signal transconductance.
+- An NMOS mirror takes this difference. XMNY and the cascode XMNC fold all of it up into eight diode-connected unit PMOS, which set the gate of the unit arrays. One unit therefore carries dI/8.
 - Bit k has 2^k units on its own node, and two lvt PMOS switches steer that node to TRIMP or TRIMM. A local inverter drives the TRIMM switch.
 
-One step moves two units from TRIMP to TRIMM, so the differential current changes by four units, dI/2. For a replica at 1/20 of the input device's current (w=8 l=3), gm1/gmr read 20.8 to 21.0 over the corners in a plain deck, a little above the current share. The present replica carries half that current at the same density, so gm1/gmr is about 42 and the step is
+One step moves two units from TRIMP to TRIMM, so the differential current changes by four units, dI/2. The step is
 
-    Vstep = (7/3) (gmr VDDA / 33) / (2 gm1) = (7/3) VDDA / (33 x 2 x 42) = 0.84e-3 VDDA
+    Vstep = (7/3) (gmr 2 VDDA / 66) / (2 gm1) = (7/3) VDDA / (66 x 42.5) = 0.83e-3 VDDA
 
-which is 1.52 mV at 1.8 V. The pair's compression at 55 mV takes off about 1%. gm1 cancels, and what is left is a resistor ratio and the ratio of two like devices at one current density. The specification's limits of at least 1.29 mV at 1.62 V and at most 1.75 mV at every corner allow a spread of 11% besides VDDA. The centre of that window is 0.84 mV per volt.
+which is 1.50 mV at 1.8 V. gm1/gmr read 39.2, 42.5 and 43.3 at ss, tt and ff in a private deck of the whole top at trim 32 (with 2 VDDA/67 on the replica, not committed). gm1 cancels, and what is left is a resistor ratio and the ratio of two like devices at one current density.
 
-A unit current of VDDA over a res_high_po was also considered. In a plain deck with the buffer's earlier 10:1 tail mirror, gm1 times the bias block's resistor read 3.12 at ss, 3.30 at tt and 3.36 at ff, so that choice would have spent 7.7% of the window before any mirror error.
+The replica tail is drawn at l=4 for matching (see Mismatch). The buffer's own tail is l=1 and loses current at ss -40 C, where its Vds is 0.26 V (8.7 times IB_BUF against 10.0 at tt). The l=4 tail keeps its share, so gm1 falls against gmr there and the step per volt is 7.7% higher at ss than at tt. The step per volt spreads 9.5% over the three corners, within the 1.1x that the architecture allows besides VDDA. The tilt is largest where the supply is low and cold, where the span limit binds, and the step per volt is lowest at ff 1.98 V, where the step limit binds.
 
 ### Sizes
 
 | Devices | Size | Reason |
 |---|---|---|
-| XMD1 .. XMD4 | pfet_01v8_lvt w=5 l=1 | IB_TRIM diode, made of four tail units |
-| XMT | pfet_01v8_lvt w=5 l=1 | Replica tail, 2.5 uA at tt |
-| XMRA, XMRB | pfet_01v8_lvt w=8 l=6 | I/(W/L) 0.94 uA against 0.98 uA in the input device, 16 times the area of w=2 l=1.5 |
-| XRD1 .. XRD33 | res_high_po w=0.69 l=200 | 95 kOhm each, 0.57 uA at 1.8 V |
-| XMNB, XMNA, XMNX, XMNY | nfet_01v8 w=4 l=16 | 3, 3, 2 and 1 units. da and db sit within 45 mV |
-| XMNC | nfet_01v8 w=2 l=1 | Cascode, gate on the replica tail |
-| XMR1 .. XMR4, XMU | pfet_01v8_lvt w=0.5 l=16 | Unit, about 0.08 uA at tt, 67 instances |
+| XMD1 .. XMD4 | pfet_01v8_lvt w=10 l=4 | IB_TRIM diode, four tail units |
+| XMT | pfet_01v8_lvt w=10 l=4 | Replica tail, 2.6 uA at tt. l=4 for matching, w=10 for Vdsat 0.13 V at ss |
+| XMRA_1, _2, XMRB_1, _2 | pfet_01v8_lvt w=40 l=15, two in series | W/L of w=8 l=6 at 25 times its area. Pair offset about 0.45 mV sigma against a 54.5 mV drive |
+| XRD1 .. XRD66 | res_high_po w=0.69 l=100 | 47 kOhm each, 0.58 uA at 1.8 V |
+| XMNB, XMNA, XMNX, XMNY | nfet_01v8 w=8 l=16, two in series | 3, 3, 2 and 2 units. Four times the area of the first cut |
+| XMNC | nfet_01v8 w=1 l=2 | Cascode, gate on the replica tail |
+| XMR1 .. XMR8, XMU | pfet_01v8_lvt w=0.75 l=20, two in series | Unit, about 0.075 uA at tt, 71 instances |
 | XSP, XSM | pfet_01v8_lvt w=0.5 l=0.5 | Switches |
 | XIP, XIN | pfet_01v8, nfet_01v8 w=0.42 l=0.15 | Inverters |
 
-The wire loads are 20 fF on TRIMP, TRIMM and the unit gate and 5 fF on each replica gate.
+The wire loads are 20 fF on TRIMP and TRIMM, 30 fF on the unit gate and 5 fF on each replica gate.
+
+A series pair of equal devices is used where one device would need a length beyond the kit's 20 um bins. In strong inversion at a fixed current, the current mismatch of a source falls with its total length and does not depend on its width, so the units are stacked for matching and widened only to keep Vdsat low.
 
 ### Headroom
 
-At ss_n40C_1v62 with the fold nodes at 0.2 V, a plain deck of the bias block, one buffer input pair and the DAC (not committed) gave these margins. It was run with the earlier sizes (replica w=8 l=3 at 5 uA, eight reference units, NMOS units w=2 l=8) and was not run again on the present ones.
+A plain deck of the bias block and the DAC (build/opdeck, not committed) holds TRIMP and TRIMM at 0.2 V, loads IB_BUF with the buffer's reference diode and sets trim 32. At ss_n40C_1v62 without mismatch it gave these margins. For a series pair, Vds is taken across both devices and Vdsat from the lower one.
 
-| Device | Vds | Vdsat |
-|---|---|---|
-| XMT (replica tail) | 0.40 V | 0.09 V |
-| XMU (units, worst is bit 5) | 0.67 V | 0.22 V |
-| XMNA | 0.71 V | 0.09 V |
-| XMNY | 0.47 V | 0.10 V |
-| XMNC | 0.23 V | 0.05 V |
+| Device | Current | Vds | Vdsat | Vds - Vdsat |
+|---|---|---|---|---|
+| XMT (replica tail) | 1.70 uA | 0.39 V | 0.13 V | 0.27 V |
+| XMRA (replica, A side) | 1.10 uA | 0.57 V | 0.13 V | 0.44 V |
+| XMRB (replica, B side) | 0.59 uA | 0.58 V | 0.10 V | 0.48 V |
+| XMNA1 | 0.20 uA | 0.66 V | 0.07 V | 0.59 V |
+| XMNY1 | 0.25 uA | 0.42 V | 0.08 V | 0.35 V |
+| XMNC | 0.50 uA | 0.20 V | 0.09 V | 0.12 V |
+| XMU5_1 (worst unit) | 0.063 uA | 0.67 V | 0.26 V | 0.40 V |
 
-At ff_105C_1v98 XMRB keeps 0.36 V of Vds against a Vdsat of 0.26 V.
+XMNC has the smallest margin. At ss the pair is driven 49 mV apart, so the A side carries 65% of the tail.
 
 ### Current
 
-The block draws 19.0 uA from VDDA at tt, 13.1 uA at ss and 27.3 uA at ff, against a budget of 20 uA at tt. At tt this is 10.5 uA for IB_TRIM, 2.7 uA for the replica tail, 4.9 uA in the unit arrays, 0.6 uA in the divider and 0.3 uA in the reference branch. Each fold node receives half of the unit array current, 2.5 uA at tt. The figures come from a copy of the buffer_op bench with the trim DAC on its own supply source (`signoff sim` with `--schematic` at each corner, on a configuration that includes signoff/ascr2r.toml).
-
-The IB_TRIM branch is the bias block's and cannot shrink here, and the unit current is fixed by the step. The first cut (22.6 uA at tt) ran the replica at 5 uA with eight reference units and a 48 kOhm divider segment. Halving the replica's tail and its W/L at the same current density halves dI, and four reference units instead of eight double the copy into the units, so the step is unchanged. With the divider segments doubled in length this saves 3.6 uA at tt. The replica keeps its area through a longer gate (w=8 l=6), because its offset moves the step (see Mismatch).
+The same deck gives the block's supply current as 19.0 uA at tt, 13.6 uA at ss and 26.8 uA at ff, against a budget of 20 uA at tt. At tt this is 10.4 uA for IB_TRIM, 2.6 uA for the replica tail, 4.8 uA in the unit arrays, 0.6 uA in the reference units and 0.6 uA in the divider. The fold nodes receive 2.34 uA (TRIMP) and 2.42 uA (TRIMM) at trim 32. The IB_TRIM branch is the bias block's and cannot shrink here, and the unit current is fixed by the step.
 
 ## Testbench
 
-`benches/trim.sp` includes the whole analog top from `top_dc.spice`. It first checks the span at codes 0 and 1023 with the trim at 32. It then sets code 512 and sweeps all 64 trim codes with `alterparam trim=N`, `reset` and `op`, and prints these figures:
+`benches/trim.sp` includes the whole analog top from `top_dc.spice`. It first checks the span at codes 0 and 1023 with the trim at 32. It then sets code 512 and steps all 64 trim codes in place with `alter`, so that each operating point starts from the previous solution, and prints these figures:
 
 | Figure | Meaning |
 |---|---|
@@ -79,54 +81,85 @@ The IB_TRIM branch is the bias block's and cannot shrink here, and the unit curr
 | step_per_volt_mv | Mean step, 2 span_mv / 31.5, divided by VDD |
 | common_mode_error_mv | Largest distance of the output common mode from VDD/2 over all operating points |
 
-The specification asks for a span of at least +-20 mV (span_mv at least 20). The largest step is held to 1.75 mV, so that half a step still fits the calibrated-offset limit of 2 mV. The bench refuses a DAC whose span at trim 32 is more than 2% from (4/3)(1023/1024) VDD or of the wrong sign, or whose output common mode is more than 50 mV from VDD/2. You can run it with:
+The specification asks for a span of at least +-20 mV (span_mv at least 20). The largest step is held to 1.75 mV, so that half a step still fits the calibrated-offset limit of 2 mV. Both must also hold with mismatch: at ss_n40C_1v62 the span's mean - 3 sigma must be at least 20 mV, and at ff_105C_1v98 the largest step's mean + 3 sigma at most 1.75 mV. The bench refuses a DAC whose span at trim 32 is more than 2% from (4/3)(1023/1024) VDD or of the wrong sign, or whose output common mode is more than 50 mV from VDD/2. You can run it with:
 
-    signoff sim signoff/ascr2r.toml trim --corner tt_27C_1v80
+    signoff sim signoff/ascr2r.toml trim --corner ss_n40C_1v62,ff_105C_1v98,tt_27C_1v80 --samples 30 --seed 7 -j 3
 
-The sweep steps the trim sources in place with `alter` rather than `alterparam` and `reset`, so each operating point starts from the previous solution. A first version reset the circuit for every code, and at tt 46 of its 66 operating points fell back to ngspice's transient operating point, so a run took about 6 minutes. Stepping in place gives the same figures at tt (span_mv 23.551, largest_step_mv 1.4973) in 48 seconds.
+A run takes about 1.7 minutes for each corner and sample on one thread.
 
 ## Results
 
-Schematic netlists, no mismatch, `benches/trim.sp` through `signoff sim`, with the present buffer and trim DAC.
+All figures come from `benches/trim.sp` through `signoff sim signoff/ascr2r.toml trim --corner ss_n40C_1v62,ff_105C_1v98,tt_27C_1v80 --samples 30 --seed 7 -j 3`, with the extracted ladder array and the schematics of the other blocks. Without mismatch it gave:
 
 | Figure | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 | Limit |
 |---|---|---|---|---|
-| span_mv | 23.66 | 21.71 | 26.27 | at least 20 |
-| largest_step_mv | 1.504 | 1.382 | 1.669 | at most 1.75 |
-| smallest_half_step_mv | 0.742 | 0.677 | 0.826 | above 0 |
-| midscale_step_mv | 1.494 | 1.366 | 1.660 | |
-| step_per_volt_mv | 0.835 | 0.851 | 0.842 | |
-| common_mode_error_mv | 0.06 | 0.49 | 1.20 | at most 50 |
+| span_mv | 23.49 | 22.76 | 25.41 | at least 20 |
+| largest_step_mv | 1.493 | 1.449 | 1.615 | at most 1.75 |
+| smallest_half_step_mv | 0.736 | 0.711 | 0.798 | above 0 |
+| midscale_step_mv | 1.482 | 1.434 | 1.605 | |
+| step_per_volt_mv | 0.828 | 0.892 | 0.815 | |
+| common_mode_error_mv | 1.61 | 2.04 | 0.45 | at most 50 |
 
-The runs were made with `signoff sim CONFIGURATION trim --corner tt_27C_1v80`, `--corner ss_n40C_1v62` and `--corner ff_105C_1v98`, on a configuration that includes signoff/ascr2r.toml unchanged. The step per volt spreads by 1.9% over the three corners. It reads higher at ss than the plain deck's 0.837 mV because the buffer's tail has only 0.25 V of Vds there. It runs at 8.7 times IB_TRIM against 10.0 at tt, while the replica tail keeps closer to its share, so gm1 falls against gmr. A plain deck of the top at code 512 put the fold nodes at 0.19 V (ss), 0.28 V (tt) and 0.40 V (ff). The ss span keeps 8.6% above its limit and the ff step 4.6% below its limit.
+The same run's 30 mismatch samples at each corner (ngspice seeds 70001 to 70030) gave:
 
-### Mismatch
+| Corner | span_mv mean | sigma | mean - 3 sigma | largest_step_mv mean | sigma | mean + 3 sigma |
+|---|---|---|---|---|---|---|
+| ss_n40C_1v62 | 22.81 | 0.805 | 20.39 | 1.490 | 0.062 | 1.677 |
+| tt_27C_1v80 | 23.49 | 0.572 | 21.77 | 1.522 | 0.044 | 1.654 |
+| ff_105C_1v98 | 25.39 | 0.448 | 24.04 | 1.636 | 0.034 | 1.739 |
 
-Three mismatch samples at tt (`signoff sim CONFIGURATION trim --corner tt_27C_1v80 --samples 3`) gave:
+The span at ss keeps 2.0% above its limit at mean - 3 sigma, and the step at ff 0.6% below its limit at mean + 3 sigma. The midscale step, where 32 units replace 30, spreads most (midscale_step_mv sigma 6.7% at ss and 3.5% at ff). Every sample was monotonic, with smallest_half_step_mv at least 0.548 mV.
 
-| Sample | span_mv | largest_step_mv | step_per_volt_mv | Step against no mismatch |
-|---|---|---|---|---|
-| 1 | 23.78 | 1.621 | 0.839 | +0.5% |
-| 2 | 21.81 | 1.419 | 0.769 | -7.8% |
-| 3 | 23.27 | 1.518 | 0.821 | -1.7% |
+CI's own draws (`signoff sim signoff/ascr2r.toml trim --corner ss_n40C_1v62,ff_105C_1v98,tt_27C_1v80 --samples 3 -j 3`, no seed) gave:
 
-Three samples give no useful sigma, but sample 2 alone would take the ss span to about 20.0 mV and a sample as far the other way would take the ff step to about 1.80 mV. The window of the specification leaves 4.6% to 8.6% for mismatch, so the spread must come down before the trim limits hold with mismatch at every corner. The unit's own mismatch, estimated at about 3% per unit from the kit's threshold mismatch, sets the differential nonlinearity of the low bits.
+| Sample | ss span_mv | ss largest_step_mv | ff span_mv | ff largest_step_mv | tt span_mv | tt largest_step_mv |
+|---|---|---|---|---|---|---|
+| 1 | 23.42 | 1.525 | 25.67 | 1.650 | 23.88 | 1.543 |
+| 2 | 23.27 | 1.488 | 25.70 | 1.639 | 23.87 | 1.524 |
+| 3 | 23.40 | 1.523 | 25.84 | 1.661 | 23.99 | 1.550 |
 
-The sources of the spread were looked for with the same three samples. The numbering of the random draws follows the netlist, so each change also redraws the samples, and the comparison is rough.
+These three samples lie within 0.8% of each other in span, far closer than the 30 samples of `--seed 7`, so they say little about the spread.
 
-| Change | Corners, step per volt (ss, tt, ff) | Samples against no mismatch |
+## Mismatch
+
+The spread was traced with a private deck (not committed) that solves the whole top once at trim 32 and reads every device current, with the draws of `--seed 7` (ngspice seeds 70001 to 70030). The span and every 5-bit step follow from the unit currents and gm1 alone. On the first cut the deck reproduced the bench's mean and sigma of span_mv and largest_step_mv at ff_105C_1v98 within 0.1% (bench: `signoff sim signoff/ascr2r.toml trim --corner ff_105C_1v98 --samples 30 --seed 7 -j 3`, span_mv 27.31 with sigma 4.64%, largest_step_mv 1.780 with sigma 5.04%, mean + 3 sigma 2.049 mV).
+
+The first cut had an l=1 tail (w=5), a w=8 l=6 replica at VDDA/33, NMOS units of one w=4 l=16 and units of one w=0.5 l=16. Its 30 draws at ff_105C_1v98 split as follows.
+
+| Factor | Sigma |
+|---|---|
+| Tail copy, XMT against XMD | 3.5% of the tail current, about 2.1% of the step, because gmr follows the tail with an exponent of 0.61 |
+| Replica offset, dI/gmr | 2.7% |
+| NMOS difference mirror, XMNY against dI | 1.0% |
+| Unit reference, mean unit against XMNY | 0.6% |
+| Buffer and bias outside this block, IB_TRIM^0.6 against gm1 | 1.4% |
+| Span, all together | 4.6% |
+| Midscale units, 2 (S5 - S4..1) against four mean units | 4.0%, from 1.2% for each unit |
+| Midscale step, all together | 6.9% |
+
+The tail copy and the replica's offset set the common gain, and the 62 units that change at midscale set the step's own part. At ss_n40C_1v62 every factor is about twice as large. The units spread 2.4% each (l=2 tail variant), and the buffer and bias outside this block spread 2.7 to 2.8% in every variant. That outside part alone puts the span's mean - 3 sigma 8% below its mean, so the nominal span at ss must sit near 22.5 mV.
+
+At l=1 and 2.6 uA the tail copy cannot match better within the budget, because the mismatch of a source in strong inversion falls with its length and the square root of its current and not with its width. A longer tail gives up the tracking of the buffer's starved tail at ss, which raises the step per volt at ss against ff. The variants below were run in the private deck on the same draws at ss_n40C_1v62 and ff_105C_1v98. Each row adds to the one above it.
+
+| Variant | ss span mean - 3 sigma (mV) | ff largest step mean + 3 sigma (mV) |
 |---|---|---|
-| Replica w=4 l=3, NMOS units w=2 l=8 | 0.828, 0.817, 0.831 | -1.1%, -9.0%, -0.3% |
-| Replica w=8 l=6, NMOS units w=4 l=16 (kept) | 0.851, 0.835, 0.842 | +0.5%, -7.8%, -1.7% |
-| Also tail mirror units w=10 l=2 | 0.881, 0.827, 0.816 | +0.1%, -4.1%, +0.1% |
-| Also tail mirror units w=20 l=1, 34 divider segments | 0.829, 0.832, 0.850 | +3.2%, -7.1%, -2.5% |
+| Replica of 3 by 3 w=8 l=6, NMOS units of 2 by 2 w=4 l=16, tail l=2 | 19.24 | 1.843 |
+| Tail l=4 | 19.88 | 1.804 |
+| Units of two w=0.5 l=20 in series | 19.64 | 1.733 |
+| Eight reference units | 19.95 | 1.746 |
+| Replica of two w=40 l=15 in series, tail and units wider (w=10, w=0.75) | 20.69 | 1.742 |
+| Drive 2 VDDA/67 | 20.69 | 1.711 |
 
-The larger replica and NMOS units did not move sample 2. Longer tail mirror units (XMD, XMT at l=2) nearly halved it, which points at the 1:4 tail mirror, but they spread the step by 8% over the corners. The buffer's own tail (l=1) loses current at ss -40 C, where its Vds is 0.25 V, and a replica tail at l=1 loses a similar share, which the l=2 tail no longer does. Wider l=1 units kept the corners but not the spread. A tail mirror that matches better without losing this tracking (for example a cascoded l=1 mirror, or a replica tail drawn from the buffer's own reference device) is still open.
+A drive of 2 VDDA/33 on the smaller replica cut its offset share by half but compressed the pair. The step per volt fell 5.6% at ss and 3.1% at ff, which took away part of the tilt that the span limit needs. A w=10 l=8 tail with the large replica reached 20.94 mV and 1.720 mV, but spread the step per volt by 10.7% over the three corners, beyond the 1.1x that is allowed. The last row was then moved to 2 VDDA/66 to bring the step closer to the centre of the window, and that is the netlist in the tables above. A bench run of the 2 VDDA/67 version was stopped after 23 samples at ss, where the span's mean - 3 sigma read 20.08 mV (`signoff sim signoff/ascr2r.toml trim --corner ss_n40C_1v62,ff_105C_1v98 --samples 30 --seed 7 -j 3`).
+
+The remaining spread at ss is mostly outside this block (the bias block's IB_BUF and IB_TRIM mirrors and the buffer's 10:1 l=1 tail mirror), so the window cannot be widened much further here.
 
 ## Failures met and mended
 
-**Step spread from the fold-up mirror.** The first cut used nfet_01v8 w=2 l=4 throughout the NMOS mirror, with XMNY's drain straight on the unit gate. That drain sat 0.37 V above da at tt and 0.73 V at ff but level with it at ss, so the step per volt read 0.846 mV at ss and 0.872 mV at ff in the plain deck, and the ff step came within 1.3% of the 1.75 mV limit. The NMOS devices are now l=8, and the cascode XMNC holds XMNY's drain 0.23 to 0.25 V below da at every corner. The plain deck then read 0.837, 0.834 and 0.840 mV per volt at ss, tt and ff.
+**Step spread from the fold-up mirror.** The first cut used nfet_01v8 w=2 l=4 throughout the NMOS mirror, with XMNY's drain straight on the unit gate. That drain sat 0.37 V above da at tt and 0.73 V at ff but level with it at ss, so the step per volt read 0.846 mV at ss and 0.872 mV at ff in a plain deck. The NMOS devices are now long, and the cascode XMNC holds XMNY's drain below da at every corner.
 
-**Output common mode with the earlier buffer.** With the buffer's earlier, proportional-only CMFB, the constant 2.5 uA into each fold node moved the output common mode from 46 mV to 70 mV below VDD/2 at tt, and the bench refused. The present buffer's integral CMFB takes up the trim current, and the error stays below 2 mV at all three corners.
+**Output common mode with the earlier buffer.** With the buffer's earlier, proportional-only CMFB, the constant trim current into each fold node moved the output common mode from 46 mV to 70 mV below VDD/2 at tt, and the bench refused. The present buffer's integral CMFB takes up the trim current, and the error stays near 2 mV at all three corners.
 
 **Model check in plain decks.** A plain deck of the top at ss stops with `Fatal: Pclm ... is not positive` on the bias block's start-up pull-up (pfet_01v8 w=0.42 l=20). You must put `set ng_nomodcheck` in the deck's `.spiceinit`, as signoff's own start-up file does.
+
+**Unit stacks too wide.** Units of three w=1.5 l=16 devices in series put about 40 pF on the unit gate, which XMNY charges with 0.3 uA. Where ngspice fell back to its transient operating point, the 30 us ramp left the gate unsettled, and a sweep of the whole top at tt read Vd(0) at -11 mV instead of -23 mV. With units of two w=0.5 l=20, a transient operating point at ss matched one with a 1 ms ramp within 0.01%. The present units (two w=0.75 l=20) carry less than half the area of the first stacks and 1.5 times that of the checked ones. They were not checked this way, and the bench's own sweep steps from the previous solution.
