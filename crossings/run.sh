@@ -3,7 +3,7 @@
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
-benches="ladder startup comparator buffer_op trim"
+benches="ladder startup comparator comparator_paths buffer_op trim"
 corners="ss_n40C_1v98 ff_105C_1v62 ss_n40C_1v62_passives_low ff_105C_1v98_passives_high"
 out=build/crossings
 mkdir -p "$out"
