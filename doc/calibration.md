@@ -62,42 +62,42 @@ Every operating point of the bench is reached by ngspice's transient fallback wi
 
 ## Results
 
-The figures below come from the calibration bench in the CI run of commit 6b949e6 (`signoff run signoff/ascr2r.toml`, ten mismatch samples at each corner, the ladder array from its extraction and every other block from its schematic).
+The figures below come from the calibration bench in the CI run of commit 540a1a5 (`.ci/run`, `signoff run signoff/ascr2r.toml`, ten mismatch samples at each corner, the ladder array from its extraction and every other block from its schematic). They were read from each run's log.
 
-| Corner | Sample | offset_untrimmed_mv | search_512 | search_511 | trim_loaded | offset_trimmed_mv | error_mv |
-|---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | 1 | -1.12 | 15 | 18 | 34 | 0.37 | 0.38 |
-| tt_27C_1v80 | 2 | -7.14 | 19 | 21 | 41 | -0.29 | 0.32 |
-| tt_27C_1v80 | 3 | -2.33 | 16 | 18 | 35 | 0.13 | 0.49 |
-| tt_27C_1v80 | 4 | 3.35 | 12 | 15 | 28 | 0.44 | 0.78 |
-| tt_27C_1v80 | 5 | 3.09 | 13 | 15 | 29 | 0.54 | 0.71 |
-| tt_27C_1v80 | 6 | 1.03 | 15 | 14 | 30 | -0.36 | 0.47 |
-| tt_27C_1v80 | 7 | -0.67 | 14 | 17 | 32 | -0.67 | 0.68 |
-| tt_27C_1v80 | 8 | -0.97 | 16 | 16 | 33 | -0.23 | 0.51 |
-| tt_27C_1v80 | 9 | -0.66 | 14 | 18 | 33 | 0.19 | 0.49 |
-| tt_27C_1v80 | 10 | -1.84 | 15 | 18 | 34 | -0.24 | 0.24 |
-| ss_n40C_1v62 | 1 | -2.04 | 17 | 18 | 36 | 0.68 | 0.69 |
-| ss_n40C_1v62 | 2 | -7.08 | 20 | 22 | 43 | 0.56 | 0.58 |
-| ss_n40C_1v62 | 3 | -0.81 | 15 | 18 | 34 | 0.75 | 1.06 |
-| ss_n40C_1v62 | 4 | 3.22 | 12 | 14 | 27 | -0.09 | 0.38 |
-| ss_n40C_1v62 | 5 | 2.87 | 12 | 14 | 27 | -0.96 | 1.12 |
-| ss_n40C_1v62 | 6 | 1.32 | 16 | 13 | 30 | 0.10 | 0.19 |
-| ss_n40C_1v62 | 7 | -0.56 | 14 | 17 | 32 | -0.56 | 0.58 |
-| ss_n40C_1v62 | 8 | -1.14 | 16 | 16 | 33 | -0.48 | 0.73 |
-| ss_n40C_1v62 | 9 | 0.11 | 14 | 18 | 33 | 0.90 | 1.19 |
-| ss_n40C_1v62 | 10 | -0.73 | 13 | 18 | 32 | -0.73 | 0.74 |
-| ff_105C_1v98 | 1 | -0.37 | 14 | 17 | 32 | -0.37 | 0.40 |
-| ff_105C_1v98 | 2 | -7.04 | 19 | 20 | 40 | -0.22 | 0.22 |
-| ff_105C_1v98 | 3 | -3.55 | 16 | 18 | 35 | -0.84 | 1.22 |
-| ff_105C_1v98 | 4 | 3.74 | 12 | 15 | 28 | 0.42 | 0.77 |
-| ff_105C_1v98 | 5 | 3.16 | 13 | 15 | 29 | 0.36 | 0.58 |
-| ff_105C_1v98 | 6 | 0.92 | 15 | 15 | 31 | 0.15 | 0.24 |
-| ff_105C_1v98 | 7 | -0.76 | 15 | 17 | 33 | 0.10 | 0.14 |
-| ff_105C_1v98 | 8 | -0.72 | 16 | 15 | 32 | -0.72 | 1.05 |
-| ff_105C_1v98 | 9 | -1.18 | 14 | 18 | 33 | -0.25 | 0.61 |
-| ff_105C_1v98 | 10 | -2.50 | 15 | 18 | 34 | -0.72 | 0.74 |
+| Corner | Sample | offset_untrimmed_mv | search_512 | search_511 | trim_loaded | offset_trimmed_mv | error_512_mv | error_511_mv | error_mv |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 1 | -1.15 | 14 | 18 | 33 | -0.39 | -0.40 | -0.39 | 0.40 |
+| tt_27C_1v80 | 2 | -7.16 | 19 | 21 | 41 | -0.34 | -0.31 | -0.37 | 0.37 |
+| tt_27C_1v80 | 3 | -2.29 | 17 | 17 | 35 | -0.01 | 0.36 | -0.37 | 0.37 |
+| tt_27C_1v80 | 4 | +3.40 | 11 | 15 | 27 | -0.28 | 0.05 | -0.62 | 0.62 |
+| tt_27C_1v80 | 5 | +3.01 | 14 | 13 | 28 | 0.02 | -0.15 | 0.19 | 0.19 |
+| tt_27C_1v80 | 6 | +1.04 | 14 | 16 | 31 | 0.39 | 0.49 | 0.28 | 0.49 |
+| tt_27C_1v80 | 7 | -0.68 | 14 | 18 | 33 | 0.05 | 0.04 | 0.07 | 0.07 |
+| tt_27C_1v80 | 8 | -0.98 | 14 | 18 | 33 | -0.27 | -0.54 | 0.00 | 0.54 |
+| tt_27C_1v80 | 9 | -0.65 | 14 | 17 | 32 | -0.65 | -0.95 | -0.35 | 0.95 |
+| tt_27C_1v80 | 10 | -1.86 | 18 | 16 | 35 | 0.41 | 0.41 | 0.40 | 0.41 |
+| ss_n40C_1v62 | 1 | -2.02 | 15 | 19 | 35 | 0.19 | 0.17 | 0.20 | 0.20 |
+| ss_n40C_1v62 | 2 | -7.07 | 19 | 21 | 41 | -0.42 | -0.41 | -0.44 | 0.44 |
+| ss_n40C_1v62 | 3 | -0.73 | 16 | 16 | 33 | 0.01 | 0.32 | -0.31 | 0.32 |
+| ss_n40C_1v62 | 4 | +3.29 | 11 | 15 | 27 | -0.26 | 0.04 | -0.55 | 0.55 |
+| ss_n40C_1v62 | 5 | +2.80 | 15 | 13 | 29 | 0.64 | 0.48 | 0.81 | 0.81 |
+| ss_n40C_1v62 | 6 | +1.33 | 13 | 16 | 30 | 0.06 | 0.15 | -0.03 | 0.15 |
+| ss_n40C_1v62 | 7 | -0.54 | 14 | 18 | 33 | 0.17 | 0.14 | 0.19 | 0.19 |
+| ss_n40C_1v62 | 8 | -1.13 | 14 | 19 | 34 | 0.23 | -0.03 | 0.48 | 0.48 |
+| ss_n40C_1v62 | 9 | +0.14 | 14 | 17 | 32 | 0.14 | -0.14 | 0.43 | 0.43 |
+| ss_n40C_1v62 | 10 | -0.70 | 17 | 15 | 33 | 0.05 | 0.05 | 0.06 | 0.06 |
+| ff_105C_1v98 | 1 | -0.43 | 14 | 18 | 33 | 0.39 | 0.35 | 0.42 | 0.42 |
+| ff_105C_1v98 | 2 | -7.08 | 19 | 21 | 41 | 0.27 | 0.28 | 0.27 | 0.28 |
+| ff_105C_1v98 | 3 | -3.51 | 18 | 17 | 36 | -0.24 | 0.13 | -0.61 | 0.61 |
+| ff_105C_1v98 | 4 | +3.77 | 11 | 15 | 27 | -0.23 | 0.11 | -0.57 | 0.57 |
+| ff_105C_1v98 | 5 | +3.07 | 14 | 13 | 28 | -0.16 | -0.38 | 0.06 | 0.38 |
+| ff_105C_1v98 | 6 | +0.92 | 14 | 16 | 31 | 0.19 | 0.28 | 0.11 | 0.28 |
+| ff_105C_1v98 | 7 | -0.78 | 14 | 18 | 33 | 0.01 | -0.03 | 0.06 | 0.06 |
+| ff_105C_1v98 | 8 | -0.75 | 14 | 18 | 33 | 0.04 | -0.29 | 0.37 | 0.37 |
+| ff_105C_1v98 | 9 | -1.19 | 15 | 17 | 33 | -0.36 | -0.72 | -0.00 | 0.72 |
+| ff_105C_1v98 | 10 | -2.55 | 18 | 16 | 35 | -0.11 | -0.14 | -0.09 | 0.14 |
 
-Every sample holds the specification's 2.0 mV, the worst being 1.22 mV at ff_105C_1v98 (sample 3). Both signs of untrimmed offset appear at every corner, and the searches follow the sign: negative offsets load codes above 32 and positive ones codes below 32, except ss_n40C_1v62 sample 9, whose untrimmed offset of +0.11 mV is less than a trim step and which loads 33.
+Every sample holds the specification's 2.0 mV, the worst being 0.95 mV at tt_27C_1v80 (sample 9, where code 512 ends 0.95 mV low and code 511 0.35 mV low, because that sample's major carry is 0.6 mV short of 1 LSB). Both signs of untrimmed offset appear at every corner, and the searches follow the sign: negative offsets load codes above 32 and positive ones codes below 32, except tt_27C_1v80 sample 9 and ss_n40C_1v62 sample 9, whose untrimmed offsets lie within a trim step of zero and which load 32. The 100-sample sweep at every corner is in `doc/mismatch.md`.
 
 ## Residual offset of the comparator
 
