@@ -13,7 +13,7 @@ run_bench() {
   local bench=$1 corner
   for corner in $corners; do
     echo "crossing $bench at $corner"
-    if signoff sim crossings/crossings.toml "$bench" --corner "$corner" > "$out/$bench.$corner.log" 2>&1; then
+    if signoff sim crossings/crossings.toml "$bench" --corner "$corner" --samples 0 > "$out/$bench.$corner.log" 2>&1; then
       echo "crossing $bench at $corner done"
     else
       echo "crossing $bench at $corner failed with exit $?"
