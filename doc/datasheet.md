@@ -68,40 +68,44 @@ for the code N from 0 to 1023, so one LSB is (4/3) VDD/1024 (2.109, 2.344 and 2.
 
 ## Electrical characteristics
 
-The figures below come from the CI run of commit 6b949e6 (`.ci/run`, `signoff run signoff/ascr2r.toml` and `signoff/ladder_array.toml`) at the three corners tt_27C_1v80, ss_n40C_1v62 (res and cap high) and ff_105C_1v98 (res and cap low), with each output loaded by 5 pF and 20 kOhm to VDD/2. Min and Max are over the three corners, and over the ten mismatch samples at each corner where a row has samples. Typ is the tt_27C_1v80 run without mismatch, or the range of its ten samples. The source column says how each figure was made: "extracted" is a transistor simulation with the ladder array from its extracted layout and every other block from its schematic, "schematic" is a block alone from its schematic, and "model" is the Python model built from the operating points of the same transistor run.
+The figures below come from the CI run of commit 540a1a5 (`.ci/run`, `signoff run signoff/ascr2r.toml` and `signoff/ladder_array.toml`) at the three corners tt_27C_1v80, ss_n40C_1v62 (res and cap high) and ff_105C_1v98 (res and cap low), with each output loaded by 5 pF and 20 kOhm to VDD/2. Min and Max are over the three corners, and over the ten mismatch samples at each corner where a row has samples. Typ is the tt_27C_1v80 run without mismatch, or the range of its ten samples. The source column says how each figure was made: "extracted" is a transistor simulation with the ladder array from its extracted layout and every other block from its schematic, "schematic" is a block alone from its schematic, and "model" is the Python model built from the operating points of the same transistor run.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
 | Resolution | | | 10 | | | |
 | Full-scale error, signed | codes 0 to 1023 against (4/3)(1023/1024) VDD | -0.131% | -0.069% | -0.069% | within 1% | extracted |
-| Settled error from the endpoint line | 5 MS/s, 30 codes after calibration | 0.0069 | 0.0069 | 0.0413 LSB | at most 1 LSB | extracted |
+| Settled error from the endpoint line | 5 MS/s, 30 codes after calibration | 0.0105 | 0.0105 | 0.0443 LSB | at most 1 LSB | extracted |
 | INL, largest over 1024 codes | 10 samples a corner | 0.031 | 0.031 to 0.161 | 0.161 LSB | at most 1.5 LSB | model |
 | INL without mismatch | tt only | | 0.0002 LSB | | at most 1.5 LSB | model |
 | DNL, largest over 1024 codes | 10 samples a corner | 0.031 | 0.036 to 0.312 | 0.312 LSB | | model |
 | DNL without mismatch | tt only | | 0.0004 LSB | | | model |
 | Major-carry step 511 to 512 | 10 samples a corner | 0.721 | 0.743 to 1.312 | 1.312 LSB | 0.25 to 1.75 LSB | extracted |
-| Model against transistors on the major carry | same run and sample | 0.00004 | | 0.0045 LSB | at most 0.2 LSB | model and extracted |
+| Model against transistors on the major carry | same run and sample | 0.00004 | | 0.0029 LSB | at most 0.2 LSB | model and extracted |
 | SFDR, 2.489 MHz full-scale tone at 5 MS/s | 10 samples a corner, settling and noise included | 75.5 | 75.9 to 82.1 (82.1 without mismatch) | 82.1 dBc | at least 62 dBc (stretch) | model |
-| Midscale offset before calibration | 10 samples a corner | -7.14 | -7.14 to +3.35 | +3.74 mV | printed | extracted |
-| Midscale error after calibration, calibration bench | 10 samples a corner | 0.14 | 0.24 to 0.78 | 1.22 mV | at most 2 mV | extracted |
-| Midscale error after calibration by the logic | whole circuit, no mismatch | 0.355 | 0.382 | 0.458 mV | at most 2 mV | extracted |
+| Midscale offset before calibration | 10 samples a corner | -7.16 | -7.16 to +3.40 | +3.77 mV | printed | extracted |
+| Midscale error after calibration, calibration bench | 10 samples a corner | 0.06 | 0.07 to 0.95 | 0.95 mV | at most 2 mV | extracted |
+| Midscale error after calibration by the logic | whole circuit, no mismatch | 0.353 | 0.361 | 0.423 mV | at most 2 mV | extracted |
 | Calibration time | rising CLK edges from RST_N to DONE | | 25 | | at most 64 | extracted, and the logic testbench |
-| Full-scale settling to 0.5 LSB | both directions, -40 and 105 C at each corner | 50.7 | 66.4 | 102.6 ns | at most 150 ns | extracted |
-| Differential loop phase margin | codes 0, 512, 1023, -40 and 105 C | 66.9 | 69.0 | 73.0 deg | at least 55 deg | extracted |
-| CMFB loop phase margin | codes 0, 512, 1023, -40 and 105 C | 61.5 | 64.6 | 66.3 deg | at least 55 deg | extracted |
+| Full-scale settling to 0.5 LSB | both directions, -40 and 105 C at each corner | 50.6 | 66.4 | 102.6 ns | at most 150 ns | extracted |
+| Differential loop phase margin | codes 0, 512, 1023, -40 and 105 C | 67.0 | 69.1 | 73.0 deg | at least 55 deg | extracted |
+| CMFB loop phase margin | codes 0, 512, 1023, -40 and 105 C | 61.5 | 64.6 | 66.4 deg | at least 55 deg | extracted |
 | Amplifier DC gain at codes 0 and 1023 | full load, -40 and 105 C | 63.0 | 65.9 | 74.1 dB | at least 57 dB (budget) | extracted |
-| Amplifier DC gain at code 512 | full load, -40 and 105 C | 68.1 | 70.6 | 75.3 dB | at least 66 dB (budget) | extracted |
+| Amplifier DC gain at code 512 | full load, -40 and 105 C | 68.0 | 70.6 | 75.3 dB | at least 66 dB (budget) | extracted |
 | Loop bandwidth at code 512 | feedback factor times GBW | 15.3 | 20.9 | 29.0 MHz | at least 15 MHz (budget) | extracted |
-| Closed-loop bandwidth | -3 dB of OUTP - OUTM from VREFH at code 0 | 13.6 | 18.7 to 20.4 | 25.6 MHz | | extracted |
-| Output common-mode error | 30 codes at 5 MS/s | 0.55 | 2.14 | 7.20 mV | | extracted |
+| Closed-loop bandwidth | -3 dB of OUTP - OUTM from VREFH at code 0 | 14.6 | 19.6 to 20.7 | 25.8 MHz | | extracted |
+| Output common-mode error | 30 codes at 5 MS/s | 0.55 | 2.08 | 6.98 mV | | extracted |
 | Output noise density at 1 MHz | differential, code 512, estimate from .noise | 60.4 | 68.1 | 76.2 nV/rtHz | at most 60 (stretch) | extracted |
-| Supply current of the analog part | VDDA, VREFH and VDDD at 5 MS/s over 30 codes | 0.629 | 0.964 | 1.501 mA | at most 1.8 mA at tt | extracted |
+| Supply current of the analog part | VDDA, VREFH and VDDD at 5 MS/s over 30 codes | 0.629 | 0.964 | 1.499 mA | at most 1.8 mA at tt | extracted |
 | Logic power | 5 MHz, from the flow's power report at its fast corner | | 57.4 uW | | | flow |
 | Reference current at the end of start-up | supply ramp from zero | 6.62 | 10.07 | 15.26 uA | at least 2 uA | schematic |
 | Reference start-up time | to 90% of the final current | | 0.1 us | 0.1 us | at most 10 us | schematic |
-| Trim range, half of the 64 codes | code 512 | 22.1 | 24.3 | 27.2 mV | at least 20 mV (budget) | extracted |
-| Largest full trim step | code 512 | 1.41 | 1.55 | 1.73 mV | at most 1.75 mV (budget) | extracted |
-| Comparator decision time at 0.3 mV | from the strobe | 0.87 | 1.09 | 1.92 ns | at most 20 ns (budget) | schematic |
+| Trim range, half of the 64 codes | code 512 | 22.8 | 23.5 | 25.4 mV | at least 20 mV (budget) | extracted |
+| Trim range with mismatch | 3 samples at ss_n40C_1v62 | 23.27 | | 23.42 mV | at least 20 mV (budget) | extracted |
+| Largest full trim step | code 512 | 1.45 | 1.49 | 1.61 mV | at most 1.75 mV (budget) | extracted |
+| Largest full trim step with mismatch | 3 samples at ff_105C_1v98 | 1.639 | | 1.661 mV | at most 1.75 mV (budget) | extracted |
+| Comparator decision time at 0.3 mV | from the strobe | 0.73 | 0.81 | 1.15 ns | at most 20 ns (budget) | schematic |
+| Comparator offset difference, straight against exchanged | 10 samples a corner, magnitude | 0 | 0.012 to 0.082 | 0.141 mV | at most 0.5 mV | schematic |
+| Comparator supply current during calibration | CONNECT high | 6.5 | 9.8 | 15.7 uA | | schematic |
 
 The supply current of the logic is not simulated on transistors, because the logic runs in Icarus during the whole-circuit run. Its 57.4 uW at 5 MHz, 0.03 mA at 1.8 V, is the flow's estimate with its default switching activity, so the whole DAC draws about 1.00 mA at tt. The noise figure is an estimate from a small-signal .noise analysis at code 512, because ngspice has no periodic noise analysis and its devices are silent in transient. The comparator, which is disconnected in operation, is left out of it, and the model's spectrum adds that density as white noise over the Nyquist band.
 
