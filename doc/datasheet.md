@@ -105,7 +105,7 @@ The figures below come from the CI run of commit 540a1a5 (`.ci/run`, `signoff ru
 | Largest full trim step with mismatch | 3 samples at ff_105C_1v98 | 1.639 | | 1.661 mV | at most 1.75 mV (budget) | extracted |
 | Comparator decision time at 0.3 mV | from the strobe | 0.73 | 0.81 | 1.15 ns | at most 20 ns (budget) | schematic |
 | Comparator offset difference, straight against exchanged | 10 samples a corner, magnitude | 0 | 0.012 to 0.082 | 0.141 mV | at most 0.5 mV | schematic |
-| Comparator supply current during calibration | CONNECT high | 6.5 | 9.8 | 15.7 uA | | schematic |
+| Comparator supply current during calibration | CONNECT high, 10 samples a corner | 5.96 | 9.32 to 11.1 | 17.3 uA | | schematic |
 
 The supply current of the logic is not simulated on transistors, because the logic runs in Icarus during the whole-circuit run. Its 57.4 uW at 5 MHz, 0.03 mA at 1.8 V, is the flow's estimate with its default switching activity, so the whole DAC draws about 1.00 mA at tt. The noise figure is an estimate from a small-signal .noise analysis at code 512, because ngspice has no periodic noise analysis and its devices are silent in transient. The comparator, which is disconnected in operation, is left out of it, and the model's spectrum adds that density as white noise over the Nyquist band.
 

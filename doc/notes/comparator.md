@@ -53,6 +53,17 @@ You can run it with:
 
     signoff sim signoff/ascr2r.toml comparator_paths --corner ss_n40C_1v62 --samples 10
 
+## Results
+
+In the CI run of commit 540a1a5 (ten samples at each corner) the path difference reached 0.141 mV at most, at ss_n40C_1v62 sample 4, against the row's 0.5 mV. A sweep of 100 samples at each corner (`signoff sim signoff/ascr2r.toml comparator_paths --corner tt_27C_1v80,ss_n40C_1v62,ff_105C_1v98 --samples 100`, at commit 2eaabaa with the same comparator) gave the figures below.
+
+| Figure | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 |
+|---|---|---|---|
+| path_difference_mv, mean | 0.042 | 0.060 | 0.018 |
+| path_difference_mv, mean + 3 sigma | 0.140 | 0.195 | 0.059 |
+| path_difference_mv, worst | 0.141 | 0.199 | 0.059 |
+| offset_straight_mv, sigma | 1.52 | 1.54 | 1.55 |
+
 ## Failures met and mended
 
 **Offset that SWAP did not cancel.** In the first release the switches sat on the latch's own inputs. At every strobe the latch pair's gate charge flowed through whichever pair of switches was closed, and the straight and crossed pairs are separate devices with their own on-resistance mismatch, so each path had its own offset. A first version of the paths bench (12 halvings of +-16 mV) on that comparator gave a path difference of 0.21 to 1.26 mV over CI's ten draws at ss_n40C_1v62 (sigma 0.34 mV), and in the whole circuit one draw outside CI's seeds ended 2.06 mV from the ideal midscale. The preamplifier now stands between the switches and the latch. The same bench on the same draws then gave 0.016 to 0.125 mV. The offset of either path keeps a sigma of 1.7 mV, inside the comparator's 2 mV budget.
