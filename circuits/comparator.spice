@@ -1,4 +1,4 @@
-* StrongARM comparator with input switches
+* Preamplified StrongARM comparator with input switches
 
 .subckt comparator VINP VINM CLK SWAP CONNECT OUT IBIAS VDDA VSSA
 
@@ -42,10 +42,10 @@ XMOFFP GP CONN_N VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 XMOFFM GM CONN_N VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Preamplifier
-* The tail is the bias block's sink on IBIAS. Static, so the latch's kickback stays behind it. Low-threshold pair, because its sources
-* must keep the tail sink in saturation under a 0.81 V input at ss -40 C. Gain near 10
-* (weak inversion at 5 uA a side into 76 kOhm), so 0.3 mV reaches the latch as 3 mV.
-* 32 um2 a device for 1.4 mV sigma of the pair, output-referred.
+* Static, so the latch's kickback stays behind it, with its tail on the bias block's sink
+* at IBIAS. Low-threshold pair, because its sources must leave that sink 0.1 V of margin
+* under a 0.81 V input at ss -40 C. Gain 6 to 10 (5 uA a side into 76 kOhm), so 0.3 mV
+* reaches the latch as 2 to 3 mV. 32 um2 a device for an offset near 1.5 mV sigma.
 XMPAP PAM GP IBIAS VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMPAM PAP GM IBIAS VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRPAP VDDA PAP VSSA sky130_fd_pr__res_high_po w=0.69 l=160
