@@ -123,6 +123,22 @@ Calibration runs once after every release of RST_N, and you need do nothing but 
 
 At 5 MHz DONE rises 5.0 us after RST_N. Each trim trial is held for a full clock before the comparator is strobed, and the comparator's decision is read one clock after the strobe. The trim covers at least +-20 mV at the output in 63 half steps at every supply, and the largest full step is at most 1.75 mV. The logic's edge-by-edge sequence is given in Calibration logic, and the step table and the transistor-level calibration runs in Midscale calibration.
 
+### Over a population of parts
+
+The calibrated midscale is judged by the signed errors of codes 512 and 511 from +0.5 LSB and -0.5 LSB, over 100 mismatch samples at each corner. Their mean is close to zero, so abs(mean) + 3 sigma is the band that holds 99.7% of parts. The comparator's two paths differ by at most 0.2 mV in the same sweep, and SWAP leaves half of that in the midpoint.
+
+| Figure | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 | Limit |
+|---|---|---|---|---|
+| Error of code 512, abs(mean) + 3 sigma | 1.16 mV | 1.06 mV | 1.20 mV | 2 mV |
+| Error of code 511, abs(mean) + 3 sigma | 1.09 mV | 1.08 mV | 1.29 mV | 2 mV |
+| Worst of 100 samples, either code | 1.09 mV | 0.91 mV | 1.06 mV | 2 mV |
+| Comparator path difference, mean + 3 sigma | 0.14 mV | 0.20 mV | 0.06 mV | 0.5 mV |
+| Midscale offset before calibration, sigma | 4.83 mV | 4.63 mV | 5.09 mV | |
+| Trim span, mean - 3 sigma (30 samples) | 21.75 mV | 20.36 mV | 24.03 mV | at least 20 mV |
+| Largest trim step, mean + 3 sigma (30 samples) | 1.65 mV | 1.66 mV | 1.74 mV | at most 1.75 mV |
+
+The table comes from `make mismatch` in parts, listed with the whole sweep in `doc/mismatch.md`: the calibration and comparator benches with 100 samples a corner at commit efe9e06, and the trim bench with 30 samples a corner at commit 540a1a5, both with the extracted array and CI's seeds. The trim limits hold at three sigma with little to spare, 1.8% on the span at ss and 0.6% on the step at ff.
+
 ![Calibration searches](plots/calibration.png)
 
 The plot shows the calibration bench at tt_27C_1v80 for mismatch samples 1 to 4, from `make plots` at commit 6b949e6 (the same seeds as CI, so the same untrimmed offsets of -1.12, -7.14, -2.33 and +3.35 mV). Each search closes on its threshold from either sign of offset, and the trimmed midpoints lie within 0.44 mV of zero.
