@@ -77,7 +77,7 @@ The project's own rows guard the architecture's budgets in the same runs:
 | Signed error of code 512 after calibration, 10 mismatch samples | within 2 mV | -0.95 to +0.49 mV | tt_27C_1v80 sample 9 | extracted array |
 | Signed error of code 511 after calibration, 10 mismatch samples | within 2 mV | -0.62 to +0.81 mV | ss_n40C_1v62 sample 5 | extracted array |
 
-The logic is not on transistors in the whole-circuit run, so its supply comes from the flow's power report: 57.4 uW at 5 MHz at the flow's fast corner, about 0.03 mA at 1.8 V, which brings the DAC to about 1.00 mA at tt. The CI run took 18.6 minutes and 100 CPU-minutes, beside a mismatch sweep (`doc/ci_time.md`). `doc/datasheet.md` is the user guide with every characteristic over the corners and its plots. The crossings of the specification's ranges are recorded in `doc/crossings.md`, where the buffer misses its 0.1 V source margin at two of them, and `doc/mismatch.md` holds the 100-sample sweep at every corner, with the three-sigma band of every figure. The design notes in `doc/notes/` give each block's derivation, its failures with their cause and fix, and the runs behind its figures.
+The logic is not on transistors in the whole-circuit run, so its supply comes from the flow's power report: 57.4 uW at 5 MHz at the flow's fast corner, about 0.03 mA at 1.8 V, which brings the DAC to about 1.00 mA at tt. The CI run of commit 00d4e13, with the same netlists, took 13.3 minutes and 94 CPU-minutes (`doc/ci_time.md`). `doc/datasheet.md` is the user guide with every characteristic over the corners and its plots. The crossings of the specification's ranges are recorded in `doc/crossings.md`, where the buffer misses its 0.1 V source margin at two of them, and `doc/mismatch.md` holds the 100-sample sweep at every corner, with the three-sigma band of every figure. The design notes in `doc/notes/` give each block's derivation, its failures with their cause and fix, and the runs behind its figures.
 
 ## Use
 
