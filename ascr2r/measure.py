@@ -170,3 +170,65 @@ def settling_time(time, value, edge, tolerance):
     e0, e1 = error[last], error[last + 1]
     crossing = t0 + (e0 - tolerance) / (e0 - e1) * (t1 - t0)
     return crossing - edge, final
+
+
+# The slope is read over this window, so that one short time step cannot make a slope
+SLOPE_WINDOW = 1e-9
+# The final exponential is read where its envelope lies between these fractions of the step
+ENVELOPE_BAND = (1e-2, 1e-4)
+
+
+def step_dynamics(time, value, edge, stop):
+    """Size, steepest slope and final time constant of one step in the window from edge to stop.
+
+    The step runs from the last sample before the edge to the last sample of the window. The
+    steepest slope is the largest change over any SLOPE_WINDOW after the edge, divided by that
+    window. The final time constant comes from the envelope of the remaining error, the largest
+    |final - value| from each instant to the window's end, which falls as one exponential once the
+    step settles whether it rings or not: a line through its logarithm over ENVELOPE_BAND of the
+    step. The linear slope is the step over that time constant, the steepest slope of a first-order
+    response of the same settling.
+    """
+    time = check_time(time)
+    value = np.asarray(value, dtype=float)
+    if value.shape != time.shape or not np.all(np.isfinite(value)):
+        raise BadRecord("the values do not match the time axis or are not finite")
+    inside = window(time, edge, stop)
+    start = value[inside][0]
+    time, value = time[inside], value[inside]
+    step = value[-1] - start
+    if step == 0:
+        raise BadRecord("the step has no size")
+
+    # steepest slope over the slope window, on a uniform grid inside the window
+    grid = np.arange(edge, time[-1], SLOPE_WINDOW / 20)
+    if grid.size < 40:
+        raise BadRecord("the window is too short to read a slope")
+    sampled = np.interp(grid, time, value)
+    shift = 20
+    slope = np.max(np.abs(sampled[shift:] - sampled[:-shift])) / SLOPE_WINDOW
+
+    # the window must end settled: its last tenth moves by less than the band's low end
+    tail = time >= time[-1] - 0.1 * (time[-1] - edge)
+    high, low = ENVELOPE_BAND
+    if np.ptp(value[tail]) > low * abs(step):
+        raise BadRecord(f"the step still moves by {np.ptp(value[tail]) / abs(step):.2g} of its size in the window's last tenth")
+
+    # envelope of the remaining error, from each instant to the end
+    error = np.abs(value[-1] - value) / abs(step)
+    envelope = np.maximum.accumulate(error[::-1])[::-1]
+    band = (envelope <= high) & (envelope >= low) & (time > edge)
+    if np.count_nonzero(band) < 5:
+        raise BadRecord(f"the error's envelope does not fall from {high:g} to {low:g} of the step in the window")
+
+    # a ringing step is read at the peaks of its error, a smooth one all along its envelope
+    peaks = np.zeros_like(band)
+    peaks[1:-1] = (error[1:-1] > error[:-2]) & (error[1:-1] >= error[2:])
+    fitted = band & peaks if np.count_nonzero(band & peaks) >= 3 else band & (error == envelope)
+    if np.count_nonzero(fitted) < 3:
+        raise BadRecord("too few points of the error's envelope to read its time constant")
+    rate, _ = np.polyfit(time[fitted], np.log(envelope[fitted]), 1)
+    if rate >= 0:
+        raise BadRecord("the error's envelope does not fall")
+    tau = -1 / rate
+    return {"step": step, "slope": slope, "tau": tau, "linear_slope": abs(step) / tau}

@@ -154,7 +154,18 @@ def settle(folder, vdd):
     common_error, where = measure.worst(common[resting] - vdd / 2)
     if abs(common_error) > COMMON_MODE_TOLERANCE:
         refuse(f"the output common mode is {1e3 * common_error:+.1f} mV from VDD/2 at {time[resting[where]] * 1e9:.1f} ns")
+    # steepest slope of each step against the slope of a first-order response of its own final settling
+    dynamics = [measure.step_dynamics(time, differential, start, stop) for start, stop in zip(bounds[:-1], bounds[1:])]
+    ratios = [found["slope"] / found["linear_slope"] for found in dynamics]
+    slowest = int(np.argmin(ratios))
     print(f"settle: steps {steps[0]:+.4f} V and {steps[1]:+.4f} V, band +-{1e3 * tolerance:.3f} mV")
+    for name, found in zip(("up", "down"), dynamics):
+        print(f"settle: step {name} slope {1e-6 * found['slope']:.1f} V/us, final time constant "
+              f"{1e9 * found['tau']:.2f} ns, linear slope {1e-6 * found['linear_slope']:.1f} V/us")
+    print(f"slew_v_per_us = {1e-6 * min(found['slope'] for found in dynamics):.2f}")
+    print(f"linear_slope_v_per_us = {1e-6 * dynamics[slowest]['linear_slope']:.2f}")
+    print(f"tau_ns = {1e9 * max(found['tau'] for found in dynamics):.3f}")
+    print(f"slew_ratio = {ratios[slowest]:.4f}")
     print(f"common_mode_error_mv = {1e3 * abs(common_error):.3f}")
     print(f"rise_ns = {times[0] * 1e9:.3f}")
     print(f"fall_ns = {times[1] * 1e9:.3f}")

@@ -353,3 +353,49 @@ def test_dac_post_refuses_a_wrong_circuit(tmp_path, capsys, options, reason):
     with pytest.raises(SystemExit):
         post.dac(tmp_path, VDD)
     assert reason in capsys.readouterr().out
+
+
+def slewed_step(time, edge, size, tau, slew):
+    """First-order step whose slope is clipped at slew, integrated finely."""
+    value = np.zeros_like(time)
+    for index in range(1, time.size):
+        error = (size if time[index] > edge else 0.0) - value[index - 1]
+        slope = np.clip(error / tau, -slew, slew)
+        value[index] = value[index - 1] + slope * (time[index] - time[index - 1])
+    return value
+
+
+@pytest.mark.parametrize("slew", [50e6, 100e6])
+def test_step_dynamics_reads_a_slew_limit_and_the_final_time_constant(slew):
+    time = np.arange(0, 400e-9, 0.01e-9)
+    value = slewed_step(time, 50e-9, 2.4, 10e-9, slew)
+    found = measure.step_dynamics(time, value, 50e-9, time[-1])
+    assert found["step"] == pytest.approx(2.4, rel=1e-4)
+    assert found["slope"] == pytest.approx(slew, rel=0.01)
+    assert found["tau"] == pytest.approx(10e-9, rel=0.01)
+    assert found["linear_slope"] == pytest.approx(2.4 / 10e-9, rel=0.01)
+
+
+def test_step_dynamics_reads_a_ringing_step_by_its_envelope():
+    time = np.arange(0, 600e-9, 0.05e-9)
+    after = np.clip(time - 50e-9, 0, None)
+    value = -1.2 * (1 - np.exp(-after / 20e-9) * np.cos(2 * np.pi * after / 20e-9))
+    found = measure.step_dynamics(time, value, 50e-9, time[-1])
+    assert found["tau"] == pytest.approx(20e-9, rel=0.02)
+    assert found["step"] == pytest.approx(-1.2, rel=1e-4)
+
+
+def test_step_dynamics_refuses_an_unsettled_window():
+    time = np.arange(0, 60e-9, 0.05e-9)
+    value = 1 - np.exp(-np.clip(time - 10e-9, 0, None) / 10e-9)
+    with pytest.raises(measure.BadRecord):
+        measure.step_dynamics(time, value, 10e-9, time[-1])
+
+
+def test_settle_post_prints_the_slew_ratio_of_a_linear_step(tmp_path, capsys):
+    write_settle_records(tmp_path, step=0.02e-9)
+    post.settle(tmp_path, VDD)
+    found = figures(capsys.readouterr().out)
+    # a first-order step's steepest slope over the first nanosecond is (1 - exp(-0.1)) / 0.1 of its linear slope
+    assert found["slew_ratio"] == pytest.approx((1 - math.exp(-0.1)) / 0.1, rel=0.01)
+    assert found["tau_ns"] == pytest.approx(10.0, rel=0.01)
