@@ -55,6 +55,26 @@ def sample(time, value, instants):
     return np.interp(instants, time, np.asarray(value, dtype=float))
 
 
+def period_means(time, value, bounds):
+    """Mean of a piecewise-linear record over each interval between consecutive bounds."""
+    time = check_time(time)
+    bounds = np.asarray(bounds, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if value.shape != time.shape or not np.all(np.isfinite(value)):
+        raise BadRecord("the values do not match the time axis or are not finite")
+    if bounds.size < 2 or np.any(np.diff(bounds) <= 0):
+        raise BadRecord("the bounds do not increase")
+    if bounds[0] < time[0] or bounds[-1] > time[-1]:
+        raise BadRecord(f"a bound lies outside the record ({time[0]:.4g} to {time[-1]:.4g} s)")
+
+    # put the bounds on the time axis, then integrate by trapezoids, exact for a linear interpolation
+    merged = np.union1d(time, bounds)
+    level = np.interp(merged, time, value)
+    area = np.concatenate([[0.0], np.cumsum(np.diff(merged) * (level[1:] + level[:-1]) / 2)])
+    at = area[np.searchsorted(merged, bounds)]
+    return np.diff(at) / np.diff(bounds)
+
+
 def worst(values):
     """The value of largest magnitude and its index; the first one on a tie."""
     values = np.asarray(values, dtype=float)

@@ -52,13 +52,19 @@ class Ladder:
 
 @dataclasses.dataclass
 class Buffer:
-    """Fully differential buffer in the inverting connection: Vd = gain (INP - INM - offset)."""
+    """Fully differential buffer in the inverting connection: Vd = gain (INP - INM - offset).
+
+    Within a sample period Vd moves toward the settled value with the slope (target - Vd) / time_constant,
+    clipped at +-slew_rate.
+    """
 
     gain: float
     offset: float
     common_mode: float
     bandwidth: float
     noise_density: float
+    slew_rate: float
+    time_constant: float
 
 
 @dataclasses.dataclass
@@ -76,12 +82,13 @@ def code_bits(codes):
     return (codes[None, :] >> np.arange(BITS)[:, None]) & 1 == 1
 
 
-def ideal(vdd, unit=10e3, gain=1e9, bandwidth=1e9, noise_density=0.0):
+def ideal(vdd, unit=10e3, gain=1e9, bandwidth=1e9, noise_density=0.0, slew_rate=math.inf):
     """A DAC with exact unit resistors, ideal drivers and a buffer without offset."""
     ladder = Ladder(leg=np.full(BITS, 1 / (2 * unit)), series=np.full(BITS - 1, 1 / unit), terminal=1 / (2 * unit),
                     feedback=3 / (2 * unit), shunt=1 / unit, on_high=np.zeros(BITS), on_low=np.zeros(BITS),
                     terminal_on=0.0)
-    buffer = Buffer(gain=gain, offset=0.0, common_mode=vdd / 2, bandwidth=bandwidth, noise_density=noise_density)
+    buffer = Buffer(gain=gain, offset=0.0, common_mode=vdd / 2, bandwidth=bandwidth, noise_density=noise_density,
+                    slew_rate=slew_rate, time_constant=1 / (2 * math.pi * bandwidth))
     return Dac(ladder_p=ladder, ladder_m=dataclasses.replace(ladder, inverted=np.ones(BITS, dtype=bool)),
                buffer=buffer, vrefh=vdd)
 
@@ -169,22 +176,62 @@ def tone_codes(samples=TONE_SAMPLES, cycles=TONE_CYCLES):
     return np.rint(middle + middle * np.sin(phase)).astype(int)
 
 
-def tone(dac, samples=TONE_SAMPLES, cycles=TONE_CYCLES, seed=NOISE_SEED):
-    """OUTP - OUTM at the end of every sample period of a near-Nyquist tone at 5 MS/s."""
-    levels = transfer(dac)[tone_codes(samples, cycles)]
+def settle(levels, slew_rate, time_constant, period=SETTLE_TIME, start=None):
+    """End value and mean of every sample period of a waveform that settles toward each level in turn.
 
-    # settle each sample from the last by the closed-loop pole
-    remaining = math.exp(-2 * math.pi * dac.buffer.bandwidth * SETTLE_TIME)
-    record = np.empty(samples)
-    previous = levels[-1]
+    In each period the waveform v moves toward the level x with dv/dt = (x - v) / tau, clipped at
+    +-S. From the error e0 = x - v0 at the period's start it slews for t1 = (|e0| - S tau) / S while
+    |e0| > S tau, and then falls as the exponential S tau exp(-(t - t1) / tau). The waveform starts
+    at start, or at the last level.
+    """
+    levels = np.asarray(levels, dtype=float)
+    tau, rate = time_constant, slew_rate
+    knee = rate * tau
+    ends = np.empty(levels.size)
+    means = np.empty(levels.size)
+    value = levels[-1] if start is None else start
     for index, level in enumerate(levels):
-        previous = level + (previous - level) * remaining
-        record[index] = previous
+        error = level - value
+        sign = math.copysign(1.0, error)
+
+        # slewing segment, up to the whole period
+        slewing, area, reached = 0.0, 0.0, value
+        if abs(error) > knee:
+            slewing = min((abs(error) - knee) / rate, period)
+            area = slewing * (value + sign * rate * slewing / 2)
+            reached = value + sign * rate * slewing
+
+        # exponential segment for the rest of the period
+        rest = period - slewing
+        remaining = level - reached
+        decay = math.exp(-rest / tau)
+        area += level * rest - remaining * tau * (1 - decay)
+        value = level - remaining * decay
+        ends[index] = value
+        means[index] = area / period
+    return ends, means
+
+
+def waveform(dac, codes, seed=NOISE_SEED):
+    """End-of-period values and period means of OUTP - OUTM for a code sequence at 5 MS/s, with the output noise.
+
+    The sequence is settled twice and the second pass is kept, so that a coherent record starts in its
+    own steady state. The same noise sample is added to the end value and the mean of each period.
+    """
+    buffer = dac.buffer
+    levels = transfer(dac)[np.asarray(codes, dtype=int)]
+    ends, _ = settle(levels, buffer.slew_rate, buffer.time_constant)
+    ends, means = settle(levels, buffer.slew_rate, buffer.time_constant, start=ends[-1])
 
     # add the output noise over the Nyquist band
-    sigma = dac.buffer.noise_density * math.sqrt(SAMPLE_RATE / 2)
-    record += np.random.default_rng(seed).normal(0.0, sigma, samples)
-    return record
+    sigma = buffer.noise_density * math.sqrt(SAMPLE_RATE / 2)
+    noise = np.random.default_rng(seed).normal(0.0, sigma, levels.size)
+    return ends + noise, means + noise
+
+
+def tone(dac, samples=TONE_SAMPLES, cycles=TONE_CYCLES, seed=NOISE_SEED):
+    """End-of-period values and period means of OUTP - OUTM for a near-Nyquist tone at 5 MS/s."""
+    return waveform(dac, tone_codes(samples, cycles), seed)
 
 
 def ladder_conductances(legs, terminal, taps, summing, output):

@@ -15,11 +15,18 @@ from . import measure, model, spectrum
 CODES = [0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 511, 1023]
 HOLD_NS = 300
 EDGE_NS = 2
+# Full-scale steps down and up from the last operating point, each held until settled to 1e-4 at ss
+STEPS = [0, 1023]
+STEP_HOLD_NS = 400
+GRID_NS = 1
+GRID_LENGTH_NS = 130
 MIDSCALE = 512
 NOISE_FREQUENCY = 1e6
 TRIM = 32
 SIDES = {"p": "inp", "m": "inm"}
 COMMON_MODE_TOLERANCE = 0.05
+TRANSIENT_OPTIONS = "method=gear reltol=1e-3 trtol=20"
+TRANSIENT_TAIL = ""
 
 
 def ladder_nets(side):
@@ -38,22 +45,44 @@ def without_includes(path):
     return "\n".join(line for line in path.read_text().splitlines() if not line.lower().startswith(".include"))
 
 
-def code_sources():
-    """Code and complement sources stepping through CODES, held HOLD_NS each, through 50 Ohm as in top_codes."""
+def schedule():
+    """Codes and their holds in ns: the operating points, then the full-scale steps."""
+    return [(code, HOLD_NS) for code in CODES] + [(code, STEP_HOLD_NS) for code in STEPS]
+
+
+def edges(plan):
+    """Start of every code's hold in ns, and the end of the last."""
+    return np.concatenate([[0], np.cumsum([hold for _, hold in plan])])
+
+
+def code_sources(plan):
+    """Code and complement sources stepping through the plan, through 50 Ohm as in top_codes."""
+    starts = edges(plan)
     lines = []
     for bit in range(model.BITS):
         for name, node, invert in (("Vd", "d", False), ("Vn", "n", True)):
-            levels = [((code >> bit) & 1) ^ invert for code in CODES]
+            levels = [((code >> bit) & 1) ^ invert for code, _ in plan]
             points = [f"0 {{vdd*{levels[0]}}}"]
             for index in range(1, len(levels)):
-                edge = index * HOLD_NS
-                points.append(f"{edge}n {{vdd*{levels[index - 1]}}}")
-                points.append(f"{edge + EDGE_NS}n {{vdd*{levels[index]}}}")
+                edge = starts[index]
+                points.append(f"{edge:g}n {{vdd*{levels[index - 1]}}}")
+                points.append(f"{edge + EDGE_NS:g}n {{vdd*{levels[index]}}}")
             lines.append(f"{name}{bit} {node}{bit}s 0 pwl({' '.join(points)})")
     for bit in range(model.BITS):
         lines.append(f"Rd{bit} d{bit}s d{bit} 50")
         lines.append(f"Rn{bit} n{bit}s dn{bit} 50")
     return "\n".join(lines)
+
+
+def grid_source(plan, gridded, spacing=GRID_NS, length=GRID_LENGTH_NS):
+    """A dummy source whose corners put a time point every spacing over length after the edges of the gridded holds."""
+    starts = edges(plan)
+    points = ["0 0"]
+    for hold in gridded:
+        edge = starts[hold]
+        for index, instant in enumerate(np.arange(edge, edge + min(length, plan[hold][1]), spacing)):
+            points.append(f"{instant:g}n {index % 2}m")
+    return f"Vgrid grid 0 pwl({' '.join(points)})\nRgrid grid 0 1meg"
 
 
 def header_reltol(header):
@@ -62,20 +91,22 @@ def header_reltol(header):
     return found[-1] if found else "1e-3"
 
 
-def control(vdd, reltol):
+def control(vdd, reltol, plan, small_signal=True):
     nets = {name: f"v(xdut.xlad.{name})" for side in SIDES for name in ladder_nets(side)}
     nets.update({"inp": "v(xdut.inp)", "inm": "v(xdut.inm)", "outp": "v(outp)", "outm": "v(outm)",
                  "vrefh": "v(vrefh)"})
-    stop = len(CODES) * HOLD_NS
+    stop = edges(plan)[-1]
     lines = [".control", "set num_threads=1", "set numdgt=15", "set wr_singlescale", "set wr_vecnames",
              "save " + " ".join(nets.values()) + " i(vrefh)", ""]
 
     # step the codes in one transient, so that each point starts from the last
     # Gear integration is used because trapezoidal ringing leaves false capacitor currents
     # at the taps, which KCL would read as conductance. Settled points need no tighter reltol.
-    lines += ["* step the codes", "option method=gear reltol=1e-3 trtol=20", f"tran 100n {stop}n", ""]
+    lines += ["* step the codes", f"option {TRANSIENT_OPTIONS}", f"tran 100n {stop:g}n {TRANSIENT_TAIL}", ""]
     lines += [f"let {name} = {probe}" for name, probe in nets.items()]
     lines += ["let iref = -i(vrefh)", "wrdata points.txt " + " ".join(columns()[1:]), "delete all", ""]
+    if not small_signal:
+        return "\n".join(lines + [".endc", ".end"])
 
     # closed-loop response from the reference at code 0, the sources' value at time 0
     # At midscale both ladders hold half of VREFH, so the reference moves only the common mode.
@@ -95,7 +126,9 @@ def control(vdd, reltol):
     return "\n".join(lines)
 
 
-def deck(root, header, netlist, vdd):
+def deck(root, header, netlist, vdd, plan=None, small_signal=True, grid=None):
+    plan = plan or schedule()
+    grid = grid or grid_source(plan, range(len(CODES), len(CODES) + len(STEPS)))
     parts = [
         "* ascr2r model parameters from the analog top",
         f".include {header}",
@@ -105,12 +138,17 @@ def deck(root, header, netlist, vdd):
         f".param trim={TRIM}",
         "",
         "* code inputs",
-        code_sources(),
+        code_sources(plan),
+        "",
+        "* time points after the full-scale steps",
+        "* The time constant is read from the decay of a ripple near 1e-3 of the step, which gear damps",
+        "* when its steps grow to several ns at the loose reltol. Breakpoints every 1 ns keep it.",
+        grid,
         "",
         "* KLU gives wrong noise",
         ".options sparse",
         "",
-        control(vdd, header_reltol(header)),
+        control(vdd, header_reltol(header), plan, small_signal),
     ]
     return "\n".join(parts) + "\n"
 
@@ -143,8 +181,21 @@ def side_voltages(points, side):
     return legs, points[f"leg{side}t"], taps, summing, output
 
 
-def build(points, bandwidth, density):
-    """The model from the operating points, the closed-loop bandwidth and the noise density."""
+def step_dynamics(folder, plan):
+    """Slew rate and time constant of the full-scale steps, the smaller slope and the larger time constant of the two."""
+    table = measure.read_table(folder / "points.txt", ["time", "outp", "outm"])
+    starts = 1e-9 * edges(plan)
+    first = len(CODES)
+    found = [measure.step_dynamics(table["time"], table["outp"] - table["outm"], starts[index], starts[index + 1])
+             for index in range(first, first + len(STEPS))]
+    for code, step in zip(STEPS, found):
+        print(f"step to code {code}: {step['step']:+.4f} V, slope {1e-6 * step['slope']:.2f} V/us, "
+              f"time constant {1e9 * step['tau']:.3f} ns")
+    return min(step["slope"] for step in found), max(step["tau"] for step in found)
+
+
+def build(points, bandwidth, density, slew_rate, time_constant):
+    """The model from the operating points, the closed-loop bandwidth, the noise density and the step dynamics."""
     vrefh = float(np.mean(points["vrefh"]))
     found, currents = {}, []
     for side in SIDES:
@@ -171,18 +222,30 @@ def build(points, bandwidth, density):
     gain, offset = model.buffer_fit(points["inp"], points["inm"], points["outp"], points["outm"])
     common_mode = float(np.mean((points["outp"] + points["outm"]) / 2))
     buffer = model.Buffer(gain=gain, offset=offset, common_mode=common_mode, bandwidth=bandwidth,
-                          noise_density=density)
+                          noise_density=density, slew_rate=slew_rate, time_constant=time_constant)
     return model.Dac(ladder_p=ladders["p"], ladder_m=ladders["m"], buffer=buffer, vrefh=vrefh)
 
 
 def load(folder):
     """The model, the operating points, the bandwidth and the noise density of a finished run."""
     points = operating_points(folder)
+    slew_rate, time_constant = step_dynamics(folder, schedule())
     response = measure.read_table(folder / "response.txt", ["frequency", "response"])
     density = measure.read_table(folder / "density.txt", ["frequency", "onoise_spectrum"])
     bandwidth = spectrum.corner_frequency(response["frequency"], response["response"])
     noise = spectrum.density_at(density["frequency"], density["onoise_spectrum"], NOISE_FREQUENCY)
-    return build(points, bandwidth, noise), points, bandwidth, noise
+    return build(points, bandwidth, noise, slew_rate, time_constant), points, bandwidth, noise
+
+
+def fault(points, vdd):
+    """Why the span or the output common mode of the operating points is refused, or an empty string."""
+    vd = dict(zip(CODES, points["outp"] - points["outm"]))
+    found = measure.span_fault(vd[1023] - vd[0], 4 / 3 * measure.FULL_SCALE_CODE / measure.CODES * vdd)
+    index = CODES.index(MIDSCALE)
+    common_mode = (points["outp"][index] + points["outm"][index]) / 2 - vdd / 2
+    if not found and abs(common_mode) > COMMON_MODE_TOLERANCE:
+        found = f"the output common mode at code 512 is {1e3 * common_mode:.1f} mV from VDD/2"
+    return found
 
 
 def main():
@@ -210,8 +273,7 @@ def main():
     modelled = model.transfer(dac, [511, 512])
     carry_model = (modelled[1] - modelled[0]) / lsb
     carry_transistor = (vd[512] - vd[511]) / lsb
-    record = model.tone(dac)
-    sfdr = spectrum.sfdr_dbc(record, model.TONE_CYCLES)
+    ends, means = model.tone(dac)
 
     figures = {
         "inl_lsb": inl,
@@ -219,7 +281,10 @@ def main():
         "carry_model_lsb": carry_model,
         "carry_transistor_lsb": carry_transistor,
         "carry_difference_lsb": abs(carry_model - carry_transistor),
-        "sfdr_dbc": sfdr,
+        "sfdr_dbc": spectrum.sfdr_dbc(means, model.TONE_CYCLES),
+        "sfdr_settled_dbc": spectrum.sfdr_dbc(ends, model.TONE_CYCLES),
+        "slew_v_per_us": 1e-6 * dac.buffer.slew_rate,
+        "tau_ns": 1e9 * dac.buffer.time_constant,
         "gain": dac.buffer.gain,
         "offset_mv": 1e3 * dac.buffer.offset,
         "bandwidth_mhz": 1e-6 * bandwidth,
@@ -229,13 +294,8 @@ def main():
         print(f"{name} = {value:.6g}")
 
     # refuse a circuit whose span or common mode is wrong
-    fault = measure.span_fault(vd[1023] - vd[0], 4 / 3 * measure.FULL_SCALE_CODE / measure.CODES * vdd)
-    index = CODES.index(MIDSCALE)
-    common_mode = (points["outp"][index] + points["outm"][index]) / 2 - vdd / 2
-    if not fault and abs(common_mode) > COMMON_MODE_TOLERANCE:
-        fault = f"the output common mode at code 512 is {1e3 * common_mode:.1f} mV from VDD/2"
-    if fault:
-        print(f"Error: refused, {fault}")
+    if found := fault(points, vdd):
+        print(f"Error: refused, {found}")
         sys.exit(1)
 
 

@@ -399,3 +399,13 @@ def test_settle_post_prints_the_slew_ratio_of_a_linear_step(tmp_path, capsys):
     # a first-order step's steepest slope over the first nanosecond is (1 - exp(-0.1)) / 0.1 of its linear slope
     assert found["slew_ratio"] == pytest.approx((1 - math.exp(-0.1)) / 0.1, rel=0.01)
     assert found["tau_ns"] == pytest.approx(10.0, rel=0.01)
+
+
+def test_period_means_of_a_ramp_between_time_points():
+    print("averaging a ramp over periods whose bounds fall between time points")
+    time = np.linspace(0, 10e-9, 11)
+    value = 2.0 * time / 10e-9
+    means = measure.period_means(time, value, [0.5e-9, 2.5e-9, 7.25e-9])
+    assert means == pytest.approx([0.3, 0.975], abs=1e-12)
+    with pytest.raises(measure.BadRecord):
+        measure.period_means(time, value, [0, 11e-9])

@@ -146,6 +146,74 @@ def test_tone_of_an_ideal_dac_is_clean_and_repeatable():
     from ascr2r import spectrum
 
     dac = model.ideal(VDD, unit=UNIT, bandwidth=20e6, noise_density=60e-9)
-    record = model.tone(dac)
-    assert np.array_equal(record, model.tone(dac))
-    assert spectrum.sfdr_dbc(record, model.TONE_CYCLES) > 70
+    ends, means = model.tone(dac)
+    again, _ = model.tone(dac)
+    assert np.array_equal(ends, again)
+    assert spectrum.sfdr_dbc(ends, model.TONE_CYCLES) > 70
+    assert spectrum.sfdr_dbc(means, model.TONE_CYCLES) > 70
+
+
+def integrate(levels, slew_rate, time_constant, steps=2000):
+    """End value and mean of every period of dv/dt = clip((x - v) / tau, +-S), by RK4 in fixed steps."""
+    period = model.SETTLE_TIME
+    step = period / steps
+    ends, means = [], []
+    value = levels[-1]
+    for _ in range(2):
+        ends, means = [], []
+        for level in levels:
+            def slope(v):
+                return np.clip((level - v) / time_constant, -slew_rate, slew_rate)
+
+            area = 0.0
+            for _ in range(steps):
+                k1 = slope(value)
+                k2 = slope(value + k1 * step / 2)
+                k3 = slope(value + k2 * step / 2)
+                k4 = slope(value + k3 * step)
+                after = value + (k1 + 2 * k2 + 2 * k3 + k4) * step / 6
+                area += (value + after) / 2 * step
+                value = after
+            ends.append(value)
+            means.append(area / period)
+    return np.array(ends), np.array(means)
+
+
+def test_slewing_tone_matches_integration_and_folds_its_third_harmonic():
+    from ascr2r import spectrum
+
+    samples, cycles = 64, 31
+    dac = model.ideal(VDD, unit=UNIT, bandwidth=1 / (2 * np.pi * 10e-9), slew_rate=52e6)
+    codes = model.tone_codes(samples, cycles)
+
+    # closed form against the integrated equation
+    print("settling a slewed 64-sample tone in closed form and by RK4")
+    ends, means = model.waveform(dac, codes)
+    levels = model.transfer(dac)[codes]
+    integrated_ends, integrated_means = integrate(levels, 52e6, 10e-9)
+    assert np.max(np.abs(ends - integrated_ends)) < 1e-6
+    assert np.max(np.abs(means - integrated_means)) < 1e-6
+
+    # the largest spur is the third harmonic, folded from bin 93 to bin 29
+    power = spectrum.tone_spectrum(means, cycles)
+    power[[0, cycles]] = 0
+    folded = spectrum.alias(3 * cycles, samples)
+    assert folded == 29
+    assert int(np.argmax(power)) == folded
+    third = spectrum.harmonic_dbc(means, cycles, 3)
+    assert third == pytest.approx(spectrum.harmonic_dbc(integrated_means, cycles, 3), abs=0.01)
+    assert spectrum.sfdr_dbc(means, cycles) == pytest.approx(-third, abs=1e-9)
+    assert -third < 40
+    print(f"third harmonic {third:.2f} dBc at bin {folded}")
+
+
+def test_unslewed_means_read_the_settled_sfdr():
+    from ascr2r import spectrum
+
+    print("settling a 64-sample tone without a slew limit")
+    samples, cycles = 64, 31
+    dac = model.ideal(VDD, unit=UNIT, bandwidth=1 / (2 * np.pi * 10e-9))
+    ends, means = model.waveform(dac, model.tone_codes(samples, cycles))
+    settled = spectrum.sfdr_dbc(ends, cycles)
+    assert spectrum.sfdr_dbc(means, cycles) == pytest.approx(settled, abs=1.0)
+    assert settled > 65
