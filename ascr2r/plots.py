@@ -129,10 +129,10 @@ def transfer_plot(runs, target):
 
 
 def spectrum_plot(runs, target):
-    """Spectrum of the near-Nyquist tone at 5 MS/s, one line for each run."""
+    """Spectrum of the period means of the near-Nyquist tone at 5 MS/s, one line for each run."""
     figure, axes = plt.subplots(figsize=SIZE)
     for name, dac in runs.items():
-        record = model.tone(dac)
+        _, record = model.tone(dac)
         power = spectrum.tone_spectrum(record, model.TONE_CYCLES)
         frequency = np.arange(power.size) * model.SAMPLE_RATE / model.TONE_SAMPLES
         level = 10 * np.log10(np.maximum(power / power[model.TONE_CYCLES], 1e-30))
@@ -142,7 +142,7 @@ def spectrum_plot(runs, target):
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("power (dBc)")
     tone = model.TONE_CYCLES * model.SAMPLE_RATE / model.TONE_SAMPLES
-    axes.set_title(f"Model spectrum, {tone / 1e6:.4f} MHz full-scale tone at 5 MS/s")
+    axes.set_title(f"Model spectrum of the period means, {tone / 1e6:.4f} MHz full-scale tone at 5 MS/s")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8, loc="lower left")
     save(figure, target)

@@ -14,6 +14,10 @@ At some codes and temperatures ngspice finds the operating point only by its tra
 
 The CMFB reference is stepped by offsetting both sense inputs by 20 mV, which moves the point that the CMFB holds exactly as a reference step would. `cm_tracking` is the ratio of the output common-mode step to it, and it must be close to 1. With an earlier version of the buffer it read 1.04, because that amplifier had a positive common-mode gain of its own through Rf (about 25 dB at -40 C, from a second break at the sense inputs), which its CMFB path overrode.
 
+## Tone on transistors
+
+The tone bench (`ascr2r/tone_bench.py`) is a command bench like the model bench, whose deck and functions it imports. Its one transient runs the model bench's operating points and full-scale steps and then a 64-sample tone of 31 cycles at 5 MS/s, and it compares the SFDR of the transistors' period means with that of the model built from the same deck. `doc/model.md` lists its figures. The record itself has no forced time points. At tt_27C_1v80 its transistors' SFDR read 28.66 dBc, against 28.87 dBc with a breakpoint every 1 ns over the record and 28.86 dBc with one every 0.5 ns and reltol 1e-4, and those two runs took 300 s and 666 s against 40 s.
+
 ## Results
 
 All runs are on the schematic netlists with `signoff sim` and the bench named, and the stability and settling rows are judged at -40 C and 105 C at each corner. The 27 C column is from `--at temp=27`.
