@@ -6,7 +6,6 @@ import os
 import pathlib
 import sys
 
-import numpy as np
 
 from . import measure, model, model_bench, spectrum
 
