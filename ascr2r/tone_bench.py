@@ -6,7 +6,6 @@ import os
 import pathlib
 import sys
 
-
 from . import measure, model, model_bench, spectrum
 
 SAMPLES = 64
