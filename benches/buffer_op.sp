@@ -88,7 +88,7 @@ foreach code 0 512 1023
   end
 
   * find the same for the cascodes
-  foreach dev xmncp.msky130_fd_pr__nfet_01v8 xmncm.msky130_fd_pr__nfet_01v8 xmpcp.msky130_fd_pr__pfet_01v8_lvt xmpcm.msky130_fd_pr__pfet_01v8_lvt
+  foreach dev xmncp.msky130_fd_pr__nfet_01v8_lvt xmncm.msky130_fd_pr__nfet_01v8_lvt xmpcp.msky130_fd_pr__pfet_01v8_lvt xmpcm.msky130_fd_pr__pfet_01v8_lvt
     let margin = @m.xbuf.{$dev}[vds] - @m.xbuf.{$dev}[vdsat]
     if margin < worst_cascode
       let worst_cascode = margin
@@ -115,8 +115,8 @@ foreach code 0 512 1023
     let current_m = 1e6 * @m.xbuf.xmsinkm.msky130_fd_pr__nfet_01v8[id]
     echo "  fold sinks: $&current_p, $&current_m, budget $&budget"
     let budget = 32 * scale
-    let current_p = 1e6 * @m.xbuf.xmncp.msky130_fd_pr__nfet_01v8[id]
-    let current_m = 1e6 * @m.xbuf.xmncm.msky130_fd_pr__nfet_01v8[id]
+    let current_p = 1e6 * @m.xbuf.xmncp.msky130_fd_pr__nfet_01v8_lvt[id]
+    let current_m = 1e6 * @m.xbuf.xmncm.msky130_fd_pr__nfet_01v8_lvt[id]
     echo "  cascodes: $&current_p, $&current_m, budget $&budget"
     let budget = 14 * scale
     let current_p = 1e6 * @m.xbuf.xmtopp.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -165,7 +165,7 @@ foreach code 0 512 1023
     let current_p = 1e6 * @m.xbuf.xmstp.msky130_fd_pr__pfet_01v8_lvt[id]
     let current_m = 1e6 * @m.xbuf.xmstm.msky130_fd_pr__pfet_01v8_lvt[id]
     echo "  tail steering leak: $&current_p, $&current_m, none budgeted"
-    let trim_p = 1e6 * (@m.xbuf.xmsinkp.msky130_fd_pr__nfet_01v8[id] - @m.xbuf.xminp.msky130_fd_pr__pfet_01v8_lvt[id] - @m.xbuf.xmstp.msky130_fd_pr__pfet_01v8_lvt[id] - @m.xbuf.xmncp.msky130_fd_pr__nfet_01v8[id])
+    let trim_p = 1e6 * (@m.xbuf.xmsinkp.msky130_fd_pr__nfet_01v8[id] - @m.xbuf.xminp.msky130_fd_pr__pfet_01v8_lvt[id] - @m.xbuf.xmstp.msky130_fd_pr__pfet_01v8_lvt[id] - @m.xbuf.xmncp.msky130_fd_pr__nfet_01v8_lvt[id])
     echo "  trim into TRIMP (sink less input device, steering and cascode) $&trim_p uA, budget 7.5 uA"
     let quiescent_ma = -1e3 * i(vbuf)
   end

@@ -41,15 +41,28 @@ XMstp TRIMP vst tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1.5 ad=23.2 as=23.2
 XMstm TRIMM vst tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * Fold sinks, 92 uA
-* Sized for half tail, 7.5 uA of trim and 32 uA of cascode current. W/L 48 puts Vdsat
-* at 0.12 V, against 0.29 V of drain set by XRncs.
-XMsinkp TRIMP vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58
-XMsinkm TRIMM vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58
+* Sized for half tail, 7.5 uA of trim and 32 uA of cascode current. They were 72% of
+* the output noise at 1 MHz undegenerated, because their gm is 3 times the pair's.
+* XRsinkp and XRsinkm drop 0.06 V at tt and cut the sinks' thermal and flicker noise.
+* W/L 96 for Vdsat 0.09 V at tt and 0.14 V at ff 105 C, which pays for the drop.
+XMsinkp TRIMP vbs sinkp VSSA sky130_fd_pr__nfet_01v8 w=192 l=2 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMsinkm TRIMM vbs sinkm VSSA sky130_fd_pr__nfet_01v8 w=192 l=2 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XRsinkp sinkp VSSA VSSA sky130_fd_pr__res_high_po w=2.85 l=4.44
+XRsinkm sinkm VSSA VSSA sky130_fd_pr__res_high_po w=2.85 l=4.44
+
+* Sink reference
+* Its own diode, degenerated 8 times the sinks' resistance, so that vbn stays plain for
+* the other NMOS mirrors. XRnds counts the head resistance of the short XRsinkp.
+XMbs vbs IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMnds vbs vbs nds VSSA sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XRnds nds VSSA VSSA sky130_fd_pr__res_high_po w=1.41 l=21.36
 
 * NMOS cascodes
 * Wide for Vdsat 0.07 V, since their drain is only one output NMOS Vgs (0.60 V) high.
-XMncp X1M vbnc TRIMP VSSA sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMncm X1P vbnc TRIMM VSSA sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Low threshold against the standard XMncd, which lifts the fold nodes by a nearly
+* constant 0.09 V above XRncs for the sink degeneration.
+XMncp X1M vbnc TRIMP VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMncm X1P vbnc TRIMM VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * Floating class-AB control
 * Replicas XMfpr and XMfnr set their gates; about 15 uA each.
@@ -118,11 +131,13 @@ XMnd vbn vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58
 
 * NMOS cascode gate
 * XMncd has the cascode's current density, so the fold nodes sit at the drop on XRncs,
-* 11 uA x 25.7 kOhm = 0.29 V. The bias current times a res_high_po tracks Vdsat over
-* corners, 0.19 V at ss -40 C and 0.40 V at ff 105 C.
+* 11 uA x 18.5 kOhm = 0.21 V, plus the threshold difference of XMncd and the cascodes.
+* The bias current times a res_high_po tracks Vdsat over corners, and the threshold
+* difference does not, so the fold nodes sit at 0.24 V at ss -40 C, 0.31 V at tt and
+* 0.40 V at ff 105 C. A longer XRncs alone put the cascodes in triode at ff.
 XMbnc vbnc IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMncd vbnc vbnc ncs VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XRncs ncs VSSA VSSA sky130_fd_pr__res_high_po w=1 l=78
+XRncs ncs VSSA VSSA sky130_fd_pr__res_high_po w=1 l=56
 
 * PMOS cascode gate
 * The top sources sit at 0.18 of (VDDA - Vsg of XMpcd) below VDDA, set by the ratio of
