@@ -80,8 +80,10 @@ XMtopm topm IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=56 l=1 ad=16.24 as=16.
 * Short, so that the cmfb node pole stays well above the CMFB crossover. At w=12 the
 * proportional path lost its hold at ss -40 C in some mismatch draws, and the common mode
 * swung between the rails with the integrator as a relaxation oscillator.
-XMcmp topp cmfb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMcmm topm cmfb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* w=18 on XMcd at w=12 keeps that ratio at a lower Vdsat, for 0.1 V of margin at
+* code 1023 at ff 105 C and 1.62 V, where the top sources sit 0.26 V below VDDA.
+XMcmp topp cmfb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMcmm topm cmfb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * Integral CMFB sources, 11 uA
 * They carry more when the trim DAC sources less than 7.5 uA per side.
@@ -120,7 +122,12 @@ XCcbm zbm X1P sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 XMbfn vfn IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMfnr vfn vfn nrep VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMonr nrep nrep VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMbfp vfp vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* vfp sits two PMOS Vsg below VDDA, only 0.15 V at ss -40 C with low resistors. XMbfp
+* therefore has its own diode at an eighth of the vbn density, which brings its Vdsat
+* there from 0.09 V to 0.06 V.
+XMbfp vfp vbf VSSA VSSA sky130_fd_pr__nfet_01v8 w=144 l=2 ad=41.76 as=41.76 pd=288.58 ps=288.58
+XMbfr vbf IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMbfd vbf vbf VSSA VSSA sky130_fd_pr__nfet_01v8 w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58
 XMfpr vfp vfp prep VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMopr prep prep VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -140,12 +147,13 @@ XMncd vbnc vbnc ncs VSSA sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=2
 XRncs ncs VSSA VSSA sky130_fd_pr__res_high_po w=1 l=56
 
 * PMOS cascode gate
-* The top sources sit at 0.18 of (VDDA - Vsg of XMpcd) below VDDA, set by the ratio of
-* XRpcs to XRpcb: 0.19 V at ss -40 C, 0.25 V at tt and 0.32 V at ff 105 C. A drop of
+* The top sources sit at 0.19 of (VDDA - Vsg of XMpcd) below VDDA, set by the ratio of
+* XRpcs to XRpcb: 0.19 V at ss -40 C, 0.26 V at tt and 0.33 V at ff 105 C. At 0.18 the
+* top sources kept only 0.09 V over Vdsat at ss -40 C with low resistors. A drop of
 * bias current times a resistor spread 0.20 to 0.38 V and put the cascodes in triode at ff.
 * XMpcd runs near the cascodes' current density.
 XMpcd vbpc vbpc pcs VDDA sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58
-XRpcs VDDA pcs VSSA sky130_fd_pr__res_high_po w=1 l=56
+XRpcs VDDA pcs VSSA sky130_fd_pr__res_high_po w=1 l=60
 XRpcb vbpc VSSA VSSA sky130_fd_pr__res_high_po w=1 l=260
 
 * Common-mode reference VDDA/2
@@ -171,8 +179,8 @@ XCsm SENSEM cmsense sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XMct ctail vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMcs cmfb cmsense ctail VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMcr cmref vcm ctail VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMcd cmfb cmfb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMcrd cmref cmref VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcd cmfb cmfb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMcrd cmref cmref VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMcb cmfb IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMcrb cmref IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
