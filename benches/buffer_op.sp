@@ -79,7 +79,7 @@ foreach code 0 512 1023
   end
 
   * find the smallest Vds - Vdsat of the current sources
-  foreach dev xmtail.msky130_fd_pr__pfet_01v8_lvt xmsinkp.msky130_fd_pr__nfet_01v8 xmsinkm.msky130_fd_pr__nfet_01v8 xmtopp.msky130_fd_pr__pfet_01v8_lvt xmtopm.msky130_fd_pr__pfet_01v8_lvt xmcmp.msky130_fd_pr__pfet_01v8_lvt xmcmm.msky130_fd_pr__pfet_01v8_lvt xmcip.msky130_fd_pr__pfet_01v8_lvt xmcim.msky130_fd_pr__pfet_01v8_lvt xmbfn.msky130_fd_pr__pfet_01v8_lvt xmbfp.msky130_fd_pr__nfet_01v8 xmbn.msky130_fd_pr__pfet_01v8_lvt xmbnc.msky130_fd_pr__pfet_01v8_lvt xmct.msky130_fd_pr__nfet_01v8 xmcb.msky130_fd_pr__pfet_01v8_lvt xmcrb.msky130_fd_pr__pfet_01v8_lvt xmit.msky130_fd_pr__nfet_01v8 xmcin.msky130_fd_pr__nfet_01v8
+  foreach dev xmtail.msky130_fd_pr__pfet_01v8_lvt xmsinkp.msky130_fd_pr__nfet_01v8 xmsinkm.msky130_fd_pr__nfet_01v8 xmtopp.msky130_fd_pr__pfet_01v8_lvt xmtopm.msky130_fd_pr__pfet_01v8_lvt xmcmp.msky130_fd_pr__pfet_01v8_lvt xmcmm.msky130_fd_pr__pfet_01v8_lvt xmcip.msky130_fd_pr__pfet_01v8_lvt xmcim.msky130_fd_pr__pfet_01v8_lvt xmbfn.msky130_fd_pr__pfet_01v8_lvt xmbfp.msky130_fd_pr__nfet_01v8 xmbn.msky130_fd_pr__pfet_01v8_lvt xmbnc.msky130_fd_pr__pfet_01v8_lvt xmct.msky130_fd_pr__nfet_01v8 xmcb.msky130_fd_pr__pfet_01v8_lvt xmcrb.msky130_fd_pr__pfet_01v8_lvt xmit.msky130_fd_pr__nfet_01v8 xmcin.msky130_fd_pr__nfet_01v8 xmbs.msky130_fd_pr__pfet_01v8_lvt xmbfr.msky130_fd_pr__pfet_01v8_lvt
     let margin = @m.xbuf.{$dev}[vds] - @m.xbuf.{$dev}[vdsat]
     if margin < worst_margin
       let worst_margin = margin
@@ -145,8 +145,14 @@ foreach code 0 512 1023
     let current_p = 1e6 * @m.xbuf.xmbfp.msky130_fd_pr__nfet_01v8[id]
     echo "  class-AB bias, P stack: $&current_p, budget $&budget"
     let budget = 12 * scale
+    let current_p = 1e6 * @m.xbuf.xmbfr.msky130_fd_pr__pfet_01v8_lvt[id]
+    echo "  class-AB P-stack sink reference: $&current_p, budget $&budget"
+    let budget = 12 * scale
     let current_p = 1e6 * @m.xbuf.xmbn.msky130_fd_pr__pfet_01v8_lvt[id]
     echo "  NMOS reference: $&current_p, budget $&budget"
+    let budget = 12 * scale
+    let current_p = 1e6 * @m.xbuf.xmbs.msky130_fd_pr__pfet_01v8_lvt[id]
+    echo "  fold sink reference: $&current_p, budget $&budget"
     let budget = 11 * scale
     let current_p = 1e6 * @m.xbuf.xmbnc.msky130_fd_pr__pfet_01v8_lvt[id]
     echo "  NMOS cascode gate: $&current_p, budget $&budget"

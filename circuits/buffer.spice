@@ -9,7 +9,8 @@
 * errors and the corner leave over, so the fixed and the proportional parts
 * need not match the fold exactly.
 *
-* The integrator reference takes 20 uA more at tt and the tail steering none.
+* The integrator reference takes 20 uA more at tt, the references of the fold sinks and
+* the class-AB P-stack sink 12 uA each, and the tail steering none.
 
 .subckt buffer INP INM OUTP OUTM SENSEP SENSEM TRIMP TRIMM IBIAS VDDA VSSA
 
