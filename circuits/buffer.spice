@@ -52,8 +52,9 @@ XRsinkp sinkp VSSA VSSA sky130_fd_pr__res_high_po w=2.85 l=4.44
 XRsinkm sinkm VSSA VSSA sky130_fd_pr__res_high_po w=2.85 l=4.44
 
 * Sink reference
-* Its own diode, degenerated 8 times the sinks' resistance, so that vbn stays plain for
-* the other NMOS mirrors. XRnds counts the head resistance of the short XRsinkp.
+* A diode of its own at the sinks' density on eight times their resistance, so that vbn
+* stays plain for the other NMOS mirrors. XRnds is sized with the resistor heads counted,
+* because the head is a sixth of the short XRsinkp.
 XMbs vbs IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMnds vbs vbs nds VSSA sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XRnds nds VSSA VSSA sky130_fd_pr__res_high_po w=1.41 l=21.36
@@ -61,7 +62,7 @@ XRnds nds VSSA VSSA sky130_fd_pr__res_high_po w=1.41 l=21.36
 * NMOS cascodes
 * Wide for Vdsat 0.07 V, since their drain is only one output NMOS Vgs (0.60 V) high.
 * Low threshold against the standard XMncd, which lifts the fold nodes by a nearly
-* constant 0.09 V above XRncs for the sink degeneration.
+* constant 0.09 to 0.11 V above XRncs, room for the sinks' degeneration.
 XMncp X1M vbnc TRIMP VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMncm X1P vbnc TRIMM VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
