@@ -167,4 +167,4 @@ The stability bench still reaches some midscale operating points only through ng
 
 A plain `.op` of the analog top (a copy of the stability deck with the code and probe sources) at code 512 on the buffer of commit afa1ba3 fails dynamic gmin stepping, true gmin stepping and source stepping at tt 27 C, and ngspice falls back to its transient operating point, which at its default length leaves `cmint` 1.5 mV short of the DC solution. Code 511 passes with true gmin stepping. The cause is the integral CMFB node. `cmint` has no DC path but the output conductance of the 0.7 uA OTA, a few nS, so while gmin stepping loads every node with more than that, `cmint` sits near VSSA, the integral sources are fully on and the outputs are held at VSSA. Once gmin falls below the OTA's conductance, the loop closes and the whole operating point must move at once across the steep part of the loop's DC transfer (`cmint` from 1.20 V to 1.35 V takes the output common mode from VSSA to VDDA at tt), and Newton cannot follow. The evidence is as follows. A `.nodeset` of every node at the solution converges without any stepping, and so does one of the buffer's class-AB and top nodes alone, while one of the CMFB nodes (`cmint` among them) still ends in the transient fallback. With `cmint` held by a voltage source at its solution, dynamic gmin stepping completes. A 100 MOhm resistor from `cmint` to `vci`, used only as a test, lets true gmin stepping complete, and 1 GOhm does not. Whether the last steps succeed depends on small differences, which is why codes 511 and 512 and small edits behave differently. On the buffer of commit bb3cece the same deck reaches both codes by source stepping.
 
-The buffer has no second DC solution at code 512 at any of the three corners. Two sweeps of a forcing source show it (plain copies of the stability deck, `sweep_*.sp` and `cmforce_*.sp` in /tmp/runs/noise/newton, not committed). In the first, `cmint` is held by a voltage source swept from 0 V to VDDA and back in 5 mV steps, and the source's current crosses zero once, at the normal operating point (1.275 V at tt, 0.905 V at ss -40 C, 1.65 V at ff 105 C). At ss -40 C three points of that sweep needed the transient fallback, where 5 mV of `cmint` moves the common mode by 0.8 V. In the second, two behavioural current sources of 1 S force the output common mode to a swept voltage and leave the difference free, and the forcing current changes sign once, between 0.81 and 0.82 V at ss_n40C_1v62, 0.90 and 0.91 V at tt_27C_1v80 and 0.99 and 1.00 V at ff_105C_1v98. Below VDD/2 the buffer pulls the outputs up and above it pulls them down, by 8 to 16 mA against the forcing sources, from rail to rail, with identical sweeps up and down and no transient fallback. `.nodeset` starting points with the outputs, X1, the gates, `cmint` and `cmfb` at either rail, or with the outputs at opposite rails, all ended at the normal operating point at ss -40 C, but only through source stepping, so they say little on their own.
+The buffer has no second DC solution at code 512 at any of the three corners. Two sweeps of a forcing source show it (plain copies of the stability deck, `sweep_*.sp` and `cmforce_*.sp` in /tmp/runs/noise/newton, not committed). In the first, `cmint` is held by a voltage source swept from 0 V to VDDA and back in 5 mV steps, and the source's current crosses zero once, at the normal operating point (1.275 V at tt, 0.905 V at ss -40 C, 1.65 V at ff 105 C). At ss -40 C three points of that sweep needed the transient fallback, where 5 mV of `cmint` moves the common mode by 0.8 V. In the second, two behavioural current sources of 1 S force the output common mode to a swept voltage and leave the difference free, and the forcing current changes sign once, between 0.81 and 0.82 V at ss_n40C_1v62, 0.90 and 0.91 V at tt_27C_1v80 and 0.99 and 1.00 V at ff_105C_1v98. Below VDD/2 the buffer pulls the outputs up and above it pulls them down, by 8 to 16 mA against the forcing sources, from rail to rail, with identical sweeps up and down and no transient fallback. Forcing the output difference instead, from -VDDA to VDDA at ss_n40C_1v62 (`dforce_ss.sp`), gives one sign change too, between 0 and 20 mV, where code 512 sits. `.nodeset` starting points with the outputs, X1, the gates, `cmint` and `cmfb` at either rail, or with the outputs at opposite rails, all ended at the normal operating point at ss -40 C, but only through source stepping, so they say little on their own.
