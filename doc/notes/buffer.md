@@ -107,7 +107,7 @@ The noise and crossing attempts below were run by `signoff sim` of the noise and
 
 ## Results
 
-The figures below come from `signoff sim signoff/ascr2r.toml BENCH --corner tt_27C_1v80,ss_n40C_1v62,ff_105C_1v98` of the buffer_op, fullscale, settle, noise and trim benches on the circuit of commit bb3cece (87ced92 for buffer_op), with the trim DAC in the tree at midscale, the ladder array from its extraction and every other block from its schematic. The dac bench was not run again, and its last figures (dac.max_error_lsb 0.0056, 0.0413 and 0.022 LSB, dac.supply_ma 0.963, 0.627 and 1.494 mA) come from the CI run of commit 3419d59.
+The figures below come from `signoff sim signoff/ascr2r.toml BENCH --corner tt_27C_1v80,ss_n40C_1v62,ff_105C_1v98` of the buffer_op, fullscale, settle, noise, trim and carry benches on the circuit of commit bb3cece (87ced92 for buffer_op), with the trim DAC in the tree at midscale, the ladder array from its extraction and every other block from its schematic. The dac bench was not run again, and its last figures (dac.max_error_lsb 0.0056, 0.0413 and 0.022 LSB, dac.supply_ma 0.963, 0.627 and 1.494 mA) come from the CI run of commit 3419d59.
 
 | Figure | Limit | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 |
 |---|---|---|---|---|
@@ -122,7 +122,7 @@ The figures below come from `signoff sim signoff/ascr2r.toml BENCH --corner tt_2
 | trim.span_mv | at least 20 mV | 23.5 | 22.8 | 25.4 |
 | trim.largest_step_mv | at most 1.75 mV | 1.49 | 1.45 | 1.61 |
 
-With mismatch (the rows' three samples at each corner), the trim span is at least 21.7 mV at ss_n40C_1v62 and the largest step at most 1.66 mV at ff_105C_1v98.
+With mismatch (the rows' three samples at each corner), the trim span is at least 21.7 mV at ss_n40C_1v62 and the largest step at most 1.66 mV at ff_105C_1v98. The carry bench measured all 30 draws (ten at each corner) with the major-carry step from 0.72 to 1.31 LSB.
 
 At the crossings (`signoff sim crossings/crossings.toml buffer_op --corner ...`, commit 87ced92), the smallest source margin is 0.103 V at ss_n40C_1v62_passives_low (XMcim, code 1023), 0.108 V at ff_105C_1v62 (XMcim), 0.149 V at ss_n40C_1v98 and 0.124 V at ff_105C_1v98_passives_high. Before, the first two were 0.062 V (XMbfp) and 0.089 V (XMcmm).
 
