@@ -52,7 +52,7 @@ The PMOS cascode gate is a diode-connected copy of the cascodes (XMpcd, at their
 
 **Outputs held at VSSA.** The first cut put 30 uA in each fixed top source, while the fold left only about 16 uA for the cascode. The CMFB could only add current, so its control node ran to 1.798 V and both outputs sat at 3 mV. The fixed sources now carry 14 uA, about half of the cascode current, and the CMFB part can fall to zero or rise to more than twice its nominal value.
 
-**Fold sinks in triode.** The NMOS cascode gate came from a w=2 l=2 diode at 10 uA, which left the fold nodes at 0.157 V. The 80 uA sinks (w=24 l=4, Vdsat 0.31 V) were deep in triode and delivered 65 to 68 uA. The sinks are now w=96 l=2 (Vdsat 0.12 V) and the cascode gate is set by the resistor scheme above, which keeps every current source at least 0.11 V above Vdsat at ss -40 C.
+**Fold sinks in triode.** The NMOS cascode gate came from a w=2 l=2 diode at 10 uA, which left the fold nodes at 0.157 V. The 80 uA sinks (w=24 l=4, Vdsat 0.31 V) were deep in triode and delivered 65 to 68 uA. The sinks went to w=96 l=2 (Vdsat 0.12 V) and the cascode gate to the resistor scheme above, which kept every current source at least 0.11 V above Vdsat at ss -40 C. The sinks are now degenerated and twice as wide (see the noise failure below).
 
 **Common mode following the current balance.** The first CMFB amplifier had diode loads and mirrored their current to the top sources, so its transconductance was low and a few uA of imbalance moved the output common mode by tens of mV (46 mV at tt with the fixed sources cut to 10 uA). Its loop gain was near 18 dB. The integral path now removes the imbalance at DC.
 
