@@ -122,7 +122,7 @@ The figures below come from `signoff sim signoff/ascr2r.toml BENCH --corner tt_2
 | trim.span_mv | at least 20 mV | 23.5 | 22.8 | 25.4 |
 | trim.largest_step_mv | at most 1.75 mV | 1.49 | 1.45 | 1.61 |
 
-With mismatch (the rows' three samples at each corner), the trim span is at least 21.7 mV at ss_n40C_1v62 and the largest step at most 1.66 mV at ff_105C_1v98. The carry bench measured all 30 draws (ten at each corner) with the major-carry step from 0.72 to 1.31 LSB.
+With mismatch (the rows' three samples at each corner), the trim span is at least 21.7 mV at ss_n40C_1v62 and the largest step at most 1.66 mV at ff_105C_1v98. With 30 draws at seed 7 (`--samples 30 --seed 7`), the span's mean - 3 sigma at ss_n40C_1v62 is 21.08 mV (sigma 2.5%) and the step's mean + 3 sigma at ff_105C_1v98 1.689 mV, against 2.0% above and 0.6% under the limits before. The carry bench measured all 30 draws (ten at each corner) with the major-carry step from 0.72 to 1.31 LSB.
 
 At the crossings (`signoff sim crossings/crossings.toml buffer_op --corner ...`, commit 87ced92), the smallest source margin is 0.103 V at ss_n40C_1v62_passives_low (XMcim, code 1023), 0.108 V at ff_105C_1v62 (XMcim), 0.149 V at ss_n40C_1v98 and 0.124 V at ff_105C_1v98_passives_high. Before, the first two were 0.062 V (XMbfp) and 0.089 V (XMcmm).
 
