@@ -79,7 +79,7 @@ foreach code 0 512 1023
   end
 
   * find the smallest Vds - Vdsat of the current sources
-  foreach dev xmtail.msky130_fd_pr__pfet_01v8_lvt xmsinkp.msky130_fd_pr__nfet_01v8 xmsinkm.msky130_fd_pr__nfet_01v8 xmtopp.msky130_fd_pr__pfet_01v8_lvt xmtopm.msky130_fd_pr__pfet_01v8_lvt xmcmp.msky130_fd_pr__pfet_01v8_lvt xmcmm.msky130_fd_pr__pfet_01v8_lvt xmcip.msky130_fd_pr__pfet_01v8_lvt xmcim.msky130_fd_pr__pfet_01v8_lvt xmbfn.msky130_fd_pr__pfet_01v8_lvt xmbfp.msky130_fd_pr__nfet_01v8 xmbn.msky130_fd_pr__pfet_01v8_lvt xmbnc.msky130_fd_pr__pfet_01v8_lvt xmct.msky130_fd_pr__nfet_01v8 xmcb.msky130_fd_pr__pfet_01v8_lvt xmcrb.msky130_fd_pr__pfet_01v8_lvt xmit.msky130_fd_pr__nfet_01v8 xmcin.msky130_fd_pr__nfet_01v8 xmbs.msky130_fd_pr__pfet_01v8_lvt xmbfr.msky130_fd_pr__pfet_01v8_lvt
+  foreach dev xmtail.msky130_fd_pr__pfet_01v8_lvt xmsinkp.msky130_fd_pr__nfet_01v8 xmsinkm.msky130_fd_pr__nfet_01v8 xmtopp.msky130_fd_pr__pfet_01v8_lvt xmtopm.msky130_fd_pr__pfet_01v8_lvt xmcmp.msky130_fd_pr__pfet_01v8_lvt xmcmm.msky130_fd_pr__pfet_01v8_lvt xmcip.msky130_fd_pr__pfet_01v8_lvt xmcim.msky130_fd_pr__pfet_01v8_lvt xmbfn.msky130_fd_pr__pfet_01v8_lvt xmbfp.msky130_fd_pr__nfet_01v8 xmbn.msky130_fd_pr__pfet_01v8_lvt xmbnc.msky130_fd_pr__pfet_01v8_lvt xmct.msky130_fd_pr__nfet_01v8 xmcb.msky130_fd_pr__pfet_01v8_lvt xmcrb.msky130_fd_pr__pfet_01v8_lvt xmit.msky130_fd_pr__nfet_01v8 xmcin.msky130_fd_pr__nfet_01v8 xmbs.msky130_fd_pr__pfet_01v8_lvt xmbfr.msky130_fd_pr__pfet_01v8_lvt xmbsu.msky130_fd_pr__pfet_01v8_lvt
     let margin = @m.xbuf.{$dev}[vds] - @m.xbuf.{$dev}[vdsat]
     if margin < worst_margin
       let worst_margin = margin
@@ -171,6 +171,19 @@ foreach code 0 512 1023
     let current_p = 1e6 * @m.xbuf.xmstp.msky130_fd_pr__pfet_01v8_lvt[id]
     let current_m = 1e6 * @m.xbuf.xmstm.msky130_fd_pr__pfet_01v8_lvt[id]
     echo "  tail steering leak: $&current_p, $&current_m, none budgeted"
+    let budget = 45 * scale
+    let current_p = 1e6 * @m.xbuf.xmbsu.msky130_fd_pr__pfet_01v8_lvt[id]
+    echo "  boost source supply: $&current_p, budget $&budget"
+    let budget = 2.7 * scale
+    let current_p = 1e6 * @m.xbuf.xmbrf.msky130_fd_pr__pfet_01v8_lvt[id]
+    echo "  boost replica: $&current_p, budget $&budget"
+    let budget = 0.5 * scale
+    let current_p = 1e6 * @m.xbuf.xmbsp.msky130_fd_pr__pfet_01v8_lvt[id]
+    let current_m = 1e6 * @m.xbuf.xmbsm.msky130_fd_pr__pfet_01v8_lvt[id]
+    echo "  boost devices, idle: $&current_p, $&current_m, budget $&budget, under the 1 uA bleeds"
+    let current_p = 1e6 * @m.xbuf.xmpsp.msky130_fd_pr__pfet_01v8_lvt[id]
+    let current_m = 1e6 * @m.xbuf.xmplm.msky130_fd_pr__nfet_01v8[id]
+    echo "  boost push and pull on the P side, idle: $&current_p, $&current_m, none budgeted"
     let trim_p = 1e6 * (@m.xbuf.xmsinkp.msky130_fd_pr__nfet_01v8[id] - @m.xbuf.xminp.msky130_fd_pr__pfet_01v8_lvt[id] - @m.xbuf.xmstp.msky130_fd_pr__pfet_01v8_lvt[id] - @m.xbuf.xmncp.msky130_fd_pr__nfet_01v8_lvt[id])
     echo "  trim into TRIMP (sink less input device, steering and cascode) $&trim_p uA, budget 7.5 uA"
     let quiescent_ma = -1e3 * i(vbuf)

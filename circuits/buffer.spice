@@ -162,7 +162,9 @@ XRpcb vbpc VSSA VSSA sky130_fd_pr__res_high_po w=1 l=260
 * The lower half is tapped at 0.47 VDDA for the tail steering gates.
 XRvh VDDA vcm VSSA sky130_fd_pr__res_high_po w=1 l=300
 XRvl vcm vst VSSA sky130_fd_pr__res_high_po w=1 l=18
-XRvs vst VSSA VSSA sky130_fd_pr__res_high_po w=1 l=282
+XRvs vst vcmin VSSA sky130_fd_pr__res_high_po w=1 l=68
+* Tapped at 0.357 VDDA, the summing nodes' common mode, for the slew boost
+XRvi vcmin VSSA VSSA sky130_fd_pr__res_high_po w=1 l=214
 * Split bypass, so that vcm follows VDDA/2 and the tail steering gates do not couple
 * the tail node into the CMFB reference.
 XCvh VDDA vcm sky130_fd_pr__cap_mim_m3_1 w=16 l=16
@@ -205,6 +207,55 @@ XCint cmint vci sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * At 5 uA the resistance in series with XCint cost 5 deg of CMFB margin at tt.
 XMcir vci vci VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMcin vci vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* Slew boost
+* A full-scale step leaves up to 0.7 V of differential error at the inputs, far past the
+* pair's linear range, and the full tail overfills one fold node. These devices idle in
+* weak inversion at a tenth of the replica's density and grow as a square law beyond about
+* 0.2 V of error, where the pair runs out. They add no idle current to the gates.
+XMbsp boostp INP boostsrc boostsrc sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMbsm boostm INM boostsrc boostsrc sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* Boost source, 40 uA
+* The replica's gate sits at the summing nodes' common mode, so boostsrc is that plus the
+* replica's Vsg. XMbsh mirrors the replica current 14 times and gives it up to the boost
+* devices, which keeps boostsrc within 25 mV up to the 40 uA of XMbsu.
+XMbsu boostsrc IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XMbrf boostref vcmin boostsrc boostsrc sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 ad=92.8 as=92.8 pd=640.58 ps=640.58
+XMbrd boostref boostref VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbsh boostsrc boostref VSSA VSSA sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* 2 pF carries the first ns of a step until the shunt mirror backs off
+XCbs boostsrc VSSA sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* Boost mirrors, 12 times
+* Each side's current pulls both gates of the other output stage and pushes into both
+* gates of its own, 6 times into each. Driving all four nodes keeps the two outputs
+* slewing alike. Short devices keep the mirror poles high.
+XMdnp boostp boostp VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMplp X1P boostp VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.4 l=0.35 ad=2.436 as=2.436 pd=17.38 ps=17.38
+XMgpp gatem boostp VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.4 l=0.35 ad=2.436 as=2.436 pd=17.38 ps=17.38
+XMdnm boostm boostm VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMplm X1M boostm VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.4 l=0.35 ad=2.436 as=2.436 pd=17.38 ps=17.38
+XMgpm gatep boostm VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.4 l=0.35 ad=2.436 as=2.436 pd=17.38 ps=17.38
+* The push side runs its diode at 4 times the boost current. At 1 times it lagged the
+* pulls by 3 ns, and the outputs' common mode rose 130 mV on every full-scale step.
+XMfdp pushp boostp VSSA VSSA sky130_fd_pr__nfet_01v8 w=5.6 l=0.35 ad=1.624 as=1.624 pd=11.78 ps=11.78
+XMdpp pushp pushp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=11.2 l=0.35 ad=3.248 as=3.248 pd=22.98 ps=22.98
+XMpsp gatep pushp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16.8 l=0.35 ad=4.872 as=4.872 pd=34.18 ps=34.18
+XMpxp X1M pushp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16.8 l=0.35 ad=4.872 as=4.872 pd=34.18 ps=34.18
+XMfdm pushm boostm VSSA VSSA sky130_fd_pr__nfet_01v8 w=5.6 l=0.35 ad=1.624 as=1.624 pd=11.78 ps=11.78
+XMdpm pushm pushm VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=11.2 l=0.35 ad=3.248 as=3.248 pd=22.98 ps=22.98
+XMpsm gatem pushm VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16.8 l=0.35 ad=4.872 as=4.872 pd=34.18 ps=34.18
+XMpxm X1P pushm VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16.8 l=0.35 ad=4.872 as=4.872 pd=34.18 ps=34.18
+
+* Mirror bleeds, 1 uA
+* A diode left to discharge its own gate in weak inversion decays as 1/t, which left a
+* 40 ns tail on every step. The bleeds hold the mirrors off at idle and pull their gates
+* back within a few ns, at the cost of the first 1 uA of boost current.
+XMbnp boostp vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMbnm boostm vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMbpp pushp IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbpm pushm IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Wire loads
 C1 TRIMP VSSA 20f
