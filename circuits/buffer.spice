@@ -227,16 +227,18 @@ XMbsh boostsrc boostref VSSA VSSA sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.
 * 2 pF carries the first ns of a step until the shunt mirror backs off
 XCbs boostsrc VSSA sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* Boost mirrors, 12 times
-* Each side's current pulls both gates of the other output stage and pushes into both
-* gates of its own, 6 times into each. Driving all four nodes keeps the two outputs
-* slewing alike. Short devices keep the mirror poles high.
+* Boost mirrors
+* Each side's current pulls both gates of the other output stage 8 times and pushes into
+* both gates of its own 6 times. Driving all four nodes keeps the two outputs slewing
+* alike. Short devices keep the mirror poles high.
+* The pulls must outweigh the pushes. With the outputs near VSSA both boost devices
+* conduct, and at equal ratios the pushes, with more Vds, held the outputs there.
 XMdnp boostp boostp VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMplp X1P boostp VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.4 l=0.35 ad=2.436 as=2.436 pd=17.38 ps=17.38
-XMgpp gatem boostp VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.4 l=0.35 ad=2.436 as=2.436 pd=17.38 ps=17.38
+XMplp X1P boostp VSSA VSSA sky130_fd_pr__nfet_01v8 w=11.2 l=0.35 ad=3.248 as=3.248 pd=22.98 ps=22.98
+XMgpp gatem boostp VSSA VSSA sky130_fd_pr__nfet_01v8 w=11.2 l=0.35 ad=3.248 as=3.248 pd=22.98 ps=22.98
 XMdnm boostm boostm VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMplm X1M boostm VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.4 l=0.35 ad=2.436 as=2.436 pd=17.38 ps=17.38
-XMgpm gatep boostm VSSA VSSA sky130_fd_pr__nfet_01v8 w=8.4 l=0.35 ad=2.436 as=2.436 pd=17.38 ps=17.38
+XMplm X1M boostm VSSA VSSA sky130_fd_pr__nfet_01v8 w=11.2 l=0.35 ad=3.248 as=3.248 pd=22.98 ps=22.98
+XMgpm gatep boostm VSSA VSSA sky130_fd_pr__nfet_01v8 w=11.2 l=0.35 ad=3.248 as=3.248 pd=22.98 ps=22.98
 * The push side runs its diode at 4 times the boost current. At 1 times it lagged the
 * pulls by 3 ns, and the outputs' common mode rose 130 mV on every full-scale step.
 XMfdp pushp boostp VSSA VSSA sky130_fd_pr__nfet_01v8 w=5.6 l=0.35 ad=1.624 as=1.624 pd=11.78 ps=11.78

@@ -48,6 +48,24 @@ The NMOS cascode gate is made by a diode-connected nfet_01v8 (XMncd) at the casc
 
 The PMOS cascode gate is a diode-connected copy of the cascodes (XMpcd, at their current density) between two res_high_po resistors from VDDA to VSSA. The top sources then sit below VDDA by the resistor ratio, 0.19, times VDDA less the diode's Vsg: 0.19 V at ss -40 C, 0.26 V at tt 27 C and 0.33 V at ff 105 C. This drop spreads less over the corners than a bias current times a resistor does, because VDDA rises and the Vsg falls towards ff. The spread matters on the PMOS side, because the output PMOS Vsg that holds the top source and its cascode falls to 0.44 V at ff 105 C.
 
+## Slew boost
+
+A full-scale step leaves about 0.7 V of differential error at the summing nodes for several ns. The input pair is linear only to about 0.2 V, and the fold gives each first-stage output at most the cascode current (32 uA) in one direction and half the tail (52 uA) in the other, so the first cut slewed at a fifth of its linear rate. The slew boost adds current only where the pair runs out.
+
+Two pfet_01v8_lvt devices (XMbsp, XMbsm, w=32 l=0.5) take their gates from INP and INM and their sources from `boostsrc`. That node sits at the summing nodes' common mode (a tap at 0.357 VDDA on the VDD/2 divider, `vcmin`) plus the Vsg of a replica (XMbrf) at ten times their width, held by a shunt regulator (XMbsu supplies 40 uA, XMbsh mirrors the replica current 14 times and gives it up). At idle each boost device carries 0.5 uA in weak inversion. On a large step the device on the falling input grows as a square law to about 20 uA, and NMOS and PMOS mirrors copy it 6 times into each of the four gate nodes: it pulls both gates (X1, gate) of one output stage and pushes into both gates of the other. The push and the pull at each node come from opposite sides, so a common-mode input moves neither.
+
+Two details set the settling. Each mirror diode has a 1 uA bleed, because a diode left to discharge its own gate in weak inversion decays as 1/t and left a 40 ns tail on every step. The bleeds also hold the mirrors off at idle, so the boost adds no idle current, gm, noise or offset to the gate nodes. The push side runs its PMOS diode at 4 times the boost current, because at 1 times it lagged the pulls by about 3 ns and the outputs' common mode rose 130 mV on every full-scale step. The pulls copy 8 times and the pushes 6 times, so that the pulls always win when both boost devices conduct. That happens only when the outputs sit near VSSA, which pulls the summing nodes down, and with equal ratios the pushes (whose output devices see more Vds than their diode) won by 23 uA and held the outputs there (see the failure below).
+
+| Branch | Budget at tt 27 C | buffer_op, tt_27C_1v80 |
+|---|---|---|
+| Boost source supply XMbsu | 45 uA | 45.7 uA |
+| Boost replica XMbrf | 2.7 uA | 2.4 uA |
+| Boost device, idle | 0.5 uA, under the 1 uA bleed | 0.49 uA |
+| Boost push or pull at a gate node, idle | none | 0.007 uA |
+| Supply current of the buffer, code 512 | at most 650 uA | 637 uA |
+
+The tap at `vcmin` splits the divider's lower resistor (XRvs, now 68 squares, and XRvi, 214 squares), which leaves the divider current and the other taps as they were.
+
 ## Failures of the first cut
 
 **Outputs held at VSSA.** The first cut put 30 uA in each fixed top source, while the fold left only about 16 uA for the cascode. The CMFB could only add current, so its control node ran to 1.798 V and both outputs sat at 3 mV. The fixed sources now carry 14 uA, about half of the cascode current, and the CMFB part can fall to zero or rise to more than twice its nominal value.
