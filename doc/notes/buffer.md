@@ -93,6 +93,7 @@ The tap at `vcmin` splits the divider's lower resistor (XRvs, now 68 squares, an
 **NMOS cascodes in triode at ff with the fold raised.** Raising the fold nodes for the degeneration drop by a longer XRncs scales the raise with the bias current, so it was largest at ff 105 C, where X1 sits lowest at codes 0 and 1023 (0.54 V) and the cascodes have the least room. With XRncs at l=94 the NMOS cascode margin at ff was -0.03 V, while the sinks at ss -40 C still had only 0.107 V. The cascodes are now nfet_01v8_lvt against the standard XMncd, which adds a nearly constant 0.09 to 0.11 V, and XRncs is shorter (l=56). The sinks keep 0.116 V at ss -40 C and the cascodes 0.06 V at ff 105 C.
 
 **Source margins at the crossings.** At ss_n40C_1v62 with low resistors the bias reference runs a third above its slow-corner value. vfp, two PMOS Vsg below VDDA, is then 0.154 V, and XMbfp on vbn had a Vdsat of 0.092 V, 0.062 V of margin. The top sources, 0.18 of (VDDA - Vsg of XMpcd) below VDDA, had 0.094 to 0.099 V. At ff_105C_1v62 the top sources sit 0.25 V below VDDA, and the short proportional CMFB sources (Vdsat 0.16 V) kept 0.089 V at code 1023. XMbfp now has its own diode at an eighth of the vbn density (Vdsat 0.056 V there), the top sources sit 0.19 of (VDDA - Vsg of XMpcd) below VDDA, and the proportional CMFB sources and their diodes are 1.2 times wider at the same ratio. Wider diodes alone (1.6 times) lowered the `cmfb` node so far that XMcb, whose Vds is the diode's Vsg, dropped to 0.095 V at ff_105C_1v62.
+**Outputs held near VSSA by the slew boost.** With the boost mirrors at 6 times for both the pushes and the pulls, the stability bench at tt_27C_1v80 refused its -40 C and 105 C runs with the output common mode 843 and 826 mV below VDD/2. Its operating point at code 512 had both outputs at 0.06 V and the summing nodes at 0.28 V, where both boost devices conducted 17.5 uA. The pushes into X1M and X1P delivered 150 uA against 127 uA of pull, because their output devices see about 1 V of Vds against 0.7 V on their diode, and the CMFB sources were already off. The pulls now copy 8 times against 6 for the pushes, and the same operating point search finds the outputs at VDD/2.
 
 ## Corner work
 
@@ -122,6 +123,43 @@ The noise and crossing attempts below were run by `signoff sim` of the noise and
 | XMbfp w=72 on its own diode w=48, proportional CMFB sources w=24 on diodes w=16 | Crossings 0.094 V at ss_n40C_1v62_passives_low (XMcim) and 0.095 V at ff_105C_1v62 (XMcb) |
 | XMbfp w=144 on a diode w=96, proportional CMFB devices back to w=15 and w=10, XRpcs l=60 | Crossings 0.103 V (XMcim) and 0.100 V (XMcmm) |
 | Proportional CMFB sources w=18 on diodes w=12. Kept | Crossings 0.103 V (XMcim) and 0.108 V (XMcim). PMOS cascode margin at ff_105C_1v98 0.021 V (0.028 V before) and at ff_105C_1v98_passives_high -0.005 V (0.002 V before) |
+## Slew work
+
+The settle bench reads the steepest slope of each full-scale step over 1 ns against the step over its final time constant (`settle.slew_ratio`, worse of both directions). The target is 1.2 at every corner and temperature, so that a near-Nyquist full-scale tone settles linearly and its period averages keep an SFDR of 62 dBc. The first cut read 0.17 to 0.30.
+
+The attempts below were judged on plain copies of the settle deck with the buffer swapped in, at tt_27C_1v80 and -40 C, and on a private tone deck: the analog top of `benches/top_fixture.spice` driven by 64 codes of a 31-cycle full-scale sine held 200 ns each after 6 samples of lead-in, with `ascr2r.spectrum.sfdr_dbc` of OUTP - OUTM averaged over each 200 ns and sampled 1 ns before each code change. Neither deck is committed. The small step (codes 448 to 575) shows whether the boost disturbs linear settling, for which the ratio reads 0.95.
+
+| Attempt | Change | Slope, V/us | Final tau, ns | Ratio | Settling, ns | Small step tau, ns | Tone SFDR, averaged and settled, dBc |
+|---|---|---|---|---|---|---|---|
+| First cut (afa1ba3) | none | 57 | 11.7 | 0.28 | 66.4 | 7.5 | 29.0, 69.1 |
+| 1 | Boost pair (w=8) on a flipped voltage follower, pushes into gatep and pulls from X1M, 6 times | 276 | 7.6 | 0.88 | 39.0 | 12.2 | |
+| 2 | Shunt-regulated boost source, 0.07 uA idle, 12 times | 113 | 40.5 | 1.92 | 157 | 54.8 | |
+| 3 | 1 uA bleeds on the mirror diodes, 2 pF on boostsrc | 101 | 3.9 | 0.17 | 58.8 | 7.6 | |
+| 4 | Boost devices w=8 l=0.5, 40 uA source | 162 | 6.1 | 0.41 | 54.8 | 7.6 | 36.6, 69.1 |
+| 5 | Boost devices w=16 | 230 | 8.7 | 0.83 | 51.4 | | |
+| 6 | Boost devices w=32 | 323 | 11.0 | 1.48 | 59.1 | 7.6 | 46.3, 69.1 |
+| 7 | 6 with 13 kOhm of source degeneration | 141 | 9.9 | 0.59 | 51.4 | | |
+| 8 | 6 with the pushes and pulls shared between both gates of each output | 339 | 10.8 | 1.53 | 56.0 | | 48.5, 69.1 |
+| 9 | 8 with diode clamps on the fold nodes | 361 | 12.0 | 1.81 | 60.9 | | |
+| 10, 11 | 8 with 13 and 6.5 kOhm degeneration and 4 uA bleeds | 105, 149 | 4.6, 6.2 | 0.20, 0.38 | 58.5, 55.9 | | |
+| 12, 13 | 8 with boost devices w=64 and w=48 | 437, 398 | 9.9, 10.6 | 1.81, 1.77 | 62.4, 58.9 | | |
+| 14 | 12 with the push diode at 4 times | 781 | 10.0 | 3.27 | 46.9 | | 46.3, 69.1 |
+| 15 (2fbde1d) | 8 with the push diode at 4 times | 573 | 4.7 | 1.10 | 43.3 | | 48.8, 69.1 |
+
+In attempt 1 the follower had no headroom at tt (its replica sat in triode), so the boost idled at 15 uA a device, its 90 uA of idle push and pull shifted the output stage to 56 and 17 uA, and the buffer drew 0.683 mA. In attempt 2 the mirrors, idling in weak inversion, discharged their own gates as 1/t and every step kept a 40 ns tail. Degeneration and the clamps did not speed the middle of the step, where the error has fallen to 0.2 to 0.4 V, the boost has mostly turned off and the pair is still switched. What did was the push diode at 4 times (attempts 14 and 15): the pushes had lagged the pulls, the outputs' common mode rose 130 mV on each step, and the summing nodes followed it up and starved the boost device on the falling input.
+
+The committed design is attempt 15 with the pulls at 8 times (6bd786f). The settle bench gives, with `signoff sim -j 2 signoff/ascr2r.toml settle --corner tt_27C_1v80,ss_n40C_1v62,ff_105C_1v98`:
+
+| Corner, temperature | Slope, V/us (first cut) | Final tau, ns | Ratio (first cut) | Settling, ns (first cut) |
+|---|---|---|---|---|
+| tt 1.8 V, -40 C | 602 (57) | 13.5 | 3.37 (0.28) | 41.8 (66.4) |
+| tt 1.8 V, 105 C | 287 (79) | 9.5 | 1.13 (0.30) | 59.2 (66.0) |
+| ss 1.62 V, -40 C | 371 (38) | 21.9 | 3.75 (0.26) | 64.2 (102.6) |
+| ss 1.62 V, 105 C | 200 (56) | 15.9 | 1.47 (0.17) | 77.5 (68.2) |
+| ff 1.98 V, -40 C | 877 (87) | 10.8 | 3.57 (0.20) | 39.9 (50.6) |
+| ff 1.98 V, 105 C | 410 (115) | 8.3 | 1.28 (0.24) | 44.3 (52.7) |
+
+The ratio is met everywhere but at tt 105 C. Note that it moves with the final time constant as much as with the slope: the 1e-2 to 1e-4 band of the error falls with time constants from 4.7 to 21.9 ns between these runs, while the small step settles with 7.6 ns at tt. A ratio above 1 therefore shows the large step at least as fast as the linear one at its start, and does not by itself show linear settling. The tone deck is the better judge, and it is still far from the 62 dBc target.
 
 ## Results
 
