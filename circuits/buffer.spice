@@ -241,16 +241,17 @@ XMplm X1M boostm VSSA VSSA sky130_fd_pr__nfet_01v8 w=11.2 l=0.35 ad=3.248 as=3.2
 XMgpm gatep boostm VSSA VSSA sky130_fd_pr__nfet_01v8 w=11.2 l=0.35 ad=3.248 as=3.248 pd=22.98 ps=22.98
 * The push side runs its diode at 4 times the boost current. At 1 times it lagged the
 * pulls by 3 ns, and the outputs' common mode rose 130 mV on every full-scale step.
-* The push mirror is pfet_01v8, because an idle lvt device leaked 2.9 uA with 2.8 uS into
-* the gates at ff 105 C and took the gain at codes 0 and 1023 to 53.9 dB.
+* The push mirror is l=0.5. At l=0.35 an idle device leaked 2.9 uA with 2.8 uS into the
+* gates at ff 105 C and took the gain at codes 0 and 1023 to 53.9 dB. A pfet_01v8 mirror
+* leaks far less but slowed the pushes back to the common-mode rise.
 XMfdp pushp boostp VSSA VSSA sky130_fd_pr__nfet_01v8 w=5.6 l=0.35 ad=1.624 as=1.624 pd=11.78 ps=11.78
-XMdpp pushp pushp VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMpsp gatep pushp VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMpxp X1M pushp VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMdpp pushp pushp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMpsp gatep pushp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMpxp X1M pushp VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMfdm pushm boostm VSSA VSSA sky130_fd_pr__nfet_01v8 w=5.6 l=0.35 ad=1.624 as=1.624 pd=11.78 ps=11.78
-XMdpm pushm pushm VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMpsm gatem pushm VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMpxm X1P pushm VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMdpm pushm pushm VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMpsm gatem pushm VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMpxm X1P pushm VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * Mirror bleeds, 1 uA
 * A diode left to discharge its own gate in weak inversion decays as 1/t, which left a
