@@ -216,10 +216,10 @@ XMcin vci vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 
 XMbsp boostp INP boostsrc boostsrc sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMbsm boostm INM boostsrc boostsrc sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* Boost source, 40 uA
+* Boost source, 45 uA
 * The replica's gate sits at the summing nodes' common mode, so boostsrc is that plus the
 * replica's Vsg. XMbsh mirrors the replica current 14 times and gives it up to the boost
-* devices, which keeps boostsrc within 25 mV up to the 40 uA of XMbsu.
+* devices, which keeps boostsrc within 25 mV up to the 45 uA of XMbsu.
 XMbsu boostsrc IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 XMbrf boostref vcmin boostsrc boostsrc sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 ad=92.8 as=92.8 pd=640.58 ps=640.58
 XMbrd boostref boostref VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -52,16 +52,16 @@ The PMOS cascode gate is a diode-connected copy of the cascodes (XMpcd, at their
 
 A full-scale step leaves about 0.7 V of differential error at the summing nodes for several ns. The input pair is linear only to about 0.2 V, and the fold gives each first-stage output at most the cascode current (32 uA) in one direction and half the tail (52 uA) in the other, so the first cut slewed at a fifth of its linear rate. The slew boost adds current only where the pair runs out.
 
-Two pfet_01v8_lvt devices (XMbsp, XMbsm, w=32 l=0.5) take their gates from INP and INM and their sources from `boostsrc`. That node sits at the summing nodes' common mode (a tap at 0.357 VDDA on the VDD/2 divider, `vcmin`) plus the Vsg of a replica (XMbrf) at ten times their width, held by a shunt regulator (XMbsu supplies 40 uA, XMbsh mirrors the replica current 14 times and gives it up). At idle each boost device carries 0.5 uA in weak inversion. On a large step the device on the falling input grows as a square law to about 20 uA, and NMOS and PMOS mirrors copy it 6 times into each of the four gate nodes: it pulls both gates (X1, gate) of one output stage and pushes into both gates of the other. The push and the pull at each node come from opposite sides, so a common-mode input moves neither.
+Two pfet_01v8_lvt devices (XMbsp, XMbsm, w=32 l=0.5) take their gates from INP and INM and their sources from `boostsrc`. That node sits at the summing nodes' common mode (a tap at 0.357 VDDA on the VDD/2 divider, `vcmin`) plus the Vsg of a replica (XMbrf) at ten times their width, held by a shunt regulator (XMbsu supplies 45 uA, 40 uA by its ratio to XMpd and the rest from its higher Vds as for XMbn; XMbsh mirrors the replica current 14 times and gives it up). At idle each boost device carries 0.5 uA in weak inversion. On a large step the device on the falling input grows as a square law to about 20 uA. NMOS mirrors copy it 8 times out of both gates (X1 and gate) of one output stage, and PMOS mirrors 6 times into both gates of the other. The push and the pull at each node come from opposite sides, so a differential error drives every node the right way and a common-mode error leaves only the difference of 8 and 6 times, which pulls the outputs up.
 
-Two details set the settling. Each mirror diode has a 1 uA bleed, because a diode left to discharge its own gate in weak inversion decays as 1/t and left a 40 ns tail on every step. The bleeds also hold the mirrors off at idle, so the boost adds no idle current, gm, noise or offset to the gate nodes. The push side runs its PMOS diode at 4 times the boost current, because at 1 times it lagged the pulls by about 3 ns and the outputs' common mode rose 130 mV on every full-scale step. The pulls copy 8 times and the pushes 6 times, so that the pulls always win when both boost devices conduct. That happens only when the outputs sit near VSSA, which pulls the summing nodes down, and with equal ratios the pushes (whose output devices see more Vds than their diode) won by 23 uA and held the outputs there (see the failure below).
+Two details set the settling. Each mirror diode has a 1 uA bleed, because a diode left to discharge its own gate in weak inversion decays as 1/t and left a 40 ns tail on every step. The bleeds also hold the mirrors off at idle, so at tt and ss the boost adds no idle current, gm, noise or offset to the gate nodes (ff 105 C is the exception noted under Slew work). The push side runs its PMOS diode at 4 times the boost current, because at 1 times it lagged the pulls by about 3 ns and the outputs' common mode rose 130 mV on every full-scale step. The pulls copy 8 times and the pushes 6 times, so that the pulls always win when both boost devices conduct. That happens only when the outputs sit near VSSA, which pulls the summing nodes down, and with equal ratios the pushes (whose output devices see more Vds than their diode) won by 23 uA and held the outputs there (see the failure below).
 
 | Branch | Budget at tt 27 C | buffer_op, tt_27C_1v80 |
 |---|---|---|
 | Boost source supply XMbsu | 45 uA | 45.7 uA |
 | Boost replica XMbrf | 2.7 uA | 2.4 uA |
 | Boost device, idle | 0.5 uA, under the 1 uA bleed | 0.49 uA |
-| Boost push or pull at a gate node, idle | none | 0.007 uA |
+| Boost push or pull at a gate node, idle | none | 0.001 uA |
 | Supply current of the buffer, code 512 | at most 650 uA | 637 uA |
 
 The tap at `vcmin` splits the divider's lower resistor (XRvs, now 68 squares, and XRvi, 214 squares), which leaves the divider current and the other taps as they were.
@@ -150,18 +150,22 @@ The attempts below were judged on plain copies of the settle deck with the buffe
 
 In attempt 1 the follower had no headroom at tt (its replica sat in triode), so the boost idled at 15 uA a device, its 90 uA of idle push and pull shifted the output stage to 56 and 17 uA, and the buffer drew 0.683 mA. In attempt 2 the mirrors, idling in weak inversion, discharged their own gates as 1/t and every step kept a 40 ns tail. Degeneration and the clamps did not speed the middle of the step, where the error has fallen to 0.2 to 0.4 V, the boost has mostly turned off and the pair is still switched. What did was the push diode at 4 times (attempts 14 and 15): the pushes had lagged the pulls, the outputs' common mode rose 130 mV on each step, and the summing nodes followed it up and starved the boost device on the falling input.
 
-The committed design is attempt 15 with the pulls at 8 times (6bd786f). The settle bench gives, with `signoff sim -j 2 signoff/ascr2r.toml settle --corner tt_27C_1v80,ss_n40C_1v62,ff_105C_1v98`:
+Three changes followed on the committed design, each checked with the settle bench at all three corners (`signoff sim -j 2 signoff/ascr2r.toml settle --corner tt_27C_1v80,ss_n40C_1v62,ff_105C_1v98`). The pulls went to 8 times against 6 for the pushes (6bd786f), after the latch described under the failures. That read ratios of 1.13 to 3.75 and settled within 77.5 ns, but lost gain at 105 C to the push mirror's leakage. A pfet_01v8 push mirror (5970077) restored the gain but slowed the pushes, with slopes of 138 to 463 V/us and 104 ns of settling at ss -40 C. The design in the tree uses pfet_01v8_lvt at l=0.5 for the push mirror (9873d4c):
 
 | Corner, temperature | Slope, V/us (first cut) | Final tau, ns | Ratio (first cut) | Settling, ns (first cut) |
 |---|---|---|---|---|
-| tt 1.8 V, -40 C | 602 (57) | 13.5 | 3.37 (0.28) | 41.8 (66.4) |
-| tt 1.8 V, 105 C | 287 (79) | 9.5 | 1.13 (0.30) | 59.2 (66.0) |
-| ss 1.62 V, -40 C | 371 (38) | 21.9 | 3.75 (0.26) | 64.2 (102.6) |
-| ss 1.62 V, 105 C | 200 (56) | 15.9 | 1.47 (0.17) | 77.5 (68.2) |
-| ff 1.98 V, -40 C | 877 (87) | 10.8 | 3.57 (0.20) | 39.9 (50.6) |
-| ff 1.98 V, 105 C | 410 (115) | 8.3 | 1.28 (0.24) | 44.3 (52.7) |
+| tt 1.8 V, -40 C | 506 (57) | 12.4 | 2.61 (0.28) | 55.1 (66.4) |
+| tt 1.8 V, 105 C | 268 (79) | 7.8 | 0.86 (0.30) | 59.6 (66.0) |
+| ss 1.62 V, -40 C | 304 (38) | 22.6 | 3.17 (0.26) | 65.4 (102.6) |
+| ss 1.62 V, 105 C | 185 (56) | 14.4 | 1.23 (0.17) | 79.4 (68.2) |
+| ff 1.98 V, -40 C | 757 (87) | 7.5 | 2.14 (0.20) | 41.1 (50.6) |
+| ff 1.98 V, 105 C | 387 (115) | 3.6 | 0.52 (0.24) | 43.7 (52.7) |
 
-The ratio is met everywhere but at tt 105 C. Note that it moves with the final time constant as much as with the slope: the 1e-2 to 1e-4 band of the error falls with time constants from 4.7 to 21.9 ns between these runs, while the small step settles with 7.6 ns at tt. A ratio above 1 therefore shows the large step at least as fast as the linear one at its start, and does not by itself show linear settling. The tone deck is the better judge, and it is still far from the 62 dBc target.
+The private tone deck gives 49.2 dBc of SFDR on the period averages and 69.1 dBc on the settled samples at tt 27 C for this design, against 29.0 and 69.1 dBc for the first cut. The ratio is missed at tt 105 C and ff 105 C, where the boost devices are weakest. Note that it moves with the final time constant as much as with the slope: the 1e-2 to 1e-4 band of the error falls with time constants from 3.6 to 22.6 ns between these runs, while the small step settles with 7.6 ns at tt. A ratio above 1 therefore shows the large step at least as fast as the linear one at its start, and does not by itself show linear settling. The tone deck is the better judge, and it is still far from the 62 dBc target.
+
+What limits the tone is the shape of the first stage's current against the input error, not its size. The largest spurs of the period averages at tt are the 5th, 9th, 11th and 7th harmonics, all between 49 and 54 dBc, which is the mark of a sharp bend rather than a smooth compression. The pair gives each side 0.25 mS up to about 0.2 V of differential error and then stops at 32 uA one way (the cascode current) and 52 uA the other (half the tail), and the full tail overfills the fold node that takes it. The boost starts only when a device passes its 1 uA bleed and then grows as a square law, so the sum bends twice between 0.2 and 0.4 V of error, where a full-scale step spends most of its time. A linear sum needs about 0.25 mS per side up to 0.7 V of error, 170 uA a side, with the boost's mirrors conducting from zero error. Idling the mirrors at a few uA removes the bend but brings back the slow weak-inversion recovery of attempt 2 or puts tens of uA of mirror current, with its mismatch and noise, into the gate nodes, and a class-A stage with that linear range needs about 0.35 mA more than the 0.65 mA budget allows. Degenerating the boost devices (attempts 7, 10 and 11) moved the bend without removing it. The target is left open with this design's 49.2 dBc.
+
+At ff 105 C the boost devices idle at 1.4 uA, above the bleeds, and the push mirrors carry 0.32 uA at idle (buffer_op at ff_105C_1v98), which the CMFB absorbs (common mode 2.2 mV from VDD/2). A larger replica ratio would keep them off there, at the cost of a later onset.
 
 ## Results
 
