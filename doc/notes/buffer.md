@@ -161,9 +161,29 @@ Three changes followed on the committed design, each checked with the settle ben
 | ff 1.98 V, -40 C | 757 (87) | 7.5 | 2.14 (0.20) | 41.1 (50.6) |
 | ff 1.98 V, 105 C | 387 (115) | 3.6 | 0.52 (0.24) | 43.7 (52.7) |
 
-The private tone deck gives 49.2 dBc of SFDR on the period averages and 69.1 dBc on the settled samples at tt 27 C for this design, against 29.0 and 69.1 dBc for the first cut. The ratio is missed at tt 105 C and ff 105 C, where the boost devices are weakest. Note that it moves with the final time constant as much as with the slope: the 1e-2 to 1e-4 band of the error falls with time constants from 3.6 to 22.6 ns between these runs, while the small step settles with 7.6 ns at tt. A ratio above 1 therefore shows the large step at least as fast as the linear one at its start, and does not by itself show linear settling. The tone deck is the better judge, and it is still far from the 62 dBc target.
+The private tone deck gives 49.2 dBc of SFDR on the period averages and 69.1 dBc on the settled samples at tt 27 C for this design, against 29.0 and 69.1 dBc for the first cut, and 43.5 dBc (ss -40 C, 1.62 V) and 47.9 dBc (ff 105 C, 1.98 V) on the period averages at the other corners. The settled samples read 69.1 dBc everywhere, which is about what the rounding of 64 samples to 10-bit codes allows. The ratio is missed at tt 105 C and ff 105 C, where the boost devices are weakest. Note that it moves with the final time constant as much as with the slope: the 1e-2 to 1e-4 band of the error falls with time constants from 3.6 to 22.6 ns between these runs, while the small step settles with 7.6 ns at tt. A ratio above 1 therefore shows the large step at least as fast as the linear one at its start, and does not by itself show linear settling. The tone deck is the better judge, and it is still far from the 62 dBc target.
 
 What limits the tone is the shape of the first stage's current against the input error, not its size. The largest spurs of the period averages at tt are the 5th, 9th, 11th and 7th harmonics, all between 49 and 54 dBc, which is the mark of a sharp bend rather than a smooth compression. The pair gives each side 0.25 mS up to about 0.2 V of differential error and then stops at 32 uA one way (the cascode current) and 52 uA the other (half the tail), and the full tail overfills the fold node that takes it. The boost starts only when a device passes its 1 uA bleed and then grows as a square law, so the sum bends twice between 0.2 and 0.4 V of error, where a full-scale step spends most of its time. A linear sum needs about 0.25 mS per side up to 0.7 V of error, 170 uA a side, with the boost's mirrors conducting from zero error. Idling the mirrors at a few uA removes the bend but brings back the slow weak-inversion recovery of attempt 2 or puts tens of uA of mirror current, with its mismatch and noise, into the gate nodes, and a class-A stage with that linear range needs about 0.35 mA more than the 0.65 mA budget allows. Degenerating the boost devices (attempts 7, 10 and 11) moved the bend without removing it. The target is left open with this design's 49.2 dBc.
+
+The other buffer benches were run on 9873d4c with `signoff sim` at the corners named. Gains, margins and loop bandwidths stay within 2 dB and 2 deg of the Results table below, with the CMFB margin at ff 105 C now over 60 deg. The largest losses are the gains at ff 105 C (2 dB, from the push mirror's leakage, leaving 0.6 dB over the 66 dB midscale target) and the loop bandwidth at ss -40 C (15.2 MHz against 15.5). The output noise at 1 MHz is 68.07 nV/rtHz at tt (`noise`), against 68.11 nV/rtHz from a plain copy of the same run with the first cut's buffer. Start-up from a 1 us supply ramp (plain transient deck of the analog top at code 512, not committed) brings the common mode within 10 mV of VDD/2 0.33 us after the ramp at tt -40 C and 0.53 us after it at ss -40 C.
+
+| Figure | tt 27 C | tt -40 C | tt 105 C | ss -40 C, 1.62 V | ss 105 C, 1.62 V | ff -40 C, 1.98 V | ff 105 C, 1.98 V |
+|---|---|---|---|---|---|---|---|
+| Differential phase margin, deg | 70.2 | 68.2 | 71.6 | 66.1 | 72.1 | 68.0 | 69.6 |
+| CMFB phase margin, deg | 65.6 | 66.2 | 64.8 | 66.2 | 66.8 | 64.6 | 61.1 |
+| Loop bandwidth, code 512, MHz | 20.9 | 21.3 | 20.7 | 15.2 | 16.0 | 28.7 | 26.5 |
+| DC gain, code 512, dB | 72.6 | 73.1 | 70.1 | 69.0 | 69.5 | 75.3 | 66.6 |
+| DC gain, code 0, dB | 70.5 | 74.0 | 65.4 | 72.6 | 65.6 | 74.0 | 61.4 |
+
+| buffer_op | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 |
+|---|---|---|---|
+| cmfb_headroom_v | 0.478 | 0.653 | 0.302 |
+| source_margin_v | 0.143 | 0.110 | 0.137 |
+| cascode_margin_v | 0.197 | 0.334 | 0.028 |
+| common_mode_error_mv | 3.35 | 3.63 | 2.23 |
+| quiescent_ma | 0.637 | 0.350 | 1.087 |
+
+The trim, fullscale, carry, calibration and dac benches were not run on this design.
 
 At ff 105 C the boost devices idle at 1.4 uA, above the bleeds, and the push mirrors carry 0.32 uA at idle (buffer_op at ff_105C_1v98), which the CMFB absorbs (common mode 2.2 mV from VDD/2). A larger replica ratio would keep them off there, at the cost of a later onset.
 
