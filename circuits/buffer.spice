@@ -162,9 +162,10 @@ XRpcb vbpc VSSA VSSA sky130_fd_pr__res_high_po w=1 l=260
 * The lower half is tapped at 0.47 VDDA for the tail steering gates.
 XRvh VDDA vcm VSSA sky130_fd_pr__res_high_po w=1 l=300
 XRvl vcm vst VSSA sky130_fd_pr__res_high_po w=1 l=18
-XRvs vst vcmin VSSA sky130_fd_pr__res_high_po w=1 l=68
-* Tapped at 0.357 VDDA, the summing nodes' common mode, for the slew boost
-XRvi vcmin VSSA VSSA sky130_fd_pr__res_high_po w=1 l=214
+XRvs vst vcmin VSSA sky130_fd_pr__res_high_po w=1 l=67.4
+* Tapped at 0.357 VDDA, the summing nodes' common mode, for the slew boost. The two
+* parts sum to 1.2 squares less than 282 to make up for the extra pair of ends.
+XRvi vcmin VSSA VSSA sky130_fd_pr__res_high_po w=1 l=213.4
 * Split bypass, so that vcm follows VDDA/2 and the tail steering gates do not couple
 * the tail node into the CMFB reference.
 XCvh VDDA vcm sky130_fd_pr__cap_mim_m3_1 w=16 l=16

@@ -64,7 +64,7 @@ Two details set the settling. Each mirror diode has a 1 uA bleed, because a diod
 | Boost push or pull at a gate node, idle | none | 0.001 uA |
 | Supply current of the buffer, code 512 | at most 650 uA | 637 uA |
 
-The tap at `vcmin` splits the divider's lower resistor (XRvs, now 68 squares, and XRvi, 214 squares), which leaves the divider current and the other taps as they were.
+The tap at `vcmin` splits the divider's lower resistor into XRvs (67.4 squares) and XRvi (213.4 squares). Their sum is 1.2 squares short of the old 282 to make up for the extra pair of resistor ends, so `vcm` and `vst` stay where they were.
 
 ## Failures of the first cut
 
@@ -96,6 +96,8 @@ The tap at `vcmin` splits the divider's lower resistor (XRvs, now 68 squares, an
 **Outputs held near VSSA by the slew boost.** With the boost mirrors at 6 times for both the pushes and the pulls, the stability bench at tt_27C_1v80 refused its -40 C and 105 C runs with the output common mode 843 and 826 mV below VDD/2. Its operating point at code 512 had both outputs at 0.06 V and the summing nodes at 0.28 V, where both boost devices conducted 17.5 uA. The pushes into X1M and X1P delivered 150 uA against 127 uA of pull, because their output devices see about 1 V of Vds against 0.7 V on their diode, and the CMFB sources were already off. The pulls now copy 8 times against 6 for the pushes, and the same operating point search finds the outputs at VDD/2.
 
 **Gain lost to the boost's push mirror at ff 105 C.** With the push mirror built from pfet_01v8_lvt at l=0.35 (outputs w=16.8), the stability bench at ff_105C_1v98 gave 53.9 dB of gain at codes 0 and 1023 and 59.7 dB at midscale, against 63.4 and 68.4 dB before the boost. Each idle push device leaked 2.9 uA with 2.8 uS of output conductance into its gate node at 105 C. A pfet_01v8 mirror at l=0.5 leaks 27 pA there and gave back 63.0 and 68.0 dB, but its higher threshold slowed the pushes and the settling at ss -40 C returned to 104 ns. The push mirror is now pfet_01v8_lvt at l=0.5 (0.45 uA and 0.3 uS a device at ff 105 C), which gives 61.4 dB at codes 0 and 1023 and 66.6 dB at midscale there.
+
+**Common mode moved by the divider tap.** Splitting XRvs at 68 and 214 squares for the boost's tap raised `vcm` by 1.7 mV at tt, because the extra pair of res_high_po ends adds about 1.2 squares to the lower half, and buffer_op's common-mode error rose from 1.6 to 3.3 mV. The two parts are now 67.4 and 213.4 squares, and the error is 1.57 mV at tt (buffer_op at the three corners).
 
 ## Corner work
 
@@ -165,7 +167,7 @@ The private tone deck gives 49.2 dBc of SFDR on the period averages and 69.1 dBc
 
 What limits the tone is the shape of the first stage's current against the input error, not its size. The largest spurs of the period averages at tt are the 5th, 9th, 11th and 7th harmonics, all between 49 and 54 dBc, which is the mark of a sharp bend rather than a smooth compression. The pair gives each side 0.25 mS up to about 0.2 V of differential error and then stops at 32 uA one way (the cascode current) and 52 uA the other (half the tail), and the full tail overfills the fold node that takes it. The boost starts only when a device passes its 1 uA bleed and then grows as a square law, so the sum bends twice between 0.2 and 0.4 V of error, where a full-scale step spends most of its time. A linear sum needs about 0.25 mS per side up to 0.7 V of error, 170 uA a side, with the boost's mirrors conducting from zero error. Idling the mirrors at a few uA removes the bend but brings back the slow weak-inversion recovery of attempt 2 or puts tens of uA of mirror current, with its mismatch and noise, into the gate nodes, and a class-A stage with that linear range needs about 0.35 mA more than the 0.65 mA budget allows. Degenerating the boost devices (attempts 7, 10 and 11) moved the bend without removing it. The target is left open with this design's 49.2 dBc.
 
-The other buffer benches were run on 9873d4c with `signoff sim` at the corners named. Gains, margins and loop bandwidths stay within 2 dB and 2 deg of the Results table below, with the CMFB margin at ff 105 C now over 60 deg. The largest losses are the gains at ff 105 C (2 dB, from the push mirror's leakage, leaving 0.6 dB over the 66 dB midscale target) and the loop bandwidth at ss -40 C (15.2 MHz against 15.5). The output noise at 1 MHz is 68.07 nV/rtHz at tt (`noise`), against 68.11 nV/rtHz from a plain copy of the same run with the first cut's buffer. Start-up from a 1 us supply ramp (plain transient deck of the analog top at code 512, not committed) brings the common mode within 10 mV of VDD/2 0.33 us after the ramp at tt -40 C and 0.53 us after it at ss -40 C.
+The other buffer benches were run on 9873d4c with `signoff sim` at the corners named, and buffer_op again after the divider fix below. Gains, margins and loop bandwidths stay within 2 dB and 2 deg of the Results table below, with the CMFB margin at ff 105 C now over 60 deg. The largest losses are the gains at ff 105 C (2 dB, from the push mirror's leakage, leaving 0.6 dB over the 66 dB midscale target) and the loop bandwidth at ss -40 C (15.2 MHz against 15.5). The output noise at 1 MHz is 68.07 nV/rtHz at tt (`noise`), against 68.11 nV/rtHz from a plain copy of the same run with the first cut's buffer. Start-up from a 1 us supply ramp (plain transient deck of the analog top at code 512, not committed) brings the common mode within 10 mV of VDD/2 0.33 us after the ramp at tt -40 C and 0.53 us after it at ss -40 C.
 
 | Figure | tt 27 C | tt -40 C | tt 105 C | ss -40 C, 1.62 V | ss 105 C, 1.62 V | ff -40 C, 1.98 V | ff 105 C, 1.98 V |
 |---|---|---|---|---|---|---|---|
@@ -180,12 +182,12 @@ The other buffer benches were run on 9873d4c with `signoff sim` at the corners n
 | cmfb_headroom_v | 0.478 | 0.653 | 0.302 |
 | source_margin_v | 0.143 | 0.110 | 0.137 |
 | cascode_margin_v | 0.197 | 0.334 | 0.028 |
-| common_mode_error_mv | 3.35 | 3.63 | 2.23 |
-| quiescent_ma | 0.637 | 0.350 | 1.087 |
+| common_mode_error_mv | 1.57 | 2.02 | 0.26 |
+| quiescent_ma | 0.637 | 0.349 | 1.087 |
 
 The trim, fullscale, carry, calibration and dac benches were not run on this design.
 
-At ff 105 C the boost devices idle at 1.4 uA, above the bleeds, and the push mirrors carry 0.32 uA at idle (buffer_op at ff_105C_1v98), which the CMFB absorbs (common mode 2.2 mV from VDD/2). A larger replica ratio would keep them off there, at the cost of a later onset.
+At ff 105 C the boost devices idle at 1.4 uA, above the bleeds, and the push mirrors carry 0.32 uA at idle (buffer_op at ff_105C_1v98), which the CMFB absorbs (common mode 0.26 mV from VDD/2). A larger replica ratio would keep them off there, at the cost of a later onset.
 
 ## Results
 
