@@ -217,11 +217,12 @@ XMcin vci vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 
 XMbsp boostp INP boostsrc boostsrc sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMbsm boostm INM boostsrc boostsrc sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* Boost source, 45 uA
+* Boost source, 25 uA
 * The replica's gate sits at the summing nodes' common mode, so boostsrc is that plus the
 * replica's Vsg. XMbsh mirrors the replica current 14 times and gives it up to the boost
-* devices, which keeps boostsrc within 25 mV up to the 45 uA of XMbsu.
-XMbsu boostsrc IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
+* devices, which keeps boostsrc steady up to the 25 uA of XMbsu. At 45 uA the slope at
+* tt 105 C was 272 V/us instead of 202, but the buffer drew 0.667 mA against its 0.65 mA.
+XMbsu boostsrc IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=88 l=1 ad=25.52 as=25.52 pd=176.58 ps=176.58
 XMbrf boostref vcmin boostsrc boostsrc sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 ad=92.8 as=92.8 pd=640.58 ps=640.58
 XMbrd boostref boostref VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMbsh boostsrc boostref VSSA VSSA sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
