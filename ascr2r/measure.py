@@ -207,7 +207,8 @@ def step_dynamics(time, value, edge, stop):
     |final - value| from each instant to the window's end, which falls as one exponential once the
     step settles whether it rings or not: a line through its logarithm over ENVELOPE_BAND of the
     step. The linear slope is the step over that time constant, the steepest slope of a first-order
-    response of the same settling.
+    response of the same settling. The area is the integral of the remaining error from the edge
+    on, in the step's own direction, which is what the step costs a period mean.
     """
     time = check_time(time)
     value = np.asarray(value, dtype=float)
@@ -251,4 +252,10 @@ def step_dynamics(time, value, edge, stop):
     if rate >= 0:
         raise BadRecord("the error's envelope does not fall")
     tau = -1 / rate
-    return {"step": step, "slope": slope, "tau": tau, "linear_slope": abs(step) / tau}
+
+    # area of the remaining error from the edge, with the record taken up at the edge itself
+    after = time > edge
+    moment = np.concatenate([[edge], time[after]])
+    remaining = (value[-1] - np.concatenate([[np.interp(edge, time, value)], value[after]])) * np.sign(step)
+    area = float(np.sum(np.diff(moment) * (remaining[1:] + remaining[:-1]) / 2))
+    return {"step": step, "slope": slope, "tau": tau, "linear_slope": abs(step) / tau, "area": area}

@@ -212,6 +212,23 @@ def settle(levels, slew_rate, time_constant, period=SETTLE_TIME, start=None):
     return ends, means
 
 
+def equivalent_slew_rate(step, time_constant, area):
+    """The slew rate that gives a clipped first-order step the same error area as a measured one.
+
+    A step of size D that slews at S down to the knee x = S tau and then settles with tau leaves
+    the error area D tau + (D - x)^2 / (2 S). Solving for x gives the smaller root of
+    x^2 - 2 (D + E / tau) x + D^2 = 0, with E the area beyond D tau. A step with no excess area
+    settles linearly and has no slew limit.
+    """
+    size = abs(step)
+    excess = area - size * time_constant
+    if excess <= 0:
+        return math.inf
+    middle = size + excess / time_constant
+    knee = middle - math.sqrt(middle ** 2 - size ** 2)
+    return knee / time_constant
+
+
 def waveform(dac, codes, seed=NOISE_SEED):
     """End-of-period values and period means of OUTP - OUTM for a code sequence at 5 MS/s, with the output noise.
 

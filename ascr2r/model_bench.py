@@ -1,6 +1,7 @@
 """ascr2r model bench"""
 
 import argparse
+import math
 import os
 import pathlib
 import re
@@ -182,16 +183,19 @@ def side_voltages(points, side):
 
 
 def step_dynamics(folder, plan):
-    """Slew rate and time constant of the full-scale steps, the smaller slope and the larger time constant of the two."""
+    """Slew rate and time constant of the full-scale steps, the smaller equivalent slew rate and the larger time constant of the two."""
     table = measure.read_table(folder / "points.txt", ["time", "outp", "outm"])
     starts = 1e-9 * edges(plan)
     first = len(CODES)
     found = [measure.step_dynamics(table["time"], table["outp"] - table["outm"], starts[index], starts[index + 1])
              for index in range(first, first + len(STEPS))]
-    for code, step in zip(STEPS, found):
-        print(f"step to code {code}: {step['step']:+.4f} V, slope {1e-6 * step['slope']:.2f} V/us, "
-              f"time constant {1e9 * step['tau']:.3f} ns")
-    return min(step["slope"] for step in found), max(step["tau"] for step in found)
+    # take the slew rate that leaves each step's error area, which the period means read
+    rates = [model.equivalent_slew_rate(step["step"], step["tau"], step["area"]) for step in found]
+    for code, step, rate in zip(STEPS, found, rates):
+        print(f"step to code {code}: {step['step']:+.4f} V, steepest slope {1e-6 * step['slope']:.2f} V/us, "
+              f"time constant {1e9 * step['tau']:.3f} ns, error area {1e9 * step['area']:.3f} V ns, "
+              f"equivalent slew rate {1e-6 * rate:.2f} V/us")
+    return min(rates), max(step["tau"] for step in found)
 
 
 def build(points, bandwidth, density, slew_rate, time_constant):
@@ -283,13 +287,16 @@ def main():
         "carry_difference_lsb": abs(carry_model - carry_transistor),
         "sfdr_dbc": spectrum.sfdr_dbc(means, model.TONE_CYCLES),
         "sfdr_settled_dbc": spectrum.sfdr_dbc(ends, model.TONE_CYCLES),
-        "slew_v_per_us": 1e-6 * dac.buffer.slew_rate,
         "tau_ns": 1e9 * dac.buffer.time_constant,
         "gain": dac.buffer.gain,
         "offset_mv": 1e3 * dac.buffer.offset,
         "bandwidth_mhz": 1e-6 * bandwidth,
         "noise_nv_rthz": 1e9 * noise,
     }
+    if math.isfinite(dac.buffer.slew_rate):
+        figures["slew_v_per_us"] = 1e-6 * dac.buffer.slew_rate
+    else:
+        print("slew rate: none, both steps leave no more error area than a linear step")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -74,7 +74,10 @@ def main():
 
     # print the figures
     figures["model_difference_db"] = abs(figures["model_sfdr_dbc"] - figures["sfdr_dbc"])
-    figures["slew_v_per_us"] = 1e-6 * slew_rate
+    if math.isfinite(slew_rate):
+        figures["slew_v_per_us"] = 1e-6 * slew_rate
+    else:
+        print("slew rate: none, both steps leave no more error area than a linear step")
     figures["tau_ns"] = 1e9 * time_constant
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -1,6 +1,7 @@
 """Model of the DAC against networks solved by hand"""
 
 import dataclasses
+import math
 
 import numpy as np
 import pytest
@@ -217,3 +218,19 @@ def test_unslewed_means_read_the_settled_sfdr():
     settled = spectrum.sfdr_dbc(ends, cycles)
     assert spectrum.sfdr_dbc(means, cycles) == pytest.approx(settled, abs=1.0)
     assert settled > 65
+
+
+@pytest.mark.parametrize("slew_rate", [40e6, 120e6])
+def test_equivalent_slew_rate_recovers_a_clipped_step(slew_rate):
+    print(f"reading back a slew rate of {slew_rate / 1e6:.0f} V/us from a step's error area")
+    time = np.arange(0, 600e-9, 0.02e-9)
+    value = np.zeros_like(time)
+    for index in range(1, time.size):
+        error = (2.4 if time[index] > 50e-9 else 0.0) - value[index - 1]
+        value[index] = value[index - 1] + np.clip(error / 8e-9, -slew_rate, slew_rate) * 0.02e-9
+    found = measure.step_dynamics(time, value, 50e-9, time[-1])
+    assert model.equivalent_slew_rate(found["step"], found["tau"], found["area"]) == pytest.approx(slew_rate, rel=0.01)
+
+
+def test_a_linear_step_has_no_equivalent_slew_limit():
+    assert model.equivalent_slew_rate(-2.4, 8e-9, 2.4 * 8e-9) == math.inf
