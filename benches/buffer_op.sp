@@ -171,7 +171,7 @@ foreach code 0 512 1023
     let current_p = 1e6 * @m.xbuf.xmstp.msky130_fd_pr__pfet_01v8_lvt[id]
     let current_m = 1e6 * @m.xbuf.xmstm.msky130_fd_pr__pfet_01v8_lvt[id]
     echo "  tail steering leak: $&current_p, $&current_m, none budgeted"
-    let budget = 45 * scale
+    let budget = 25 * scale
     let current_p = 1e6 * @m.xbuf.xmbsu.msky130_fd_pr__pfet_01v8_lvt[id]
     echo "  boost source supply: $&current_p, budget $&budget"
     let budget = 2.7 * scale
