@@ -174,10 +174,10 @@ foreach code 0 512 1023
     let budget = 25 * scale
     let current_p = 1e6 * @m.xbuf.xmbsu.msky130_fd_pr__pfet_01v8_lvt[id]
     echo "  boost source supply: $&current_p, budget $&budget"
-    let budget = 2.7 * scale
+    let budget = 1.5 * scale
     let current_p = 1e6 * @m.xbuf.xmbrf.msky130_fd_pr__pfet_01v8_lvt[id]
     echo "  boost replica: $&current_p, budget $&budget"
-    let budget = 0.5 * scale
+    let budget = 0.3 * scale
     let current_p = 1e6 * @m.xbuf.xmbsp.msky130_fd_pr__pfet_01v8_lvt[id]
     let current_m = 1e6 * @m.xbuf.xmbsm.msky130_fd_pr__pfet_01v8_lvt[id]
     echo "  boost devices, idle: $&current_p, $&current_m, budget $&budget, under the 1 uA bleeds"

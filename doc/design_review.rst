@@ -222,3 +222,33 @@ The signed-off first release was run on mismatch draws outside CI's seeds and on
      - minor
      - The path-difference row judges a magnitude, and the sweep judges abs(mean) + 3 sigma of the signed errors at codes 511 and 512.
      - Row comparator_path_difference, rows midscale_error_512 and midscale_error_511, ``make mismatch``.
+
+Review of the faster and quieter buffer
+---------------------------------------
+
+The near-Nyquist tone on transistors showed that the first release's spectrum described settled samples only. The buffer work that followed met its noise and margin budgets, and three of its rows were found to ask for more than the buffer, or the model's form, can give. Those findings continue the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - A 128-sample full-scale tone of 63 cycles at 5 MS/s on the analog top at tt_27C_1v80 read 70.0 dBc sampled 1 ns before each code edge but 29 dBc averaged over each period, with the third harmonic folded next to the tone, because the buffer slewed at about 52 V/us. The model settled each sample linearly and read its end, so its 75.5 dBc described only settled samples.
+     - major
+     - The model settles each period with a slew rate and a time constant taken from full-scale steps in its own deck and reads the SFDR of the period means, with the settled samples' SFDR beside it. A slew boost in the buffer's first stage raises the steepest slope of a full-scale step 3 to 8 times.
+     - Tone bench with rows tone_sfdr and tone_model_agreement, settle bench with row slew_rate, model bench's sfdr_dbc and sfdr_settled_dbc, ``tests/test_model.py``. tone_sfdr (40.2 to 47.1 dBc against 62) and slew_rate are open.
+   * - 43
+     - The slew-rate row compares the steepest slope of a full-scale step with the step over its final time constant. A linear loop with 65 to 75 deg of margin reads 0.6 to 0.95 on that ratio by itself, so 1.2 can only be reached by a large step that runs faster than the linear one. The boosted buffer reads 1.43 to 1.70 at -40 C, where its large step outruns the linear one at the start, while the period means of its tone read 40 to 47 dBc, so a met ratio does not show linear settling.
+     - major
+     - The row is kept as written and stands open. The tone bench judges linear settling directly, and the settle bench prints the slope, the time constant and the linear slope, so you can read how far a step is from linear.
+     - Row slew_rate, open with its best figures.
+   * - 44
+     - A model with one slew rate and one time constant cannot follow a first stage whose current bends twice against its input error. With the slew rate taken as the steepest slope the model read the boosted buffer's tone 7 to 28 dB too well, and with the slew rate that gives a step the same error area it reads 10 to 13 dB too poorly.
+     - minor
+     - The model takes the slew rate from the steps' error area, so that it errs on the safe side, and the agreement row stands open.
+     - Row tone_model_agreement, open with its best figures.

@@ -30,6 +30,8 @@ and the mean over the period is
 
 (1 / T) [t1 (v0 + sign(e0) S t1 / 2) + x (T - t1) - e1 tau (1 - exp(-(T - t1) / tau))]
 
+A step of size D from a settled level leaves the error area D tau + (D - S tau)^2 / (2 S), of which the second term is what slewing adds to a period mean. The bench measures the area of each full-scale step and solves that equation for S, the smaller root of x^2 - 2 (D + E / tau) x + D^2 = 0 with x = S tau and E the area beyond D tau. A step with no excess area has no slew limit. The steepest slope would do for a buffer that slews at one rate, but it reads a boosted first stage far too well, because such a stage is fast at the start of a step and slow in its middle.
+
 `model.settle` evaluates these per period, and `model.waveform` runs the code sequence twice and keeps the second pass, so that a coherent record starts in its own steady state. White noise of the output density e_n is added to both records with the standard deviation e_n sqrt(fs/2). The tone has 2039 cycles in 4096 samples at fs = 5 MS/s (2.489 MHz), and the noise uses a fixed seed. SFDR is the tone's bin over the largest other bin from DC to Nyquist, DC excluded.
 
 The model gives two SFDR figures. `sfdr_dbc` is taken from the period means, which is what a spectrum analyser reads from the output waveform. `sfdr_settled_dbc` is taken from the ends of the periods, which is what a sampler just before each code edge reads. Slewing distorts the means but leaves the ends settled, and near Nyquist the third harmonic folds next to the tone (bin 2021 of 4096, or bin 29 of 64 for the tone bench's 31 cycles).
@@ -46,7 +48,7 @@ The bench writes one deck of the analog top through the sign-off header and netl
 | Code bit that drives each leg | Leg node states at the one-hot codes |
 | Buffer gain, offset and common mode | INP - INM against OUTP - OUTM at the same points |
 | Closed-loop bandwidth | -3 dB point of OUTP - OUTM in an .ac from VREFH at code 0 |
-| Slew rate S | Smaller of the steepest slopes over 1 ns of the full-scale steps from code 1023 to 0 and back, from `measure.step_dynamics` |
+| Slew rate S | Smaller of the equivalent slew rates of the full-scale steps from code 1023 to 0 and back: the S that leaves a clipped step with the same error area as the step, from `measure.step_dynamics` and `model.equivalent_slew_rate` |
 | Time constant tau | Larger of the final time constants of the same steps, from the envelope of the remaining error between 1e-2 and 1e-4 of the step |
 | Output noise density | .noise at code 512, interpolated at 1 MHz |
 
@@ -63,7 +65,7 @@ The operating points are the ends of 300 ns holds of one transient that steps th
 | carry_difference_lsb | \|carry_model_lsb - carry_transistor_lsb\| | LSB |
 | sfdr_dbc | SFDR of the period means of the 2.489 MHz tone at 5 MS/s | dBc |
 | sfdr_settled_dbc | SFDR of the ends of the periods of the same tone | dBc |
-| slew_v_per_us | Differential slew rate S | V/us |
+| slew_v_per_us | Equivalent differential slew rate S (not printed when the steps settle linearly) | V/us |
 | tau_ns | Time constant tau | ns |
 | gain | Buffer differential DC gain A | V/V |
 | offset_mv | Buffer input-referred offset V_os | mV |
@@ -72,23 +74,23 @@ The operating points are the ends of 300 ns holds of one transient that steps th
 
 Every LSB is the transistor span (vd1023 - vd0) / 1023 of the same run. The bench refuses a run, after printing its figures, when that span is more than 2% from (4/3)(1023/1024) VDD or of the wrong sign, or when the output common mode at code 512 is more than 50 mV from VDD/2.
 
-The figures below are from `signoff sim` of the model bench at commit b388c66, extracted ladder array, without mismatch (`--samples 2 --seed 1` at tt_27C_1v80, `--samples 0` at the other corners).
+The figures below are from `signoff sim signoff/ascr2r.toml model --corner tt_27C_1v80,ss_n40C_1v62,ff_105C_1v98` at commit 7a07fca, with the buffer's slew boost and degenerated fold sinks, the extracted ladder array and no mismatch.
 
 | Figure | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 |
 |---|---|---|---|
-| inl_lsb | 0.00026 | 0.0052 | 0.013 |
-| dnl_lsb | 0.00043 | 0.0099 | 0.022 |
-| carry_difference_lsb | 0.00006 | 0.0009 | 0.0004 |
-| sfdr_dbc | 33.5 | 24.7 | 34.8 |
+| inl_lsb | 0.00028 | 0.0053 | 0.013 |
+| dnl_lsb | 0.00038 | 0.0101 | 0.022 |
+| carry_difference_lsb | 0.00001 | 0.0006 | 0.0005 |
+| sfdr_dbc | 32.9 | 30.6 | 35.4 |
 | sfdr_settled_dbc | 82.1 | 82.1 | 82.1 |
-| slew_v_per_us | 68.14 | 37.66 | 115.28 |
-| tau_ns | 15.70 | 12.69 | 5.87 |
-| gain | 3400 | 2817 | 1849 |
-| offset_mv | -0.159 | -0.157 | -0.165 |
-| bandwidth_mhz | 20.0 | 15.2 | 25.2 |
-| noise_nv_rthz | 68.1 | 60.4 | 76.2 |
+| slew_v_per_us | 84.9 | 54.5 | 120.5 |
+| tau_ns | 7.80 | 14.25 | 6.00 |
+| gain | 3633 | 2965 | 1657 |
+| offset_mv | -0.159 | -0.160 | -0.163 |
+| bandwidth_mhz | 20.6 | 15.8 | 25.7 |
+| noise_nv_rthz | 48.1 | 43.9 | 53.5 |
 
-With the two mismatch samples at tt_27C_1v80, inl_lsb read 0.067 and 0.103, carry_difference_lsb 0.00008 and 0.00028, sfdr_dbc 33.1 and 33.5, sfdr_settled_dbc 78.0 and 82.1, slew_v_per_us 61.7 and 68.2, and tau_ns 15.8 and 18.4. The period means are limited by the buffer's slewing, and `doc/notes/model.md` shows why the model reads them about 5 dB too well at tt.
+With the ten mismatch samples at each corner of the same run, inl_lsb read 0.031 to 0.161 LSB and carry_difference_lsb at most 0.0086 LSB. sfdr_dbc read 30.7 to 57.4 dBc at tt and ss and 35.2 to 35.9 dBc at ff, except one draw at tt that read 79.4 dBc. In that draw the final time constant read 29.8 ns instead of about 8 ns, so the steps' error area showed no excess over D tau and the model had no slew limit. The final time constant is read from a ripple near 1e-3 of the step, which mismatch moves. The model's period means are limited by the buffer's large-signal settling, and `doc/notes/model.md` compares them with the transistors.
 
 ## Tone bench on transistors
 
@@ -103,5 +105,15 @@ The tone bench (`python3 -m ascr2r.tone_bench`, bench `tone`) checks the wavefor
 | harmonic3_dbc, model_harmonic3_dbc | Third harmonic, folded to bin 29, of the transistors and the model | dBc |
 | slew_v_per_us, tau_ns | S and tau from the steps of this deck | V/us, ns |
 
-The bench refuses a run whose span or common mode is wrong, as the model bench does. At commit b388c66 without mismatch it read sfdr_dbc 28.66, 22.64 and 33.14 dBc, sfdr_settled_dbc 68.94, 69.30 and 69.00 dBc, and model_difference_db 4.84, 2.12 and 1.63 dB at tt_27C_1v80, ss_n40C_1v62 and ff_105C_1v98 (`signoff sim signoff/ascr2r.toml tone --corner tt_27C_1v80,ss_n40C_1v62,ff_105C_1v98`). Its rows are `tone_model_agreement` (at most 3 dB) and `tone_sfdr` (at least 62 dBc) at every corner.
+The bench refuses a run whose span or common mode is wrong, as the model bench does. Its rows are `tone_model_agreement` (at most 3 dB) and `tone_sfdr` (at least 62 dBc) at every corner. Both are open. At commit 7a07fca without mismatch (`signoff sim signoff/ascr2r.toml tone --corner tt_27C_1v80,ss_n40C_1v62,ff_105C_1v98`) it read:
 
+| Figure | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 |
+|---|---|---|---|
+| sfdr_dbc | 46.0 | 40.2 | 47.1 |
+| sfdr_settled_dbc | 68.9 | 69.4 | 68.9 |
+| model_sfdr_dbc | 32.9 | 30.6 | 35.4 |
+| model_difference_db | 13.1 | 9.6 | 11.7 |
+| harmonic3_dbc | -74.6 | -51.7 | -47.1 |
+| model_harmonic3_dbc | -32.9 | -30.6 | -35.4 |
+
+The model puts its distortion in the third harmonic. At tt and ss the transistors' largest spur is another harmonic (their third reads -74.6 and -51.7 dBc), from the bends of the boosted first stage's current against its input error, and at ff their third harmonic is the largest spur, 11.7 dB below the model's. So the model reads the waveform 10 to 13 dB worse than the transistors, which is the safe side for a datasheet figure but misses the 3 dB agreement.

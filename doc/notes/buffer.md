@@ -23,12 +23,13 @@ Each fold node receives half the tail and the trim current and passes the rest o
 | Tail steering device, leak | none | 3.4 uA |
 | Bias branches (IBIAS, class-AB stacks, cascode gates, NMOS reference) | 80 uA | 81.0 uA |
 | Fold sink reference and class-AB P-stack sink reference | 24 uA | 23.9 uA |
+| Slew boost source (both sides) | 25 uA | 25.2 uA |
 | Integrator reference | 20 uA | 20.6 uA |
 | CMFB amplifiers (both) | 24 uA | 23.8 uA |
 | VDD/2 divider | 9 uA | 9.2 uA |
-| Supply current of the buffer, code 512 | at most 650 uA | 621 uA |
+| Supply current of the buffer, code 512 | at most 650 uA | 646 uA |
 
-The measured column comes from `signoff sim signoff/ascr2r.toml buffer_op --corner tt_27C_1v80` on commit 87ced92.
+The measured column comes from `signoff sim signoff/ascr2r.toml buffer_op --corner tt_27C_1v80` on commit 87ced92, before the slew boost, except the boost source and the total, which come from the same command on commit 2bb57e9.
 
 The budget assumes 7.5 uA of trim current per side at midscale. The trim DAC in the tree sources about 2.4 uA per side, so the integral CMFB sources carry 6 uA more than budgeted. The output PMOS carries about 39 uA more than the NMOS because each output feeds its feedback resistor (Rf = 6.67 kOhm) from 0.90 V into a summing node at 0.64 V.
 
@@ -52,17 +53,19 @@ The PMOS cascode gate is a diode-connected copy of the cascodes (XMpcd, at their
 
 A full-scale step leaves about 0.7 V of differential error at the summing nodes for several ns. The input pair is linear only to about 0.2 V, and the fold gives each first-stage output at most the cascode current (32 uA) in one direction and half the tail (52 uA) in the other, so the first cut slewed at a fifth of its linear rate. The slew boost adds current only where the pair runs out.
 
-Two pfet_01v8_lvt devices (XMbsp, XMbsm, w=32 l=0.5) take their gates from INP and INM and their sources from `boostsrc`. That node sits at the summing nodes' common mode (a tap at 0.357 VDDA on the VDD/2 divider, `vcmin`) plus the Vsg of a replica (XMbrf) at ten times their width, held by a shunt regulator (XMbsu supplies 45 uA, 40 uA by its ratio to XMpd and the rest from its higher Vds as for XMbn; XMbsh mirrors the replica current 14 times and gives it up). At idle each boost device carries 0.5 uA in weak inversion. On a large step the device on the falling input grows as a square law to about 20 uA. NMOS mirrors copy it 8 times out of both gates (X1 and gate) of one output stage, and PMOS mirrors 6 times into both gates of the other. The push and the pull at each node come from opposite sides, so a differential error drives every node the right way and a common-mode error leaves only the difference of 8 and 6 times, which pulls the outputs up.
+Two pfet_01v8_lvt devices (XMbsp, XMbsm, w=32 l=0.5) take their gates from INP and INM and their sources from `boostsrc`. That node sits at the summing nodes' common mode (a tap at 0.357 VDDA on the VDD/2 divider, `vcmin`) plus the Vsg of a replica (XMbrf) at ten times their width, held by a shunt regulator (XMbsu supplies 25 uA and XMbsh, which mirrors the replica current 14 times, gives it up to the boost devices). At idle each boost device carries 0.5 uA in weak inversion. On a large step the device on the falling input grows as a square law to about 20 uA. NMOS mirrors copy it 8 times out of both gates (X1 and gate) of one output stage, and PMOS mirrors 6 times into both gates of the other. The push and the pull at each node come from opposite sides, so a differential error drives every node the right way and a common-mode error leaves only the difference of 8 and 6 times, which pulls the outputs up.
 
 Two details set the settling. Each mirror diode has a 1 uA bleed, because a diode left to discharge its own gate in weak inversion decays as 1/t and left a 40 ns tail on every step. The bleeds also hold the mirrors off at idle, so at tt and ss the boost adds no idle current, gm, noise or offset to the gate nodes (ff 105 C is the exception noted under Slew work). The push side runs its PMOS diode at 4 times the boost current, because at 1 times it lagged the pulls by about 3 ns and the outputs' common mode rose 130 mV on every full-scale step. The pulls copy 8 times and the pushes 6 times, so that the pulls always win when both boost devices conduct. That happens only when the outputs sit near VSSA, which pulls the summing nodes down, and with equal ratios the pushes (whose output devices see more Vds than their diode) won by 23 uA and held the outputs there (see the failure below).
 
 | Branch | Budget at tt 27 C | buffer_op, tt_27C_1v80 |
 |---|---|---|
-| Boost source supply XMbsu | 45 uA | 45.7 uA |
-| Boost replica XMbrf | 2.7 uA | 2.4 uA |
-| Boost device, idle | 0.5 uA, under the 1 uA bleed | 0.49 uA |
+| Boost source supply XMbsu | 25 uA | 25.2 uA |
+| Boost replica XMbrf | 1.5 uA | 1.35 uA |
+| Boost device, idle | 0.3 uA, under the 1 uA bleed | 0.27 uA |
 | Boost push or pull at a gate node, idle | none | 0.001 uA |
-| Supply current of the buffer, code 512 | at most 650 uA | 637 uA |
+| Supply current of the buffer, code 512 | at most 650 uA | 646 uA |
+
+The measured column comes from `signoff sim signoff/ascr2r.toml buffer_op --corner tt_27C_1v80` on commit 2bb57e9, with the degenerated fold sinks.
 
 The tap at `vcmin` splits the divider's lower resistor into XRvs (67.4 squares) and XRvi (213.4 squares). Their sum is 1.2 squares short of the old 282 to make up for the extra pair of resistor ends, so `vcm` and `vst` stay where they were.
 
@@ -189,38 +192,51 @@ The trim, fullscale, carry, calibration and dac benches were not run on this des
 
 At ff 105 C the boost devices idle at 1.4 uA, above the bleeds, and the push mirrors carry 0.32 uA at idle (buffer_op at ff_105C_1v98), which the CMFB absorbs (common mode 0.26 mV from VDD/2). A larger replica ratio would keep them off there, at the cost of a later onset.
 
+The boost was then joined with the degenerated fold sinks of the noise work. Together they drew 0.667 mA at tt, over the buffer's 0.65 mA, so the boost source was cut from 45 to 25 uA (commit 2bb57e9), which gives 0.646 mA. That cost slope at 105 C, where the boost devices are weakest. The settle bench on that commit (`signoff sim signoff/ascr2r.toml settle --corner tt_27C_1v80,ss_n40C_1v62,ff_105C_1v98`) reads:
+
+| Corner, temperature | Slope, V/us | Final tau, ns | Ratio | Settling, ns |
+|---|---|---|---|---|
+| tt 1.8 V, -40 C | 448 | 7.7 | 1.43 | 52.4 |
+| tt 1.8 V, 105 C | 202 | 7.2 | 0.59 | 55.6 |
+| ss 1.62 V, -40 C | 262 | 14.2 | 1.70 | 66.3 |
+| ss 1.62 V, 105 C | 138 | 11.4 | 0.73 | 72.1 |
+| ff 1.98 V, -40 C | 680 | 5.8 | 1.50 | 39.3 |
+| ff 1.98 V, 105 C | 291 | 6.1 | 0.67 | 42.1 |
+
+The tone bench on commit 7a07fca, whose buffer is the same, reads 46.0, 40.2 and 47.1 dBc on the period means at tt_27C_1v80, ss_n40C_1v62 and ff_105C_1v98, against 28.7, 22.6 and 33.1 dBc before the boost, and 68.9 to 69.4 dBc on the settled samples. The slew-rate and tone rows stay open with these figures.
+
 ## Results
 
-The figures below come from `signoff sim signoff/ascr2r.toml BENCH --corner tt_27C_1v80,ss_n40C_1v62,ff_105C_1v98` of the buffer_op, fullscale, settle, noise, trim and carry benches on the circuit of commit bb3cece (87ced92 for buffer_op), with the trim DAC in the tree at midscale, the ladder array from its extraction and every other block from its schematic. The dac bench was not run again, and its last figures (dac.max_error_lsb 0.0056, 0.0413 and 0.022 LSB, dac.supply_ma 0.963, 0.627 and 1.494 mA) come from the CI run of commit 3419d59.
+The figures below come from `signoff sim signoff/ascr2r.toml BENCH --corner tt_27C_1v80,ss_n40C_1v62,ff_105C_1v98` of the buffer_op, fullscale, settle, noise, trim and stability benches on commit 2bb57e9 (degenerated fold sinks and slew boost), with the trim DAC in the tree at midscale, the ladder array from its extraction and every other block from its schematic.
 
 | Figure | Limit | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 |
 |---|---|---|---|---|
 | buffer_op.cmfb_headroom_v | at least 0.2 V | 0.466 | 0.643 | 0.287 |
 | buffer_op.source_margin_v | at least 0.1 V | 0.154 | 0.117 | 0.129 |
-| buffer_op.cascode_margin_v | | 0.169 | 0.290 | 0.021 |
-| buffer_op.common_mode_error_mv | at most 10 mV | 1.63 | 2.07 | 0.47 |
-| buffer_op.quiescent_ma | at most 0.65 mA at tt | 0.621 | 0.337 | 1.070 |
-| fullscale.error_pct | within 1% | -0.064 | -0.082 | -0.123 |
-| settle.time_ns at -40 C and 105 C | at most 150 ns | 60.4, 62.9 | 91.3, 76.2 | 49.2, 49.6 |
-| noise.output_nv_rthz | at most 60 nV/rtHz | 48.1 | 43.9 | 53.4 |
+| buffer_op.cascode_margin_v | | 0.169 | 0.290 | 0.022 |
+| buffer_op.common_mode_error_mv | at most 10 mV | 1.58 | 2.05 | 0.29 |
+| buffer_op.quiescent_ma | at most 0.65 mA at tt | 0.646 | 0.352 | 1.113 |
+| fullscale.error_pct | within 1% | -0.064 | -0.082 | -0.146 |
+| settle.time_ns at -40 C and 105 C | at most 150 ns | 52.4, 55.6 | 66.3, 72.1 | 39.3, 42.1 |
+| noise.output_nv_rthz | at most 60 nV/rtHz | 48.1 | 43.9 | 53.5 |
 | trim.span_mv | at least 20 mV | 23.5 | 22.8 | 25.4 |
 | trim.largest_step_mv | at most 1.75 mV | 1.49 | 1.45 | 1.61 |
 
-With mismatch (the rows' three samples at each corner), the trim span is at least 21.7 mV at ss_n40C_1v62 and the largest step at most 1.66 mV at ff_105C_1v98. With 30 draws at seed 7 (`--samples 30 --seed 7`), the span's mean - 3 sigma at ss_n40C_1v62 is 21.08 mV (sigma 2.5%) and the step's mean + 3 sigma at ff_105C_1v98 1.689 mV, against 2.0% above and 0.6% under the limits before. The carry bench measured all 30 draws (ten at each corner) with the major-carry step from 0.72 to 1.31 LSB.
+With mismatch (the rows' three samples at each corner), the trim span is at least 22.6 mV at ss_n40C_1v62 and the largest step at most 1.67 mV at ff_105C_1v98. Before the boost, with the degenerated sinks alone (commit bb3cece), 30 draws at seed 7 (`--samples 30 --seed 7`) gave the span's mean - 3 sigma at ss_n40C_1v62 as 21.08 mV (sigma 2.5%) and the step's mean + 3 sigma at ff_105C_1v98 as 1.689 mV. That sweep was not run again with the boost.
 
-At the crossings (`signoff sim crossings/crossings.toml buffer_op --corner ...`, commit 87ced92), the smallest source margin is 0.103 V at ss_n40C_1v62_passives_low (XMcim, code 1023), 0.108 V at ff_105C_1v62 (XMcim), 0.149 V at ss_n40C_1v98 and 0.124 V at ff_105C_1v98_passives_high. Before, the first two were 0.062 V (XMbfp) and 0.089 V (XMcmm).
+At the crossings (`signoff sim crossings/crossings.toml buffer_op --corner ...`, commit 87ced92, before the boost), the smallest source margin is 0.103 V at ss_n40C_1v62_passives_low (XMcim, code 1023), 0.108 V at ff_105C_1v62 (XMcim), 0.149 V at ss_n40C_1v98 and 0.124 V at ff_105C_1v98_passives_high. Before, the first two were 0.062 V (XMbfp) and 0.089 V (XMcmm). Both are rows of the crossings configuration.
 
-The loop gains come from the stability bench (Tian's method at codes 0, 512 and 1023), which runs each corner at -40 C and 105 C as well as at its own temperature. The loop bandwidth is the differential loop's crossover, 3/7 of the amplifier's GBW.
+The loop gains come from the stability bench (Tian's method at codes 0, 512 and 1023), which runs each corner at -40 C and 105 C as well as at its own temperature. The loop bandwidth is the differential loop's crossover, 3/7 of the amplifier's GBW. Each margin is the smallest over the three codes.
 
 | Figure | Target | tt 27 C | tt -40 C | tt 105 C | ss -40 C, 1.62 V | ss 105 C, 1.62 V | ff -40 C, 1.98 V | ff 105 C, 1.98 V |
 |---|---|---|---|---|---|---|---|---|
-| Differential phase margin | 60 deg | 70.3 | 68.0 | 72.0 | 65.6 | 72.2 | 68.3 | 70.1 |
-| CMFB phase margin | 60 deg | 65.5 | 65.8 | 65.2 | 66.4 | 67.5 | 64.2 | 62.0 |
-| Loop bandwidth, code 512 | 15 MHz | 21.3 | 21.6 | 21.1 | 15.4 | 16.3 | 29.2 | 27.1 |
-| DC gain, code 512 | 66 dB | 73.3 | 73.4 | 71.5 | 69.3 | 70.7 | 75.7 | 68.6 |
-| DC gain, code 0 | 57 dB | 71.0 | 74.3 | 66.5 | 73.1 | 66.6 | 74.2 | 63.5 |
+| Differential phase margin | 60 deg | 69.4 | 67.1 | 71.1 | 64.8 | 71.3 | 67.4 | 69.2 |
+| CMFB phase margin | 60 deg | 66.0 | 66.3 | 65.2 | 66.7 | 67.7 | 64.8 | 61.7 |
+| Loop bandwidth, code 512 | 15 MHz | 21.1 | 21.4 | 20.9 | 15.3 | 16.2 | 29.0 | 26.8 |
+| DC gain, code 512 | 66 dB | 73.3 | 73.4 | 71.0 | 69.3 | 70.6 | 75.7 | 67.1 |
+| DC gain, code 0 | 57 dB | 71.0 | 74.3 | 66.0 | 73.1 | 66.5 | 74.2 | 61.8 |
 
-The CMFB margin at ff 105 C rose from 58.9 deg to 62.0 deg with the degenerated sinks, so every margin now meets the 60 deg design target.
+Every margin meets the 60 deg design target. The gain at ff 105 C is the thinnest figure, 1.1 dB over the 66 dB midscale target, because the boost's push mirror leaks into the gate nodes there.
 
 The start-up times below come from a plain transient deck of the analog top built from its blocks (supplies ramped from zero to VDD in 1 us with `uic`, code 512, midscale trim, outputs loaded as in the application, 15 us). Each is the time after the end of the ramp at which the output common mode last leaves 10 mV of VDD/2. They were measured before the cascode gate, the Miller capacitors and XCint changed, and were not run again. The larger XCint slows the integral path by about 1.6 times, so you should run this deck again before you rely on them. That deck is not committed. The committed check of start-up is the whole-circuit bench, which ramps the supplies from zero at every corner and then converts within the limits above.
 

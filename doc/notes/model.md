@@ -54,6 +54,18 @@ The forms below keep S from the steps and take tau elsewhere, never from the ton
 
 The figures are the differences from the transistors' 28.66, 22.64 and 33.14 dBc. The form matters more for a faster buffer. For ideal levels with S = 150 V/us, the model reads 68.4 dBc with tau = 15.7 ns, because the knee then lies above the full-scale step, but 37.1 dBc with tau = 2.2 ns, so a buffer with a slow final ripple but a hard slew limit would read far too well with the final time constant. Without a slew limit the model's period means read within 0.6 dB of its settled samples for tau up to 15.7 ns on ideal levels (68.33 against 68.91 dBc for the 64-sample tone), so the model tracks a buffer that does not slew whichever tau it takes.
 
+## Slew rate from the error area
+
+The figures above were taken on the first release's buffer, which slews at one rate. The buffer now has a slew boost, and its full-scale step is fast at the start and slow in the middle, where the boost has turned off and the input pair is still switched. The three forms below were tried on the boosted buffer, each taking S and tau from the full-scale steps of the tone bench's own deck and never from its record. The transistors read 45.98, 40.21 and 47.12 dBc at tt, ss and ff.
+
+| Form | S (V/us) at tt, ss, ff | tau (ns) | Model (dBc) | Difference (dB) |
+|---|---|---|---|---|
+| Steepest slope, final time constant (`signoff sim` of the tone bench at commit 2bb57e9) | 317.9, 257.1, 290.8 | 7.80, 14.23, 6.00 | 68.65, 68.43, 54.26 | 22.67, 28.23, 7.14 |
+| Steepest slope, approach time constant (the records of the run at commit 7a07fca, read again by a script in its run folder, not committed) | 317.9, 257.1, 290.8 | 3.42, 6.97, 6.72 | 48.52, 67.73, 59.07 | 2.54, 27.53, 11.95 |
+| Equivalent slew rate from each step's error area, final time constant (`signoff sim` of the tone bench at commit 7a07fca) | 84.9, 54.5, 120.5 | 7.80, 14.23, 6.00 | 32.93, 30.59, 35.41 | 13.05, 9.62, 11.71 |
+
+The steepest slope takes the boost's best moment for the whole step, so the model finds no slewing at all at tt and ss. The error area is what a step costs a period mean, so the equivalent slew rate gives every full-scale step exactly the transistors' mean. The model then errs by the shape of its distortion. Its clipped slope makes the excess area grow as (D - S tau)^2, which puts the distortion in the third harmonic, while the transistors' excess grows in bends and spreads over higher harmonics. The bench keeps the equivalent slew rate because it is exact at full scale and errs on the safe side, and the agreement row stays open (design review, Review of the faster and quieter buffer).
+
 ## Failures met and mended
 
 **Trapezoidal ringing read as conductance.** With the default trapezoidal integration, the capacitor currents at the taps kept ringing at the ends of the holds, and KCL took them for resistor currents. The recovered leg 9 of ladder P read 19943 Ohm instead of 19978 Ohm, and the model's carry differed from the transistors' by 0.0014 LSB. Loosening reltol or trtol to save time made it worse (up to 0.25 LSB). The transient now uses Gear integration, which damps the ringing, so reltol can be loosened to 1e-3 and trtol raised to 20 for the transient alone. The carry difference is then 0.0001 LSB at tt.
