@@ -76,7 +76,8 @@ signoff: setup build
 
 # Plot the datasheet's curves from runs at the typical corner
 plots: setup build layout-png
-	signoff sim signoff/ascr2r.toml settle --corner tt_27C_1v80 --out build/plots/settle
+	signoff sim signoff/ascr2r.toml settle --corner tt_27C_1v80 --out build/plots/settle \
+		|| echo "plots: the settle run misses a row (the slew rate is open), its records are plotted anyway"
 	signoff sim signoff/ascr2r.toml calibration comparator_paths --corner tt_27C_1v80 --samples 4 --out build/plots/calibration
 	signoff sim signoff/ascr2r.toml model --corner tt_27C_1v80 --samples 3 --out build/plots/model
 	$(PYTHON) -m ascr2r.plots --settle build/plots/settle --calibration build/plots/calibration \
