@@ -255,12 +255,14 @@ XMdpm pushm pushm VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.
 XMpsm gatem pushm VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMpxm X1P pushm VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* Mirror bleeds, 1 uA
+* Mirror bleeds, 2.5 uA on the NMOS diodes and 1 uA on the PMOS ones
 * A diode left to discharge its own gate in weak inversion decays as 1/t, which left a
 * 40 ns tail on every step. The bleeds hold the mirrors off at idle and pull their gates
-* back within a few ns, at the cost of the first 1 uA of boost current.
-XMbnp boostp vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMbnm boostm vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* back within a few ns, at the cost of the first uA of boost current. The NMOS bleeds
+* must outweigh the boost devices' leakage, 1.5 to 2.1 uA at ff 105 C, or the mirrors
+* idle on and add gm to the gate nodes (trim span 15 mV at ff_105C_1v62 with 1 uA).
+XMbnp boostp vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMbnm boostm vbn VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMbpp pushp IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMbpm pushm IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -26,30 +26,30 @@ ascr2r is a self-calibrating 10-bit differential voltage DAC for SKY130 at 1.8 V
 
 ## Results
 
-The figures below are from `signoff run` on `signoff/ascr2r.toml` and `signoff/ladder_array.toml`, run by `.ci/run` in a fresh clone of commit 540a1a5 with an empty HOME (their `build/signoff/*/spec/table.md`). Both configurations ended SIGNOFF PASS, with all five planted faults caught. The ladder array is simulated from its drawn layout, extracted with capacitance only, in every bench. The buffer, bias, comparator, trim DAC and the kit's predrivers are simulated from their schematics with junction areas and estimated wire loads, and the logic runs in Icarus through ngspice's d_cosim. Items that are open are on `signoff/pending` with their reasons.
+The figures below are from `signoff run` on `signoff/ascr2r.toml` and `signoff/ladder_array.toml`, run by `.ci/run` in a fresh clone of commit e8dcdc9 with an empty HOME (their `build/signoff/*/spec/table.md`). The array's configuration ended SIGNOFF PASS and the DAC's SIGNOFF OPEN, because three project rows of the output waveform's large-signal settling are missed (listed below and on `signoff/pending`). Every row of the specification that binds is met, and all five planted faults are caught. The ladder array is simulated from its drawn layout, extracted with capacitance only, in every bench. The buffer, bias, comparator, trim DAC and the kit's predrivers are simulated from their schematics with junction areas and estimated wire loads, and the logic runs in Icarus through ngspice's d_cosim. Items that are open are on `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Whole DAC at 5 MS/s after calibration, typical corner (function_typical) | at most 1 LSB | 0.0105 LSB | tt_27C_1v80 | extracted array |
-| Whole DAC at 5 MS/s after calibration (function) | at most 1 LSB | 0.0443 LSB | ss_n40C_1v62 | extracted array |
-| Supply current at 5 MS/s (supply_current) | at most 1.8 mA | 0.964 mA | tt_27C_1v80 | extracted array |
-| Full-scale output, signed (full_scale) | within 1% | -0.131% | ff_105C_1v98 | extracted array |
+| Whole DAC at 5 MS/s after calibration, typical corner (function_typical) | at most 1 LSB | 0.0068 LSB | tt_27C_1v80 | extracted array |
+| Whole DAC at 5 MS/s after calibration (function) | at most 1 LSB | 0.0382 LSB | ss_n40C_1v62 | extracted array |
+| Supply current at 5 MS/s (supply_current) | at most 1.8 mA | 1.021 mA | tt_27C_1v80 | extracted array |
+| Full-scale output, signed (full_scale) | within 1% | -0.146% | ff_105C_1v98 | extracted array |
 | Major-carry step, 10 mismatch samples (major_carry) | 0.25 to 1.75 LSB | 0.721 to 1.312 LSB | ff_105C_1v98 sample 9, tt_27C_1v80 sample 3 | extracted array |
 | Largest INL over all codes, 10 mismatch samples (inl) | at most 1.5 LSB | 0.161 LSB | tt_27C_1v80 sample 4 | model |
-| Model against transistors on the major carry (model_agreement) | at most 0.2 LSB | 0.0029 LSB | ss_n40C_1v62 sample 4 | model and extracted array |
-| Midscale offset after calibration, 10 mismatch samples (midscale_offset_calibrated) | at most 2 mV | 0.95 mV | tt_27C_1v80 sample 9 | extracted array |
-| Full-scale settling to 0.5 LSB (settling) | at most 150 ns | 102.6 ns | ss_n40C_1v62, -40 C | extracted array |
-| Differential loop phase margin (phase_margin_differential) | at least 55 deg | 67.0 deg | ss_n40C_1v62, -40 C | extracted array |
-| CMFB loop phase margin (phase_margin_common_mode) | at least 55 deg | 61.5 deg | ff_105C_1v98, 105 C | extracted array |
+| Model against transistors on the major carry (model_agreement) | at most 0.2 LSB | 0.0086 LSB | ss_n40C_1v62 sample 5 | model and extracted array |
+| Midscale offset after calibration, 10 mismatch samples (midscale_offset_calibrated) | at most 2 mV | 0.87 mV | ss_n40C_1v62 sample 3 | extracted array |
+| Full-scale settling to 0.5 LSB (settling) | at most 150 ns | 72.1 ns | ss_n40C_1v62, 105 C | extracted array |
+| Differential loop phase margin (phase_margin_differential) | at least 55 deg | 64.8 deg | ss_n40C_1v62, -40 C | extracted array |
+| CMFB loop phase margin (phase_margin_common_mode) | at least 55 deg | 61.7 deg | ff_105C_1v98, 105 C | extracted array |
 | Reference up after the supply ramp (startup_time) | at most 10 us | 0.1 us | every corner | schematic |
 | Reference current at the end of start-up (startup_current) | at least 2 uA | 6.6 uA | ss_n40C_1v62 | schematic |
 | Calibration logic testbench (logic_bench) | 0 failures | 0 of 2170 cases | Icarus | logic |
 | Outputs unknown after reset (logic_reset) | 0 | 0 | Icarus | logic |
 | Flow violations (flow_violations) | 0 | 0 | slow and fast | flow |
 | Worst slack with a 5% derate (flow_slack) | at least 0 ns | 0.080 ns (hold) | fast | flow |
-| Midscale offset before trim, 10 samples (stretch) | printed | -7.16 to +3.77 mV | tt, ss and ff | both signs at every corner, extracted array |
-| SFDR of a 2.489 MHz tone at 5 MS/s (stretch) | at least 62 dBc | 75.5 dBc | ff_105C_1v98 sample 9 | model |
-| Output noise at 1 MHz (stretch) | at most 60 nV/rtHz | 76.2 nV/rtHz | ff_105C_1v98 | missed (60.4 to 76.2 over the corners), estimate from .noise |
+| Midscale offset before trim, 10 samples (stretch) | printed | -5.42 to +6.39 mV | tt, ss and ff | both signs at every corner, extracted array |
+| SFDR of a 2.489 MHz tone at 5 MS/s, period means of the output (stretch) | at least 62 dBc | 30.7 dBc | ss_n40C_1v62 sample 8 | missed, model (its settled samples read 75.5 to 82.1 dBc) |
+| Output noise at 1 MHz (stretch) | at most 60 nV/rtHz | 53.5 nV/rtHz | ff_105C_1v98 | estimate from .noise |
 
 The project's own rows guard the architecture's budgets in the same runs:
 
@@ -64,20 +64,24 @@ The project's own rows guard the architecture's budgets in the same runs:
 | Area of the drawn array | at most 0.15 mm2 | 0.142 mm2 | layout | layout |
 | Comparator, wrong decisions at 0.3 mV | 0 | 0 | every corner | schematic |
 | Comparator decision time at 0.3 mV | at most 20 ns | 1.15 ns | ss_n40C_1v62 | schematic |
-| Amplifier DC gain at codes 0 and 1023 | at least 57 dB | 63.0 dB | ff_105C_1v98 | extracted array |
-| Buffer CMFB control node from the nearer rail | at least 0.2 V | 0.303 V | ff_105C_1v98 | extracted array |
-| Buffer current sources, smallest Vds - Vdsat | at least 0.1 V | 0.110 V | ss_n40C_1v62 | extracted array |
-| Buffer output common-mode error at codes 0, 512 and 1023 | at most 10 mV | 2.04 mV | ss_n40C_1v62 | extracted array |
-| Buffer quiescent current | at most 0.65 mA at tt | 0.591 mA | tt_27C_1v80 | extracted array |
-| Trim span, half the range of 64 codes | at least 20 mV | 22.76 mV | ss_n40C_1v62 | extracted array |
-| Largest trim step | at most 1.75 mV | 1.615 mV | ff_105C_1v98 | extracted array |
-| Trim span, 3 mismatch samples | at least 20 mV | 23.27 mV | ss_n40C_1v62 sample 2 | extracted array |
-| Largest trim step, 3 mismatch samples | at most 1.75 mV | 1.661 mV | ff_105C_1v98 sample 3 | extracted array |
+| Amplifier DC gain at codes 0 and 1023 | at least 57 dB | 61.8 dB | ff_105C_1v98 | extracted array |
+| Buffer CMFB control node from the nearer rail | at least 0.2 V | 0.287 V | ff_105C_1v98 | extracted array |
+| Buffer current sources, smallest Vds - Vdsat | at least 0.1 V | 0.117 V | ss_n40C_1v62 | extracted array |
+| Buffer output common-mode error at codes 0, 512 and 1023 | at most 10 mV | 2.05 mV | ss_n40C_1v62 | extracted array |
+| Buffer quiescent current | at most 0.65 mA at tt | 0.646 mA | tt_27C_1v80 | extracted array |
+| Trim span, half the range of 64 codes | at least 20 mV | 22.75 mV | ss_n40C_1v62 | extracted array |
+| Largest trim step | at most 1.75 mV | 1.614 mV | ff_105C_1v98 | extracted array |
+| Trim span, 3 mismatch samples | at least 20 mV | 22.57 mV | ss_n40C_1v62 sample 1 | extracted array |
+| Largest trim step, 3 mismatch samples | at most 1.75 mV | 1.670 mV | ff_105C_1v98 sample 3 | extracted array |
 | Comparator, straight against exchanged offset, 10 mismatch samples | at most 0.5 mV | 0.141 mV | ss_n40C_1v62 sample 4 | schematic |
-| Signed error of code 512 after calibration, 10 mismatch samples | within 2 mV | -0.95 to +0.49 mV | tt_27C_1v80 sample 9 | extracted array |
-| Signed error of code 511 after calibration, 10 mismatch samples | within 2 mV | -0.62 to +0.81 mV | ss_n40C_1v62 sample 5 | extracted array |
+| Signed error of code 512 after calibration, 10 mismatch samples | within 2 mV | -0.55 to +0.87 mV | ss_n40C_1v62 sample 3 | extracted array |
+| Signed error of code 511 after calibration, 10 mismatch samples | within 2 mV | -0.67 to +0.59 mV | ff_105C_1v98 sample 6 | extracted array |
+| Output noise at 1 MHz, project row | at most 60 nV/rtHz | 53.5 nV/rtHz | ff_105C_1v98 | estimate from .noise |
+| Steepest full-scale slope against the step over its final time constant (slew_rate) | at least 1.2 | 0.59 | tt_27C_1v80, 105 C | missed, open, extracted array |
+| SFDR of the period means of a 64-sample tone on transistors (tone_sfdr) | at least 62 dBc | 40.2 dBc | ss_n40C_1v62 | missed, open (46.0 at tt, 47.1 at ff; settled samples 68.9 to 69.4 dBc) |
+| Model against transistors on that SFDR (tone_model_agreement) | at most 3 dB | 13.1 dB | tt_27C_1v80 | missed, open, the model reads worse |
 
-The logic is not on transistors in the whole-circuit run, so its supply comes from the flow's power report: 57.4 uW at 5 MHz at the flow's fast corner, about 0.03 mA at 1.8 V, which brings the DAC to about 1.00 mA at tt. The CI run of commit 00d4e13, with the same netlists, took 13.3 minutes and 94 CPU-minutes (`doc/ci_time.md`). `doc/datasheet.md` is the user guide with every characteristic over the corners and its plots. The crossings of the specification's ranges are recorded in `doc/crossings.md`, where the buffer misses its 0.1 V source margin at two of them, and `doc/mismatch.md` holds the 100-sample sweep at every corner, with the three-sigma band of every figure. The design notes in `doc/notes/` give each block's derivation, its failures with their cause and fix, and the runs behind its figures.
+The logic is not on transistors in the whole-circuit run, so its supply comes from the flow's power report: 57.4 uW at 5 MHz at the flow's fast corner, about 0.03 mA at 1.8 V, which brings the DAC to about 1.05 mA at tt. The CI run of commit e8dcdc9 took 14.5 minutes and 105 CPU-minutes (`doc/ci_time.md`). `doc/datasheet.md` is the user guide with every characteristic over the corners and its plots. The crossings of the specification's ranges are recorded in `doc/crossings.md`, where the buffer now keeps its 0.1 V source margin at every one of them, and `doc/mismatch.md` holds the 100-sample sweep at every corner, with the three-sigma band of every figure. The design notes in `doc/notes/` give each block's derivation, its failures with their cause and fix, and the runs behind its figures.
 
 ## Use
 
