@@ -241,14 +241,14 @@ The near-Nyquist tone on transistors showed that the first release's spectrum de
      - A 128-sample full-scale tone of 63 cycles at 5 MS/s on the analog top at tt_27C_1v80 read 70.0 dBc sampled 1 ns before each code edge but 29 dBc averaged over each period, with the third harmonic folded next to the tone, because the buffer slewed at about 52 V/us. The model settled each sample linearly and read its end, so its 75.5 dBc described only settled samples.
      - major
      - The model settles each period with a slew rate and a time constant taken from full-scale steps in its own deck and reads the SFDR of the period means, with the settled samples' SFDR beside it. A slew boost in the buffer's first stage raises the steepest slope of a full-scale step 3 to 8 times.
-     - Tone bench with rows tone_sfdr and tone_model_agreement, settle bench with row slew_rate, model bench's sfdr_dbc and sfdr_settled_dbc, ``tests/test_model.py``. tone_sfdr (40.2 to 47.1 dBc against 62) and slew_rate are open.
+     - Tone bench with rows tone_sfdr and tone_model_agreement, settle bench with row slew_rate, model bench's sfdr_dbc and sfdr_settled_dbc, ``tests/test_model.py``. tone_sfdr (37.6 to 46.4 dBc against 62 in the CI run of commit 5054862) and slew_rate are open.
    * - 43
-     - The slew-rate row compares the steepest slope of a full-scale step with the step over its final time constant. A linear loop with 65 to 75 deg of margin reads 0.6 to 0.95 on that ratio by itself, so 1.2 can only be reached by a large step that runs faster than the linear one. The boosted buffer reads 1.43 to 1.70 at -40 C, where its large step outruns the linear one at the start, while the period means of its tone read 40 to 47 dBc, so a met ratio does not show linear settling.
+     - The slew-rate row compares the steepest slope of a full-scale step with the step over its final time constant. A linear loop with 65 to 75 deg of margin reads 0.6 to 0.95 on that ratio by itself, so 1.2 can only be reached by a large step that runs faster than the linear one. The boosted buffer reads 0.52 to 2.67 over the six conditions of the CI run of commit 5054862, mostly as its final time constant, read from a late ripple, moves between 4.6 and 22.2 ns, while the period means of its tone read 38 to 46 dBc, so a met ratio does not show linear settling.
      - major
      - The row is kept as written and stands open. The tone bench judges linear settling directly, and the settle bench prints the slope, the time constant and the linear slope, so you can read how far a step is from linear.
      - Row slew_rate, open with its best figures.
    * - 44
-     - A model with one slew rate and one time constant cannot follow a first stage whose current bends twice against its input error. With the slew rate taken as the steepest slope the model read the boosted buffer's tone 7 to 28 dB too well, and with the slew rate that gives a step the same error area it reads 10 to 13 dB too poorly.
+     - A model with one slew rate and one time constant cannot follow a first stage whose current bends twice against its input error. With the slew rate taken as the steepest slope the model read the boosted buffer's tone 7 to 28 dB too well, and with the slew rate that gives a step the same error area it reads 3.6 to 11.6 dB too poorly (CI run of commit 5054862).
      - minor
      - The model takes the slew rate from the steps' error area, so that it errs on the safe side, and the agreement row stands open.
      - Row tone_model_agreement, open with its best figures.

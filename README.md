@@ -26,19 +26,19 @@ ascr2r is a self-calibrating 10-bit differential voltage DAC for SKY130 at 1.8 V
 
 ## Results
 
-The figures below are from `signoff run` on `signoff/ascr2r.toml` and `signoff/ladder_array.toml`, run by `.ci/run` in a fresh clone of commit e8dcdc9 with an empty HOME (their `build/signoff/*/spec/table.md`). The array's configuration ended SIGNOFF PASS and the DAC's SIGNOFF OPEN, because three project rows of the output waveform's large-signal settling are missed (listed below and on `signoff/pending`). Every row of the specification that binds is met, and all five planted faults are caught. The ladder array is simulated from its drawn layout, extracted with capacitance only, in every bench. The buffer, bias, comparator, trim DAC and the kit's predrivers are simulated from their schematics with junction areas and estimated wire loads, and the logic runs in Icarus through ngspice's d_cosim. Items that are open are on `signoff/pending` with their reasons.
+The figures below are from `signoff run` on `signoff/ascr2r.toml` and `signoff/ladder_array.toml`, run by `.ci/run` in a fresh clone of commit 5054862 with an empty HOME (their `build/signoff/*/spec/table.md`). The array's configuration ended SIGNOFF PASS and the DAC's SIGNOFF OPEN, because three project rows of the output waveform's large-signal settling are missed (listed below and on `signoff/pending`). Every row of the specification that binds is met, and all five planted faults are caught. The ladder array is simulated from its drawn layout, extracted with capacitance only, in every bench. The buffer, bias, comparator, trim DAC and the kit's predrivers are simulated from their schematics with junction areas and estimated wire loads, and the logic runs in Icarus through ngspice's d_cosim. Items that are open are on `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Whole DAC at 5 MS/s after calibration, typical corner (function_typical) | at most 1 LSB | 0.0068 LSB | tt_27C_1v80 | extracted array |
-| Whole DAC at 5 MS/s after calibration (function) | at most 1 LSB | 0.0382 LSB | ss_n40C_1v62 | extracted array |
+| Whole DAC at 5 MS/s after calibration, typical corner (function_typical) | at most 1 LSB | 0.0072 LSB | tt_27C_1v80 | extracted array |
+| Whole DAC at 5 MS/s after calibration (function) | at most 1 LSB | 0.0355 LSB | ss_n40C_1v62 | extracted array |
 | Supply current at 5 MS/s (supply_current) | at most 1.8 mA | 1.021 mA | tt_27C_1v80 | extracted array |
 | Full-scale output, signed (full_scale) | within 1% | -0.146% | ff_105C_1v98 | extracted array |
 | Major-carry step, 10 mismatch samples (major_carry) | 0.25 to 1.75 LSB | 0.721 to 1.312 LSB | ff_105C_1v98 sample 9, tt_27C_1v80 sample 3 | extracted array |
 | Largest INL over all codes, 10 mismatch samples (inl) | at most 1.5 LSB | 0.161 LSB | tt_27C_1v80 sample 4 | model |
-| Model against transistors on the major carry (model_agreement) | at most 0.2 LSB | 0.0086 LSB | ss_n40C_1v62 sample 5 | model and extracted array |
+| Model against transistors on the major carry (model_agreement) | at most 0.2 LSB | 0.0083 LSB | ss_n40C_1v62 sample 5 | model and extracted array |
 | Midscale offset after calibration, 10 mismatch samples (midscale_offset_calibrated) | at most 2 mV | 0.87 mV | ss_n40C_1v62 sample 3 | extracted array |
-| Full-scale settling to 0.5 LSB (settling) | at most 150 ns | 72.1 ns | ss_n40C_1v62, 105 C | extracted array |
+| Full-scale settling to 0.5 LSB (settling) | at most 150 ns | 72.3 ns | ss_n40C_1v62, -40 C | extracted array |
 | Differential loop phase margin (phase_margin_differential) | at least 55 deg | 64.8 deg | ss_n40C_1v62, -40 C | extracted array |
 | CMFB loop phase margin (phase_margin_common_mode) | at least 55 deg | 61.7 deg | ff_105C_1v98, 105 C | extracted array |
 | Reference up after the supply ramp (startup_time) | at most 10 us | 0.1 us | every corner | schematic |
@@ -48,7 +48,7 @@ The figures below are from `signoff run` on `signoff/ascr2r.toml` and `signoff/l
 | Flow violations (flow_violations) | 0 | 0 | slow and fast | flow |
 | Worst slack with a 5% derate (flow_slack) | at least 0 ns | 0.080 ns (hold) | fast | flow |
 | Midscale offset before trim, 10 samples (stretch) | printed | -5.42 to +6.39 mV | tt, ss and ff | both signs at every corner, extracted array |
-| SFDR of a 2.489 MHz tone at 5 MS/s, period means of the output (stretch) | at least 62 dBc | 30.7 dBc | ss_n40C_1v62 sample 8 | missed, model (its settled samples read 75.5 to 82.1 dBc) |
+| SFDR of a 2.489 MHz tone at 5 MS/s, period means of the output (stretch) | at least 62 dBc | 26.0 dBc | ss_n40C_1v62 sample 4 | missed, model (its settled samples read 75.3 to 82.1 dBc) |
 | Output noise at 1 MHz (stretch) | at most 60 nV/rtHz | 53.5 nV/rtHz | ff_105C_1v98 | estimate from .noise |
 
 The project's own rows guard the architecture's budgets in the same runs:
@@ -77,11 +77,11 @@ The project's own rows guard the architecture's budgets in the same runs:
 | Signed error of code 512 after calibration, 10 mismatch samples | within 2 mV | -0.55 to +0.87 mV | ss_n40C_1v62 sample 3 | extracted array |
 | Signed error of code 511 after calibration, 10 mismatch samples | within 2 mV | -0.67 to +0.59 mV | ff_105C_1v98 sample 6 | extracted array |
 | Output noise at 1 MHz, project row | at most 60 nV/rtHz | 53.5 nV/rtHz | ff_105C_1v98 | estimate from .noise |
-| Steepest full-scale slope against the step over its final time constant (slew_rate) | at least 1.2 | 0.59 | tt_27C_1v80, 105 C | missed, open, extracted array |
-| SFDR of the period means of a 64-sample tone on transistors (tone_sfdr) | at least 62 dBc | 40.2 dBc | ss_n40C_1v62 | missed, open (46.0 at tt, 47.1 at ff; settled samples 68.9 to 69.4 dBc) |
-| Model against transistors on that SFDR (tone_model_agreement) | at most 3 dB | 13.1 dB | tt_27C_1v80 | missed, open, the model reads worse |
+| Steepest full-scale slope against the step over its final time constant (slew_rate) | at least 1.2 | 0.52 | ss_n40C_1v62, -40 C | missed, open, extracted array (0.52 to 2.67 over the corners) |
+| SFDR of the period means of a 64-sample tone on transistors (tone_sfdr) | at least 62 dBc | 37.6 dBc | ss_n40C_1v62 | missed, open (43.3 at tt, 46.4 at ff; settled samples 68.9 to 69.5 dBc) |
+| Model against transistors on that SFDR (tone_model_agreement) | at most 3 dB | 11.6 dB | ss_n40C_1v62 | missed, open (3.6 at tt, 11.5 at ff), the model reads worse |
 
-The logic is not on transistors in the whole-circuit run, so its supply comes from the flow's power report: 57.4 uW at 5 MHz at the flow's fast corner, about 0.03 mA at 1.8 V, which brings the DAC to about 1.05 mA at tt. The CI run of commit e8dcdc9 took 14.5 minutes and 105 CPU-minutes (`doc/ci_time.md`). `doc/datasheet.md` is the user guide with every characteristic over the corners and its plots. The crossings of the specification's ranges are recorded in `doc/crossings.md`, where the buffer now keeps its 0.1 V source margin at every one of them, and `doc/mismatch.md` holds the 100-sample sweep at every corner, with the three-sigma band of every figure. The design notes in `doc/notes/` give each block's derivation, its failures with their cause and fix, and the runs behind its figures.
+The logic is not on transistors in the whole-circuit run, so its supply comes from the flow's power report: 57.4 uW at 5 MHz at the flow's fast corner, about 0.03 mA at 1.8 V, which brings the DAC to about 1.05 mA at tt. The CI run of commit 5054862 took 13.8 minutes and 98 CPU-minutes (`doc/ci_time.md`). `doc/datasheet.md` is the user guide with every characteristic over the corners and its plots. The crossings of the specification's ranges are recorded in `doc/crossings.md`, where the buffer now keeps its 0.1 V source margin at every one of them, and `doc/mismatch.md` holds the 100-sample sweep at every corner, with the three-sigma band of every figure. The design notes in `doc/notes/` give each block's derivation, its failures with their cause and fix, and the runs behind its figures.
 
 ## Use
 

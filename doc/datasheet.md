@@ -68,39 +68,39 @@ for the code N from 0 to 1023, so one LSB is (4/3) VDD/1024 (2.109, 2.344 and 2.
 
 ## Electrical characteristics
 
-The figures below come from the CI run of commit e8dcdc9 (`.ci/run`, `signoff run signoff/ascr2r.toml` and `signoff/ladder_array.toml`) at the three corners tt_27C_1v80, ss_n40C_1v62 (res and cap high) and ff_105C_1v98 (res and cap low), with each output loaded by 5 pF and 20 kOhm to VDD/2. Min and Max are over the three corners, and over the ten mismatch samples at each corner where a row has samples. Typ is the tt_27C_1v80 run without mismatch, or the range of its ten samples. The source column says how each figure was made: "extracted" is a transistor simulation with the ladder array from its extracted layout and every other block from its schematic, "schematic" is a block alone from its schematic, and "model" is the Python model built from the operating points of the same transistor run.
+The figures below come from the CI run of commit 5054862 (`.ci/run`, `signoff run signoff/ascr2r.toml` and `signoff/ladder_array.toml`) at the three corners tt_27C_1v80, ss_n40C_1v62 (res and cap high) and ff_105C_1v98 (res and cap low), with each output loaded by 5 pF and 20 kOhm to VDD/2. Min and Max are over the three corners, and over the ten mismatch samples at each corner where a row has samples. Typ is the tt_27C_1v80 run without mismatch, or the range of its ten samples. The source column says how each figure was made: "extracted" is a transistor simulation with the ladder array from its extracted layout and every other block from its schematic, "schematic" is a block alone from its schematic, and "model" is the Python model built from the operating points of the same transistor run.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
 | Resolution | | | 10 | | | |
 | Full-scale error, signed | codes 0 to 1023 against (4/3)(1023/1024) VDD | -0.146% | -0.064% | -0.064% | within 1% | extracted |
-| Settled error from the endpoint line | 5 MS/s, 30 codes after calibration | 0.0068 | 0.0068 | 0.0382 LSB | at most 1 LSB | extracted |
+| Settled error from the endpoint line | 5 MS/s, 30 codes after calibration | 0.0072 | 0.0072 | 0.0355 LSB | at most 1 LSB | extracted |
 | INL, largest over 1024 codes | 10 samples a corner | 0.031 | 0.031 to 0.161 | 0.161 LSB | at most 1.5 LSB | model |
 | INL without mismatch | tt only | | 0.0002 LSB | | at most 1.5 LSB | model |
 | DNL, largest over 1024 codes | 10 samples a corner | 0.031 | 0.036 to 0.312 | 0.312 LSB | | model |
 | DNL without mismatch | tt only | | 0.0004 LSB | | | model |
 | Major-carry step 511 to 512 | 10 samples a corner | 0.721 | 0.743 to 1.312 | 1.312 LSB | 0.25 to 1.75 LSB | extracted |
-| Model against transistors on the major carry | same run and sample | 0.00001 | | 0.0086 LSB | at most 0.2 LSB | model and extracted |
-| SFDR of the output waveform, 2.489 MHz full-scale tone at 5 MS/s | period means, 10 samples a corner, settling and noise included | 30.7 | 32.9 (without mismatch) | 79.4 dBc | at least 62 dBc (stretch, open) | model |
-| SFDR of the settled samples, same tone | sampled at the end of each period | 75.5 | 82.1 (without mismatch) | 82.1 dBc | | model |
-| SFDR of the output waveform, 2.422 MHz full-scale tone, 64 samples | period means, no mismatch | 40.2 | 46.0 | 47.1 dBc | at least 62 dBc (open) | extracted |
-| SFDR of the settled samples, same 64-sample tone | 1 ns before each code edge, no mismatch | 68.9 | 68.9 | 69.4 dBc | | extracted |
+| Model against transistors on the major carry | same run and sample | 0.00001 | | 0.0083 LSB | at most 0.2 LSB | model and extracted |
+| SFDR of the output waveform, 2.489 MHz full-scale tone at 5 MS/s | period means, 10 samples a corner, settling and noise included | 26.0 | 39.7 (without mismatch) | 79.4 dBc | at least 62 dBc (stretch, open) | model |
+| SFDR of the settled samples, same tone | sampled at the end of each period | 75.3 | 82.1 (without mismatch) | 82.1 dBc | | model |
+| SFDR of the output waveform, 2.422 MHz full-scale tone, 64 samples | period means, no mismatch | 37.6 | 43.3 | 46.4 dBc | at least 62 dBc (open) | extracted |
+| SFDR of the settled samples, same 64-sample tone | 1 ns before each code edge, no mismatch | 68.9 | 68.9 | 69.5 dBc | | extracted |
 | Midscale offset before calibration | 10 samples a corner | -5.42 | | +6.39 mV | printed | extracted |
 | Midscale error after calibration, calibration bench | 10 samples a corner | 0.06 | | 0.87 mV | at most 2 mV | extracted |
 | Midscale error after calibration by the logic | whole circuit, no mismatch | 0.352 | 0.361 | 0.423 mV | at most 2 mV | extracted |
 | Calibration time | rising CLK edges from RST_N to DONE | | 25 | | at most 64 | extracted, and the logic testbench |
-| Full-scale settling to 0.5 LSB | both directions, -40 and 105 C at each corner | 39.3 | 52.4, 55.6 | 72.1 ns | at most 150 ns | extracted |
-| Steepest full-scale slope over 1 ns | differential, -40 and 105 C at each corner | 138 | 448, 202 | 680 V/us | | extracted |
-| Steepest slope against the step over its final time constant | worse of both directions | 0.59 | 1.43, 0.59 | 1.70 | at least 1.2 (open) | extracted |
+| Full-scale settling to 0.5 LSB | both directions, -40 and 105 C at each corner | 40.2 | 46.2, 56.7 | 72.3 ns | at most 150 ns | extracted |
+| Steepest full-scale slope over 1 ns | differential, -40 and 105 C at each corner | 116 | 423, 179 | 643 V/us | | extracted |
+| Steepest slope against the step over its final time constant | worse of both directions | 0.52 | 2.67, 0.89 | 2.67 | at least 1.2 (open) | extracted |
 | Differential loop phase margin | codes 0, 512, 1023, -40 and 105 C | 64.8 | 67.1 to 71.1 | 71.3 deg | at least 55 deg | extracted |
 | CMFB loop phase margin | codes 0, 512, 1023, -40 and 105 C | 61.7 | 65.2 to 66.3 | 67.7 deg | at least 55 deg | extracted |
 | Amplifier DC gain at codes 0 and 1023 | full load, -40 and 105 C | 61.8 | 66.0 to 74.3 | 74.3 dB | at least 57 dB (budget) | extracted |
 | Amplifier DC gain at code 512 | full load, -40 and 105 C | 67.1 | 71.0 to 73.4 | 75.7 dB | at least 66 dB (budget) | extracted |
 | Loop bandwidth at code 512 | feedback factor times GBW | 15.3 | 20.9 to 21.4 | 29.0 MHz | at least 15 MHz (budget) | extracted |
 | Closed-loop bandwidth | -3 dB of OUTP - OUTM from VREFH at code 0, 10 samples a corner | 14.2 | 20.6 (without mismatch) | 25.9 MHz | | extracted |
-| Output common-mode error | 30 codes at 5 MS/s | 0.33 | 1.94 | 6.62 mV | | extracted |
+| Output common-mode error | 30 codes at 5 MS/s | 0.48 | 2.23 | 4.17 mV | | extracted |
 | Output noise density at 1 MHz | differential, code 512, estimate from .noise | 43.9 | 48.1 | 53.5 nV/rtHz | at most 60 (stretch) | extracted |
-| Supply current of the analog part | VDDA, VREFH and VDDD at 5 MS/s over 30 codes | 0.662 | 1.021 | 1.602 mA | at most 1.8 mA at tt | extracted |
+| Supply current of the analog part | VDDA, VREFH and VDDD at 5 MS/s over 30 codes | 0.661 | 1.021 | 1.602 mA | at most 1.8 mA at tt | extracted |
 | Logic power | 5 MHz, from the flow's power report at its fast corner | | 57.4 uW | | | flow |
 | Reference current at the end of start-up | supply ramp from zero | 6.62 | 10.07 | 15.26 uA | at least 2 uA | schematic |
 | Reference start-up time | to 90% of the final current | | 0.1 us | 0.1 us | at most 10 us | schematic |
@@ -112,7 +112,7 @@ The figures below come from the CI run of commit e8dcdc9 (`.ci/run`, `signoff ru
 | Comparator offset difference, straight against exchanged | 10 samples a corner, magnitude | 0 | 0.012 to 0.082 | 0.141 mV | at most 0.5 mV | schematic |
 | Comparator supply current during calibration | CONNECT high, 10 samples a corner | 5.96 | 9.32 to 11.1 | 17.3 uA | | schematic |
 
-The supply current of the logic is not simulated on transistors, because the logic runs in Icarus during the whole-circuit run. Its 57.4 uW at 5 MHz, 0.03 mA at 1.8 V, is the flow's estimate with its default switching activity, so the whole DAC draws about 1.05 mA at tt. The noise figure is an estimate from a small-signal .noise analysis at code 512, because ngspice has no periodic noise analysis and its devices are silent in transient. The comparator, which is disconnected in operation, is left out of it, and the model's spectrum adds that density as white noise over the Nyquist band. The SFDR of the output waveform is that of its means over each sample period, which is what a spectrum analyser reads. The model reads it about 10 to 13 dB worse than the transistors do on the same tone, and the one draw at 79.4 dBc is a model without a slew limit, whose time constant was read from a late ripple (see the model's documentation).
+The supply current of the logic is not simulated on transistors, because the logic runs in Icarus during the whole-circuit run. Its 57.4 uW at 5 MHz, 0.03 mA at 1.8 V, is the flow's estimate with its default switching activity, so the whole DAC draws about 1.05 mA at tt. The noise figure is an estimate from a small-signal .noise analysis at code 512, because ngspice has no periodic noise analysis and its devices are silent in transient. The comparator, which is disconnected in operation, is left out of it, and the model's spectrum adds that density as white noise over the Nyquist band. The SFDR of the output waveform is that of its means over each sample period, which is what a spectrum analyser reads. The model reads it 3.6 to 11.6 dB worse than the transistors do on the same tone, and the one draw at 79.4 dBc is a model without a slew limit, whose time constant was read from a late ripple (see the model's documentation).
 
 ## Calibration
 
@@ -146,7 +146,7 @@ The table comes from `make mismatch` in parts, listed with the whole sweep in `d
 
 ![Calibration searches](plots/calibration.png)
 
-The plot shows the calibration bench at tt_27C_1v80 for mismatch samples 1 to 4, from `make plots` on the tree of commit 5c9f07f (the same seeds as CI, so the same untrimmed offsets of +1.12, -4.63, +3.71 and +0.96 mV). Each search closes on its threshold from either sign of offset, and in the CI run of commit e8dcdc9 the same four samples end within 0.61 mV of the ideal midscale.
+The plot shows the calibration bench at tt_27C_1v80 for mismatch samples 1 to 4, from `make plots` on the tree of commit 5c9f07f (the same seeds as CI, so the same untrimmed offsets of +1.12, -4.63, +3.71 and +0.96 mV). Each search closes on its threshold from either sign of offset, and in the CI run of commit 5054862 the same four samples end within 0.61 mV of the ideal midscale.
 
 ## Curves
 
@@ -162,7 +162,7 @@ The error from the ideal line is dominated by the buffer's offset and the gain e
 
 ![Spectrum](plots/spectrum.png)
 
-The spectrum is that of the period means of the model's 4096-sample record of a 2.489 MHz full-scale tone at 5 MS/s, with the buffer's large-signal settling and the output noise, which is what a spectrum analyser reads at the output. The largest spur is the third harmonic, folded next to the tone. The model takes its slew rate from the error area of full-scale steps, and it reads the transistors' own tone 10 to 13 dB worse than they are (see SFDR above). The settled samples, read just before each code edge, reach 75.5 to 82.1 dBc.
+The spectrum is that of the period means of the model's 4096-sample record of a 2.489 MHz full-scale tone at 5 MS/s, with the buffer's large-signal settling and the output noise, which is what a spectrum analyser reads at the output. The largest spur is the third harmonic, folded next to the tone. The model takes its slew rate from the error area of full-scale steps, and it reads the transistors' own tone 3.6 to 11.6 dB worse than they are (see SFDR above). The settled samples, read just before each code edge, reach 75.5 to 82.1 dBc.
 
 ## Mismatch
 
@@ -180,19 +180,19 @@ The untrimmed offset's three-sigma band of +-14.7 mV lies inside the trim range 
 
 ## Unmet and open items
 
-In the CI run of commit e8dcdc9 every row of the specification that binds is met, the array's configuration ends SIGNOFF PASS, and the DAC's ends SIGNOFF OPEN, because three project rows of the output waveform are missed. They and the other open items are listed on `signoff/pending`.
+In the CI run of commit 5054862 every row of the specification that binds is met, the array's configuration ends SIGNOFF PASS, and the DAC's ends SIGNOFF OPEN, because three project rows of the output waveform are missed. They and the other open items are listed on `signoff/pending`.
 
 | Item | Best figure | Target |
 |---|---|---|
-| SFDR of the output waveform, 64-sample tone on transistors | 40.2 dBc at ss_n40C_1v62, 46.0 at tt, 47.1 at ff | at least 62 dBc |
-| Model against transistors on that SFDR | 9.6 to 13.1 dB (the model reads worse) | at most 3 dB |
-| Steepest full-scale slope against the step over its final time constant | 0.59 to 0.73 at 105 C (1.43 to 1.70 at -40 C) | at least 1.2 |
-| SFDR of the model's output waveform (stretch row) | 30.7 to 35.9 dBc with mismatch | at least 62 dBc |
+| SFDR of the output waveform, 64-sample tone on transistors | 37.6 dBc at ss_n40C_1v62, 43.3 at tt, 46.4 at ff | at least 62 dBc |
+| Model against transistors on that SFDR | 3.6 to 11.6 dB (the model reads worse) | at most 3 dB |
+| Steepest full-scale slope against the step over its final time constant | 0.52 to 2.67, missed at ss -40 C and at tt and ff 105 C | at least 1.2 |
+| SFDR of the model's output waveform (stretch row) | 26.0 to 36.7 dBc with mismatch (one draw 79.4) | at least 62 dBc |
 | Trim margins under mismatch (budget) | span mean - 3 sigma 5.4% above 20 mV at ss, step mean + 3 sigma 3.5% under 1.75 mV at ff | the margins that the corners leave |
 | Settling of the trim units' gate line after a transient operating point | not checked on the present unit | settled |
 | Thermometer-coded MSB segment | not in this release | guaranteed monotonicity |
 
-The waveform's SFDR is set by the buffer's large-signal settling. The slew boost raised the steepest full-scale slope 3 to 8 times and the waveform's SFDR from 23 to 33 dBc to 40 to 47 dBc, but the first stage's current still bends twice against its input error, between the input pair's limit and the boost's onset. A first stage that stays linear over the 0.7 V of error that a full-scale step leaves needs about 0.35 mA more than the buffer's 0.65 mA budget. The settled samples, which a sampling load such as a converter reads just before each code edge, reach 68.9 dBc on the 64-sample record, its quantization limit.
+The waveform's SFDR is set by the buffer's large-signal settling. The slew boost raised the steepest full-scale slope 3 to 8 times and the waveform's SFDR from 23 to 33 dBc to 38 to 46 dBc, but the first stage's current still bends twice against its input error, between the input pair's limit and the boost's onset. A first stage that stays linear over the 0.7 V of error that a full-scale step leaves needs about 0.35 mA more than the buffer's 0.65 mA budget. The settled samples, which a sampling load such as a converter reads just before each code edge, reach 68.9 dBc on the 64-sample record, its quantization limit.
 
 ## Layout
 

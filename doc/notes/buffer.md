@@ -55,7 +55,7 @@ A full-scale step leaves about 0.7 V of differential error at the summing nodes 
 
 Two pfet_01v8_lvt devices (XMbsp, XMbsm, w=32 l=0.5) take their gates from INP and INM and their sources from `boostsrc`. That node sits at the summing nodes' common mode (a tap at 0.357 VDDA on the VDD/2 divider, `vcmin`) plus the Vsg of a replica (XMbrf) at ten times their width, held by a shunt regulator (XMbsu supplies 25 uA and XMbsh, which mirrors the replica current 14 times, gives it up to the boost devices). At idle each boost device carries 0.5 uA in weak inversion. On a large step the device on the falling input grows as a square law to about 20 uA. NMOS mirrors copy it 8 times out of both gates (X1 and gate) of one output stage, and PMOS mirrors 6 times into both gates of the other. The push and the pull at each node come from opposite sides, so a differential error drives every node the right way and a common-mode error leaves only the difference of 8 and 6 times, which pulls the outputs up.
 
-Two details set the settling. Each mirror diode has a 1 uA bleed, because a diode left to discharge its own gate in weak inversion decays as 1/t and left a 40 ns tail on every step. The bleeds also hold the mirrors off at idle, so at tt and ss the boost adds no idle current, gm, noise or offset to the gate nodes (ff 105 C is the exception noted under Slew work). The push side runs its PMOS diode at 4 times the boost current, because at 1 times it lagged the pulls by about 3 ns and the outputs' common mode rose 130 mV on every full-scale step. The pulls copy 8 times and the pushes 6 times, so that the pulls always win when both boost devices conduct. That happens only when the outputs sit near VSSA, which pulls the summing nodes down, and with equal ratios the pushes (whose output devices see more Vds than their diode) won by 23 uA and held the outputs there (see the failure below).
+Two details set the settling. Each mirror diode has a bleed (2.5 uA on the NMOS diodes, 1 uA on the PMOS ones), because a diode left to discharge its own gate in weak inversion decays as 1/t and left a 40 ns tail on every step. The bleeds also hold the mirrors off at idle, so at tt and ss the boost adds no idle current, gm, noise or offset to the gate nodes (ff 105 C is the exception noted under Slew work). The push side runs its PMOS diode at 4 times the boost current, because at 1 times it lagged the pulls by about 3 ns and the outputs' common mode rose 130 mV on every full-scale step. The pulls copy 8 times and the pushes 6 times, so that the pulls always win when both boost devices conduct. That happens only when the outputs sit near VSSA, which pulls the summing nodes down, and with equal ratios the pushes (whose output devices see more Vds than their diode) won by 23 uA and held the outputs there (see the failure below).
 
 | Branch | Budget at tt 27 C | buffer_op, tt_27C_1v80 |
 |---|---|---|
@@ -101,6 +101,8 @@ The tap at `vcmin` splits the divider's lower resistor into XRvs (67.4 squares) 
 **Gain lost to the boost's push mirror at ff 105 C.** With the push mirror built from pfet_01v8_lvt at l=0.35 (outputs w=16.8), the stability bench at ff_105C_1v98 gave 53.9 dB of gain at codes 0 and 1023 and 59.7 dB at midscale, against 63.4 and 68.4 dB before the boost. Each idle push device leaked 2.9 uA with 2.8 uS of output conductance into its gate node at 105 C. A pfet_01v8 mirror at l=0.5 leaks 27 pA there and gave back 63.0 and 68.0 dB, but its higher threshold slowed the pushes and the settling at ss -40 C returned to 104 ns. The push mirror is now pfet_01v8_lvt at l=0.5 (0.45 uA and 0.3 uS a device at ff 105 C), which gives 61.4 dB at codes 0 and 1023 and 66.6 dB at midscale there.
 
 **Common mode moved by the divider tap.** Splitting XRvs at 68 and 214 squares for the boost's tap raised `vcm` by 1.7 mV at tt, because the extra pair of res_high_po ends adds about 1.2 squares to the lower half, and buffer_op's common-mode error rose from 1.6 to 3.3 mV. The two parts are now 67.4 and 213.4 squares, and the error is 1.57 mV at tt (buffer_op at the three corners).
+
+**Trim span lost to the boost's leakage at ff 105 C and 1.62 V.** After the boost was merged, `make crossings` found the trim span at ff_105C_1v62 at 15.1 mV, against 21.8 mV before the boost and a 20 mV budget (the slew branch alone read 6.1 mV there). The boost devices idled at 1.56 uA, over their 1 uA bleeds, so the NMOS mirrors conducted at idle and copied the boost devices' small-signal current 8 times into the gate nodes, a transconductance beside the input pair's that the trim current does not see. A three times wider replica (XMbrf) moved the idle current only from 1.56 to 1.51 uA, because at 105 C it is drain leakage of the l=0.5 lvt devices and hardly depends on their gate. The NMOS bleeds now sink 2.5 uA (w=3), which holds the mirrors off (0.0004 uA of idle pull at that crossing) and gives the span back, 21.84 mV. The cost is later onset of the boost. The steepest slope at tt fell from 448 to 423 V/us at -40 C and from 202 to 179 V/us at 105 C, and the tone's period means from 46.0, 40.2 and 47.1 to 43.3, 37.6 and 46.4 dBc at tt, ss and ff (`signoff sim` of the settle, tone and crossing benches on commit 5054862).
 
 ## Corner work
 
@@ -207,7 +209,7 @@ The tone bench on commit 7a07fca, whose buffer is the same, reads 46.0, 40.2 and
 
 ## Results
 
-The figures below come from `signoff sim signoff/ascr2r.toml BENCH --corner tt_27C_1v80,ss_n40C_1v62,ff_105C_1v98` of the buffer_op, fullscale, settle, noise, trim and stability benches on commit 2bb57e9 (degenerated fold sinks and slew boost), with the trim DAC in the tree at midscale, the ladder array from its extraction and every other block from its schematic.
+The figures below come from `signoff sim signoff/ascr2r.toml BENCH --corner tt_27C_1v80,ss_n40C_1v62,ff_105C_1v98` of the buffer_op, fullscale, settle, noise, trim and stability benches on commit 2bb57e9 (degenerated fold sinks and slew boost, before the stronger NMOS bleeds of commit 5054862, which changed the settle figures as the failure above gives and the phase margins by at most 0.1 deg), with the trim DAC in the tree at midscale, the ladder array from its extraction and every other block from its schematic.
 
 | Figure | Limit | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 |
 |---|---|---|---|---|
