@@ -13,18 +13,13 @@ The corners are defined in `crossings/crossings.toml`, which includes the sign-o
 
 ## Results
 
-Every block works at every crossing. Two budget rows of the buffer are missed, and they are listed on `signoff/pending`:
+Every block works at every crossing, and every budget row of the blocks is met there. The two source-margin misses of the buffer in the first release's runs (0.062 V at ss_n40C_1v62_passives_low on XMbfp and 0.089 V at ff_105C_1v62 on XMcmm) are mended by the buffer's own sink references and wider proportional CMFB sources. Their smallest margins are now 0.103 V and 0.109 V, and both crossings are rows of the crossings configuration (crossing_source_margin_ss_passives_low and crossing_source_margin_ff_low_supply). The PMOS cascodes, which are not current sources, sit 4 mV inside triode at ff_105C_1v98_passives_high, and the gain there was not measured.
 
-| Row | Limit | Crossing | Figure | Device |
-|---|---|---|---|---|
-| buffer_source_margin | at least 0.1 V | ss_n40C_1v62_passives_low | 0.062 V at code 512 | XMbfp, the sink of the PMOS class-AB bias stack |
-| buffer_source_margin | at least 0.1 V | ff_105C_1v62 | 0.089 V at code 1023 | XMcmm, a proportional CMFB source |
+The slew boost first cost the trim span at ff_105C_1v62, 15.1 mV against 20, because the boost devices' leakage at 105 C turned their mirrors on at idle (buffer design note, Failures). With the stronger bleeds the span there is 21.84 mV, as before the boost.
 
-With low resistors the bias reference runs at 9.5 uA instead of 7.0 uA at ss -40 C, so the PMOS replica stack above XMbfp drops more and leaves it less drain voltage. At ff 105 C and 1.62 V the output PMOS gate of the low output sits close to VDDA, and the top sources share that headroom.
+The rows that the configuration sets at tt_27C_1v80 alone (driver_on_resistance, ladder_current, buffer_quiescent) are printed at the crossings by `signoff sim` too, and they make those runs exit 1. They do not apply there, and the buffer's quiescent current of 0.93 mA at ff_105C_1v62 and 0.84 mA at ff_105C_1v98_passives_high is not a miss. The major carry of the ladders alone stays within the architecture's 1 +- 0.15 LSB at every crossing (0.875 to 1.069 LSB).
 
-The rows that the configuration sets at tt_27C_1v80 alone (driver_on_resistance, ladder_current, buffer_quiescent) are printed at the crossings by `signoff sim` too. They do not apply there, and the buffer's quiescent current of 0.85 mA at ff_105C_1v62 and 0.77 mA at ff_105C_1v98_passives_high is not a miss. The major carry of the ladders alone stays within the architecture's 1 +- 0.15 LSB at every crossing (0.875 to 1.069 LSB).
-
-The table was printed by `crossings/table.py` from the logs of one `make crossings` run on the tree of commit eae5459, with the comparator's preamplifier and the trim DAC sized for matching. The comparator decides 0.3 mV within 1.2 ns, and the trim span stays at least 21.8 mV and the largest step at most 1.66 mV at every crossing. The two source-margin misses of the buffer have the same figures as in the earlier runs.
+The table was printed by `crossings/table.py` from the logs of one `make crossings` run (`CROSSING_JOBS=6`) on the tree of commit 5054862. The comparator decides 0.3 mV within 1.2 ns, and the trim span stays at least 21.8 mV and the largest step at most 1.66 mV at every crossing.
 
 | Bench | Crossing | Figures | Rows |
 |---|---|---|---|
@@ -44,11 +39,11 @@ The table was printed by `crossings/table.py` from the logs of one `make crossin
 | comparator_paths | ff_105C_1v62 | active_current=-1.435e-05, idle_current=-4.6839e-07, preamp_tail_v=0.30802, preamp_output_p=1.1416, preamp_output_m=1.1417, preamp_output_v=1.1417, offset_straight_mv=0.0058594, offset_exchanged_mv=-0.0058594, path_difference_mv=0.011719, calibration_residual_mv=0.0058594, idle_current_ua=0.46839, active_current_ua=14.35 | none |
 | comparator_paths | ss_n40C_1v62_passives_low | active_current=-9.2952e-06, idle_current=-2.3355e-10, preamp_tail_v=0.22543, preamp_output_p=1.3329, preamp_output_m=1.3329, preamp_output_v=1.3329, offset_straight_mv=-0.0058594, offset_exchanged_mv=0.0058594, path_difference_mv=0.011719, calibration_residual_mv=-0.0058594, idle_current_ua=0.00023355, active_current_ua=9.2952 | none |
 | comparator_paths | ff_105C_1v98_passives_high | active_current=-1.1436e-05, idle_current=-9.2329e-07, preamp_tail_v=0.47958, preamp_output_p=1.5031, preamp_output_m=1.503, preamp_output_v=1.503, offset_straight_mv=0.0058594, offset_exchanged_mv=0.0058594, path_difference_mv=0, calibration_residual_mv=0, idle_current_ua=0.92329, active_current_ua=11.436 | none |
-| buffer_op | ss_n40C_1v98 | cmfb_headroom_v=0.67273, source_margin_v=0.14618, cascode_margin_v=0.30748, common_mode_error_mv=2.3068, quiescent_ma=0.43249, span_error_pct=-0.033437 | buffer_cmfb_headroom met (0.672729 V (at least 0.2)); buffer_source_margin met (0.146178 V (at least 0.1)); buffer_common_mode met (2.30682 mV (at most 10)); buffer_quiescent met (0.432494 mA (at most 0.65)) |
-| buffer_op | ff_105C_1v62 | cmfb_headroom_v=0.28516, source_margin_v=0.089221, cascode_margin_v=0.06061, common_mode_error_mv=0.19836, quiescent_ma=0.84686, span_error_pct=-0.1854 | buffer_cmfb_headroom met (0.28516 V (at least 0.2)); buffer_source_margin missed (0.0892209 V (at least 0.1)); buffer_common_mode met (0.198355 mV (at most 10)); buffer_quiescent missed (0.846863 mA (at most 0.65)) |
-| buffer_op | ss_n40C_1v62_passives_low | cmfb_headroom_v=0.67098, source_margin_v=0.062421, cascode_margin_v=0.3273, common_mode_error_mv=2.0587, quiescent_ma=0.44199, span_error_pct=-0.1233 | buffer_cmfb_headroom met (0.670983 V (at least 0.2)); buffer_source_margin missed (0.0624208 V (at least 0.1)); buffer_common_mode met (2.05872 mV (at most 10)); buffer_quiescent met (0.441987 mA (at most 0.65)) |
-| buffer_op | ff_105C_1v98_passives_high | cmfb_headroom_v=0.27672, source_margin_v=0.13888, cascode_margin_v=0.0017783, common_mode_error_mv=0.46668, quiescent_ma=0.76534, span_error_pct=-0.11571 | buffer_cmfb_headroom met (0.276716 V (at least 0.2)); buffer_source_margin met (0.138878 V (at least 0.1)); buffer_common_mode met (0.466684 mV (at most 10)); buffer_quiescent missed (0.765338 mA (at most 0.65)) |
-| trim | ss_n40C_1v98 | span_mv=26.055, largest_step_mv=1.6586, smallest_half_step_mv=0.81715, midscale_step_mv=1.6439, step_per_volt_mv=0.83551, common_mode_error_mv=2.306 | trim_span met (26.0554 mV (at least 20)); trim_step met (1.65857 mV (at most 1.75)) |
-| trim | ff_105C_1v62 | span_mv=21.845, largest_step_mv=1.3884, smallest_half_step_mv=0.68464, midscale_step_mv=1.3784, step_per_volt_mv=0.85615, common_mode_error_mv=0.19401 | trim_span met (21.8446 mV (at least 20)); trim_step met (1.38838 mV (at most 1.75)) |
-| trim | ss_n40C_1v62_passives_low | span_mv=22.92, largest_step_mv=1.4584, smallest_half_step_mv=0.71407, midscale_step_mv=1.4418, step_per_volt_mv=0.89831, common_mode_error_mv=2.0578 | trim_span met (22.9204 mV (at least 20)); trim_step met (1.45839 mV (at most 1.75)) |
-| trim | ff_105C_1v98_passives_high | span_mv=24.519, largest_step_mv=1.5584, smallest_half_step_mv=0.77003, midscale_step_mv=1.5487, step_per_volt_mv=0.78625, common_mode_error_mv=0.46272 | trim_span met (24.5192 mV (at least 20)); trim_step met (1.55844 mV (at most 1.75)) |
+| buffer_op | ss_n40C_1v98 | cmfb_headroom_v=0.66226, source_margin_v=0.14858, cascode_margin_v=0.27332, common_mode_error_mv=2.2869, quiescent_ma=0.47017, span_error_pct=-0.031541 | buffer_cmfb_headroom met (0.662256 V (at least 0.2)); buffer_source_margin met (0.148583 V (at least 0.1)); buffer_common_mode met (2.28688 mV (at most 10)); buffer_quiescent met (0.47017 mA (at most 0.65)); crossing_source_margin_ss_passives_low met (0.148583 V (at least 0.1)); crossing_source_margin_ff_low_supply met (0.148583 V (at least 0.1)) |
+| buffer_op | ff_105C_1v62 | cmfb_headroom_v=0.27033, source_margin_v=0.10895, cascode_margin_v=0.051074, common_mode_error_mv=0.092105, quiescent_ma=0.93123, span_error_pct=-0.20439 | buffer_cmfb_headroom met (0.270326 V (at least 0.2)); buffer_source_margin met (0.108952 V (at least 0.1)); buffer_common_mode met (0.0921047 mV (at most 10)); buffer_quiescent missed (0.931233 mA (at most 0.65)); crossing_source_margin_ss_passives_low met (0.108952 V (at least 0.1)); crossing_source_margin_ff_low_supply met (0.108952 V (at least 0.1)) |
+| buffer_op | ss_n40C_1v62_passives_low | cmfb_headroom_v=0.66061, source_margin_v=0.10312, cascode_margin_v=0.28579, common_mode_error_mv=2.1005, quiescent_ma=0.48419, span_error_pct=-0.11681 | buffer_cmfb_headroom met (0.660607 V (at least 0.2)); buffer_source_margin met (0.103121 V (at least 0.1)); buffer_common_mode met (2.1005 mV (at most 10)); buffer_quiescent met (0.484191 mA (at most 0.65)); crossing_source_margin_ss_passives_low met (0.103121 V (at least 0.1)); crossing_source_margin_ff_low_supply met (0.103121 V (at least 0.1)) |
+| buffer_op | ff_105C_1v98_passives_high | cmfb_headroom_v=0.26209, source_margin_v=0.12425, cascode_margin_v=-0.0041383, common_mode_error_mv=0.24273, quiescent_ma=0.84363, span_error_pct=-0.13771 | buffer_cmfb_headroom met (0.262085 V (at least 0.2)); buffer_source_margin met (0.124247 V (at least 0.1)); buffer_common_mode met (0.242733 mV (at most 10)); buffer_quiescent missed (0.843628 mA (at most 0.65)); crossing_source_margin_ss_passives_low met (0.124247 V (at least 0.1)); crossing_source_margin_ff_low_supply met (0.124247 V (at least 0.1)) |
+| trim | ss_n40C_1v98 | span_mv=26.05, largest_step_mv=1.6582, smallest_half_step_mv=0.81698, midscale_step_mv=1.6436, step_per_volt_mv=0.83534, common_mode_error_mv=2.286 | trim_span met (26.0501 mV (at least 20)); trim_step met (1.65822 mV (at most 1.75)) |
+| trim | ff_105C_1v62 | span_mv=21.84, largest_step_mv=1.3881, smallest_half_step_mv=0.68458, midscale_step_mv=1.3782, step_per_volt_mv=0.85598, common_mode_error_mv=0.087265 | trim_span met (21.8404 mV (at least 20)); trim_step met (1.38815 mV (at most 1.75)) |
+| trim | ss_n40C_1v62_passives_low | span_mv=22.917, largest_step_mv=1.4581, smallest_half_step_mv=0.71388, midscale_step_mv=1.4415, step_per_volt_mv=0.89816, common_mode_error_mv=2.0996 | trim_span met (22.9166 mV (at least 20)); trim_step met (1.45814 mV (at most 1.75)) |
+| trim | ff_105C_1v98_passives_high | span_mv=24.513, largest_step_mv=1.5581, smallest_half_step_mv=0.76985, midscale_step_mv=1.5483, step_per_volt_mv=0.78604, common_mode_error_mv=0.23764 | trim_span met (24.5126 mV (at least 20)); trim_step met (1.55807 mV (at most 1.75)) |
