@@ -96,6 +96,7 @@ The tap at `vcmin` splits the divider's lower resistor into XRvs (67.4 squares) 
 **NMOS cascodes in triode at ff with the fold raised.** Raising the fold nodes for the degeneration drop by a longer XRncs scales the raise with the bias current, so it was largest at ff 105 C, where X1 sits lowest at codes 0 and 1023 (0.54 V) and the cascodes have the least room. With XRncs at l=94 the NMOS cascode margin at ff was -0.03 V, while the sinks at ss -40 C still had only 0.107 V. The cascodes are now nfet_01v8_lvt against the standard XMncd, which adds a nearly constant 0.09 to 0.11 V, and XRncs is shorter (l=56). The sinks keep 0.116 V at ss -40 C and the cascodes 0.06 V at ff 105 C.
 
 **Source margins at the crossings.** At ss_n40C_1v62 with low resistors the bias reference runs a third above its slow-corner value. vfp, two PMOS Vsg below VDDA, is then 0.154 V, and XMbfp on vbn had a Vdsat of 0.092 V, 0.062 V of margin. The top sources, 0.18 of (VDDA - Vsg of XMpcd) below VDDA, had 0.094 to 0.099 V. At ff_105C_1v62 the top sources sit 0.25 V below VDDA, and the short proportional CMFB sources (Vdsat 0.16 V) kept 0.089 V at code 1023. XMbfp now has its own diode at an eighth of the vbn density (Vdsat 0.056 V there), the top sources sit 0.19 of (VDDA - Vsg of XMpcd) below VDDA, and the proportional CMFB sources and their diodes are 1.2 times wider at the same ratio. Wider diodes alone (1.6 times) lowered the `cmfb` node so far that XMcb, whose Vds is the diode's Vsg, dropped to 0.095 V at ff_105C_1v62.
+
 **Outputs held near VSSA by the slew boost.** With the boost mirrors at 6 times for both the pushes and the pulls, the stability bench at tt_27C_1v80 refused its -40 C and 105 C runs with the output common mode 843 and 826 mV below VDD/2. Its operating point at code 512 had both outputs at 0.06 V and the summing nodes at 0.28 V, where both boost devices conducted 17.5 uA. The pushes into X1M and X1P delivered 150 uA against 127 uA of pull, because their output devices see about 1 V of Vds against 0.7 V on their diode, and the CMFB sources were already off. The pulls now copy 8 times against 6 for the pushes, and the same operating point search finds the outputs at VDD/2.
 
 **Gain lost to the boost's push mirror at ff 105 C.** With the push mirror built from pfet_01v8_lvt at l=0.35 (outputs w=16.8), the stability bench at ff_105C_1v98 gave 53.9 dB of gain at codes 0 and 1023 and 59.7 dB at midscale, against 63.4 and 68.4 dB before the boost. Each idle push device leaked 2.9 uA with 2.8 uS of output conductance into its gate node at 105 C. A pfet_01v8 mirror at l=0.5 leaks 27 pA there and gave back 63.0 and 68.0 dB, but its higher threshold slowed the pushes and the settling at ss -40 C returned to 104 ns. The push mirror is now pfet_01v8_lvt at l=0.5 (0.45 uA and 0.3 uS a device at ff 105 C), which gives 61.4 dB at codes 0 and 1023 and 66.6 dB at midscale there.
