@@ -253,9 +253,8 @@ def step_dynamics(time, value, edge, stop):
         raise BadRecord("the error's envelope does not fall")
     tau = -1 / rate
 
-    # area of the remaining error from the edge, with the record taken up at the edge itself
-    after = time > edge
-    moment = np.concatenate([[edge], time[after]])
-    remaining = (value[-1] - np.concatenate([[np.interp(edge, time, value)], value[after]])) * np.sign(step)
-    area = float(np.sum(np.diff(moment) * (remaining[1:] + remaining[:-1]) / 2))
+    # area of the remaining error from the edge to the window's end
+    length = time[-1] - edge
+    mean, = period_means(time, value, [edge, time[-1]])
+    area = float((value[-1] - mean) * length * np.sign(step))
     return {"step": step, "slope": slope, "tau": tau, "linear_slope": abs(step) / tau, "area": area}

@@ -252,13 +252,16 @@ def fault(points, vdd):
     return found
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+def setting(description):
+    """The project root, the run folder and the supply of a command bench run by signoff."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     arguments = parser.parse_args()
-    root = pathlib.Path.cwd()
-    folder = pathlib.Path(arguments.folder).resolve()
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    return pathlib.Path.cwd(), pathlib.Path(arguments.folder).resolve(), float(os.environ["SIGNOFF_VDD"])
+
+
+def main():
+    root, folder, vdd = setting(__doc__)
 
     print(f"simulating the analog top at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}")
     simulate(folder, deck(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd))

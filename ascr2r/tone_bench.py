@@ -1,9 +1,7 @@
 """ascr2r tone bench"""
 
-import argparse
 import math
 import os
-import pathlib
 import sys
 
 from . import measure, model, model_bench, spectrum
@@ -33,12 +31,7 @@ def record_periods(plan):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    arguments = parser.parse_args()
-    root = pathlib.Path.cwd()
-    folder = pathlib.Path(arguments.folder).resolve()
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    root, folder, vdd = model_bench.setting(__doc__)
     codes = model.tone_codes(SAMPLES, CYCLES)
     plan = schedule(codes)
 
