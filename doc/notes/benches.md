@@ -52,3 +52,7 @@ signoff prints the note 'resistors were typical in every run: no corner sets res
 **No noise figure.** `meas` cannot read a noise plot, and the operating point of `.noise` did not converge in the whole top, where a plain operating point needed true gmin stepping for the comparator's floating latch inputs. The noise bench now interpolates `onoise_spectrum` at 1 MHz on log axes, and leaves the comparator out. A 10 kOhm res_high_po unit gives 12.87 nV/rtHz at 27 C in .noise with the sparse solver, so the poly resistors' thermal noise is counted.
 
 **Operating points left mid-swing.** At codes 511 and 512 the analog top's operating point fails Newton's direct iteration, gmin stepping and source stepping, and ngspice falls back to a transient of 10 us with fixed supplies. That transient can end while the CMFB integrator is still slewing, and in two of ten mismatch draws of the carry bench at ss_n40C_1v62 it returned both outputs near VSSA, so the bench refused the run. A `.nodeset` of the buffer's and comparator's nodes did not make the stepping converge. The sign-off configuration now sets the fallback (`optran` in `[spice] init`) to ramp the supplies over 10 us and settle for 20 us more, which is a power-up of the whole top. The carry and calibration benches, which run ten mismatch draws at each corner, skip the stepping methods altogether (`.options noopiter gminsteps=0 srcsteps=0`), because the stepping took about twice as long as the ramp before it failed. In a copy of the failing draw the ramp gave the same outputs at code 512 as the stepping-free run within 30 nV.
+
+**Plots stopped by an open row.** Once the slew-rate row was added and missed, `signoff sim` of the settle bench exited 1, and `make plots` stopped before it drew any curve. The plot target now goes on after that one run with a message that names the open row, and the plot script still refuses a run folder without records.
+
+**Step area read from the first sample before the edge.** The first estimate of a full-scale step's error area integrated from the last record point before the code edge, which in the model bench's coarse transient lay up to 70 ns earlier, and gave 165 V ns where the step left 36. The area is now the step's mean from the edge itself to the window's end (`measure.period_means`), taken against its final value.
