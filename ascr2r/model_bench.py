@@ -26,8 +26,6 @@ NOISE_FREQUENCY = 1e6
 TRIM = 32
 SIDES = {"p": "inp", "m": "inm"}
 COMMON_MODE_TOLERANCE = 0.05
-TRANSIENT_OPTIONS = "method=gear reltol=1e-3 trtol=20"
-TRANSIENT_TAIL = ""
 
 
 def ladder_nets(side):
@@ -75,13 +73,13 @@ def code_sources(plan):
     return "\n".join(lines)
 
 
-def grid_source(plan, gridded, spacing=GRID_NS, length=GRID_LENGTH_NS):
-    """A dummy source whose corners put a time point every spacing over length after the edges of the gridded holds."""
+def grid_source(plan, gridded):
+    """A dummy source whose corners put a time point every GRID_NS for GRID_LENGTH_NS after the edges of the gridded holds."""
     starts = edges(plan)
     points = ["0 0"]
     for hold in gridded:
         edge = starts[hold]
-        for index, instant in enumerate(np.arange(edge, edge + min(length, plan[hold][1]), spacing)):
+        for index, instant in enumerate(np.arange(edge, edge + min(GRID_LENGTH_NS, plan[hold][1]), GRID_NS)):
             points.append(f"{instant:g}n {index % 2}m")
     return f"Vgrid grid 0 pwl({' '.join(points)})\nRgrid grid 0 1meg"
 
@@ -103,7 +101,7 @@ def control(vdd, reltol, plan, small_signal=True):
     # step the codes in one transient, so that each point starts from the last
     # Gear integration is used because trapezoidal ringing leaves false capacitor currents
     # at the taps, which KCL would read as conductance. Settled points need no tighter reltol.
-    lines += ["* step the codes", f"option {TRANSIENT_OPTIONS}", f"tran 100n {stop:g}n {TRANSIENT_TAIL}", ""]
+    lines += ["* step the codes", "option method=gear reltol=1e-3 trtol=20", f"tran 100n {stop:g}n", ""]
     lines += [f"let {name} = {probe}" for name, probe in nets.items()]
     lines += ["let iref = -i(vrefh)", "wrdata points.txt " + " ".join(columns()[1:]), "delete all", ""]
     if not small_signal:
@@ -127,9 +125,8 @@ def control(vdd, reltol, plan, small_signal=True):
     return "\n".join(lines)
 
 
-def deck(root, header, netlist, vdd, plan=None, small_signal=True, grid=None):
+def deck(root, header, netlist, vdd, plan=None, small_signal=True):
     plan = plan or schedule()
-    grid = grid or grid_source(plan, range(len(CODES), len(CODES) + len(STEPS)))
     parts = [
         "* ascr2r model parameters from the analog top",
         f".include {header}",
@@ -144,7 +141,7 @@ def deck(root, header, netlist, vdd, plan=None, small_signal=True, grid=None):
         "* time points after the full-scale steps",
         "* The time constant is read from the decay of a ripple near 1e-3 of the step, which gear damps",
         "* when its steps grow to several ns at the loose reltol. Breakpoints every 1 ns keep it.",
-        grid,
+        grid_source(plan, range(len(CODES), len(CODES) + len(STEPS))),
         "",
         "* KLU gives wrong noise",
         ".options sparse",
