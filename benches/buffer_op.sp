@@ -180,7 +180,7 @@ foreach code 0 512 1023
     let budget = 0.3 * scale
     let current_p = 1e6 * @m.xbuf.xmbsp.msky130_fd_pr__pfet_01v8_lvt[id]
     let current_m = 1e6 * @m.xbuf.xmbsm.msky130_fd_pr__pfet_01v8_lvt[id]
-    echo "  boost devices, idle: $&current_p, $&current_m, budget $&budget, under the 1 uA bleeds"
+    echo "  boost devices, idle: $&current_p, $&current_m, budget $&budget, under the 2.5 uA NMOS bleeds"
     let current_p = 1e6 * @m.xbuf.xmpsp.msky130_fd_pr__pfet_01v8_lvt[id]
     let current_m = 1e6 * @m.xbuf.xmplm.msky130_fd_pr__nfet_01v8[id]
     echo "  boost push and pull on the P side, idle: $&current_p, $&current_m, none budgeted"
