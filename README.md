@@ -81,7 +81,7 @@ The project's own rows guard the architecture's budgets in the same runs:
 | SFDR of the period means of a 64-sample tone on transistors (tone_sfdr) | at least 62 dBc | 37.6 dBc | ss_n40C_1v62 | missed, open (43.3 at tt, 46.4 at ff; settled samples 68.9 to 69.5 dBc) |
 | Model against transistors on that SFDR (tone_model_agreement) | at most 3 dB | 11.6 dB | ss_n40C_1v62 | missed, open (3.6 at tt, 11.5 at ff), the model reads worse |
 
-The logic is not on transistors in the whole-circuit run, so its supply comes from the flow's power report: 57.4 uW at 5 MHz at the flow's fast corner, about 0.03 mA at 1.8 V, which brings the DAC to about 1.05 mA at tt. The CI run of commit 5054862 took 13.8 minutes and 98 CPU-minutes (`doc/ci_time.md`). `doc/datasheet.md` is the user guide with every characteristic over the corners and its plots. The crossings of the specification's ranges are recorded in `doc/crossings.md`, where the buffer now keeps its 0.1 V source margin at every one of them, and `doc/mismatch.md` holds the 100-sample sweep at every corner, with the three-sigma band of every figure. The design notes in `doc/notes/` give each block's derivation, its failures with their cause and fix, and the runs behind its figures.
+The logic is not on transistors in the whole-circuit run, so its supply comes from the flow's power report: 57.4 uW at 5 MHz at the flow's fast corner, about 0.03 mA at 1.8 V, which brings the DAC to about 1.05 mA at tt. The CI run of commit 5054862 took 13.8 minutes and 98 CPU-minutes, and the last one, of commit 7844ff0 with the same figures, 16.0 minutes and 112 CPU-minutes (`doc/ci_time.md`). `doc/datasheet.md` is the user guide with every characteristic over the corners and its plots. The crossings of the specification's ranges are recorded in `doc/crossings.md`, where the buffer now keeps its 0.1 V source margin at every one of them, and `doc/mismatch.md` holds the 100-sample sweep at every corner, with the three-sigma band of every figure. The design notes in `doc/notes/` give each block's derivation, its failures with their cause and fix, and the runs behind its figures.
 
 ## Use
 

@@ -2,6 +2,8 @@
 
 The budget is 120 CPU-minutes for the sign-off with the planted faults, 20 minutes on 8 cores and about an hour on 2.
 
+The last run, of commit 7844ff0 (the same netlists and figures as 5054862, with the model bench's code tidied), took 16.0 minutes and 112.2 CPU-minutes (110.9 user, 1.3 system), and ended as below. A run of the same commit just before it took 17.7 minutes and 125.1 CPU-minutes with identical figures, every bench about 30% slower than in the run of 5054862, and nothing else was running, so the machine's own speed varies by that much between runs. The per-bench table below is from the run of 5054862.
+
 The run of commit 5054862 (`.ci/run` in a fresh clone with an empty HOME, on 8 cores, timed with `time`, with nothing else running) took 13.8 minutes of wall time and 98.0 CPU-minutes (96.8 user, 1.2 system), inside the budget. The array's configuration ended SIGNOFF PASS and the DAC's SIGNOFF OPEN, with only rows on `signoff/pending` missed. An earlier run of commit e8dcdc9, whose buffer had weaker bleeds on its slew boost, took 14.5 minutes and 105.4 CPU-minutes. The 7 CPU-minutes between the two runs were not traced, and the per-bench sums of that run (dac 40.0, calibration 34.1, model 14.3 minutes) were higher throughout. The run of commit 00d4e13, before the buffer work, took 13.3 minutes and 94.1 CPU-minutes.
 
 The checks' seconds, as the run printed them:
