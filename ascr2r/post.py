@@ -184,7 +184,39 @@ def read_edges(path):
     return edges
 
 
-BENCHES = {"dac": dac, "settle": settle}
+PRINTED = re.compile(r"(?m)^\s*(span_v|common_mode_error_mv)\s*=\s*(\S+)\s*$")
+
+
+def printed_figures(path):
+    """The span and common-mode figures that a deck printed, the last of each."""
+    found = dict(PRINTED.findall(path.read_text()))
+    try:
+        return {name: float(value) for name, value in found.items()}
+    except ValueError:
+        raise measure.BadRecord(f"{path}: a span or common-mode figure is not a number") from None
+
+
+def refusal(folder, vdd, common_mode_only=False):
+    """Refuse a static deck's circuit by the span and output common mode that it printed."""
+    figures = printed_figures(folder / "run.log")
+    wanted = ["common_mode_error_mv"] if common_mode_only else ["span_v", "common_mode_error_mv"]
+    missing = [name for name in wanted if name not in figures]
+    if missing:
+        raise measure.BadRecord(f"the deck printed no {' or '.join(missing)}")
+    if not common_mode_only:
+        if fault := measure.span_fault(figures["span_v"], ideal_span(vdd), SPAN_TOLERANCE):
+            refuse(fault)
+    if abs(figures["common_mode_error_mv"]) > 1e3 * COMMON_MODE_TOLERANCE:
+        refuse(f"the output common mode is {figures['common_mode_error_mv']:+.1f} mV from VDD/2")
+    print(f"refusal: span and common mode within their bounds" if not common_mode_only
+          else "refusal: common mode within its bound")
+
+
+def common_mode_refusal(folder, vdd):
+    refusal(folder, vdd, common_mode_only=True)
+
+
+BENCHES = {"dac": dac, "settle": settle, "refusal": refusal, "common_mode_refusal": common_mode_refusal}
 
 
 def main():

@@ -30,16 +30,11 @@ end
 let supply = v(vdda)
 set supply = "$&supply"
 
-* refuse a wrong span or common mode
-let ideal = 4 / 3 * 1023 / 1024 * v(vdda)
+* print the span and common mode that the post judges
 let span = $vd1023 - ($vd0)
 let common_mv = 1e3 * abs($vc512)
-if abs(span / ideal - 1) > 0.02
-  echo "Error: refused, the span $&span V is more than 2% from its ideal $&ideal V or of the wrong sign"
-end
-if common_mv > 50
-  echo "Error: refused, the output common mode at code 512 is $&common_mv mV from VDD/2"
-end
+echo "span_v = $&span"
+echo "common_mode_error_mv = $&common_mv"
 
 * print the midpoint of codes 511 and 512 before trim
 let offset_untrimmed_mv = 1e3 * ($vd512 + $vd511) / 2

@@ -33,8 +33,5 @@ echo "vd_code1023 = $high"
 echo "span_v = $&span"
 echo "common_mode_error_mv = $&common_mv"
 echo "error_pct = $&error_pct"
-if common_mv > 50
-  echo "Error: refused, the output common mode is $&common_mv mV from VDD/2"
-end
 .endc
 .end

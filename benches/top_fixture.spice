@@ -41,6 +41,7 @@ Xcompin comp 0 0 vddd vddd comp_in sky130_fd_sc_hd__buf_2
 Ccompin comp_in 0 2f
 
 * analog top
-Xdut d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
+Xdut d6 d5 d4 d3 d2 d1 d0 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ u6 u5 u4 u3 u2 u1 u0 un6 un5 un4 un3 un2 un1 un0
 + tr5 tr4 tr3 tr2 tr1 tr0 swap connect compclk comp outp outm
 + vdda 0 vrefh 0 vddd 0 ascr2r_analog

@@ -87,14 +87,8 @@ echo "midscale_step_mv = $&midscale_step_mv"
 echo "step_per_volt_mv = $&step_per_volt_mv"
 echo "common_mode_error_mv = $&common_mv"
 
-* refuse a wrong span or common mode
-let ideal = 4 / 3 * 1023 / 1024 * ends[4]
+* print the span at trim 32 that the post judges
 let span = ends[2] - ends[0]
-if abs(span / ideal - 1) > 0.02
-  echo "Error: refused, the span $&span V at trim 32 is more than 2% from its ideal $&ideal V or of the wrong sign"
-end
-if common_mv > 50
-  echo "Error: refused, the output common mode is $&common_mv mV from VDD/2"
-end
+echo "span_v = $&span"
 .endc
 .end
