@@ -92,7 +92,7 @@ foreach step 0 1 2 3 4 5 6 7 8 9 10 11
   end
 
   * drive the code and its complement
-  foreach k 0 1 2 3 4 5 6 7 8 9
+  foreach k 0 1 2 3 4 5 6
     let before = floor($code_now / 2 ^ $k) - 2 * floor($code_now / 2 ^ ($k + 1))
     let after = floor($code_next / 2 ^ $k) - 2 * floor($code_next / 2 ^ ($k + 1))
     let high_before = $supply * before
@@ -101,6 +101,16 @@ foreach step 0 1 2 3 4 5 6 7 8 9 10 11
     let low_after = $supply * (1 - after)
     alter @vd{$k}[pwl] = [ 0 $&high_before $&edge_start $&high_before $&edge_end $&high_after ]
     alter @vn{$k}[pwl] = [ 0 $&low_before $&edge_start $&low_before $&edge_end $&low_after ]
+
+    * U[k] is high when CODE[9:7] > k
+    let before = floor($code_now / 128) gt $k
+    let after = floor($code_next / 128) gt $k
+    let high_before = $supply * before
+    let high_after = $supply * after
+    let low_before = $supply * (1 - before)
+    let low_after = $supply * (1 - after)
+    alter @vu{$k}[pwl] = [ 0 $&high_before $&edge_start $&high_before $&edge_end $&high_after ]
+    alter @vun{$k}[pwl] = [ 0 $&low_before $&edge_start $&low_before $&edge_end $&low_after ]
   end
 
   * drive SWAP and CONNECT
