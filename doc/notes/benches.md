@@ -1,6 +1,20 @@
 # Whole-circuit benches
 
-The four benches of the whole analog top are `benches/dac.sp` (function and supply current), `benches/settle.sp` (full-scale settling), `benches/stability.sp` (loop gains) and `benches/noise.sp` (output noise). Each runs its analyses from its `.control` section, so that ngspice runs each of them once, and each refuses a circuit whose span is more than 2% from (4/3)(1023/1024) VDD or of the wrong sign, or whose output common mode is more than 50 mV from VDD/2. The stability and noise benches build the top from its blocks, because they need the amplifier outputs apart from their loads or want the comparator left out.
+The four benches of the whole analog top are `benches/dac.sp` (function and supply current), `benches/settle.sp` (full-scale settling), `benches/stability.sp` (loop gains) and `benches/noise.sp` (output noise). Each runs its analyses from its `.control` section, so that ngspice runs each of them once.
+
+## Fixtures and refusal
+
+The benches reach the circuit through three shared files, so that the wiring, the code decode and the refusal are written once.
+
+| File | Holds | Used by |
+|---|---|---|
+| `benches/top_codes.spice` | the static code as `.param code`, decoded into D[6:0] = CODE[6:0], U[j] = 1 when CODE[9:7] > j, and their complements, each through 50 Ohm | every bench with a static code |
+| `benches/top_fixture.spice` | the analog top in its application: supplies, 5 pF and 20 kOhm loads to VDD/2, the trim code and the comparator controls through 50 Ohm | fullscale, carry, calibration, trim, settle, model and tone |
+| `benches/block_fixture.spice` | the analog top's blocks wired as in the top (code predrivers, ladder array, trim DAC and reference), with the supplies, the loads and the midscale trim; the bench adds the amplifier and, where it wants it, the comparator | stability (amplifier outputs apart from their loads), noise (comparator left out) and buffer_op (amplifier on its own supply) |
+
+The code predrivers are their own subcircuit (`circuits/code_predrivers.spice`), which the analog top and the block fixture both instantiate. A bench that steps the code itself (settle, calibration, the model bench) drives the same D, DN, U and UN nets.
+
+Every static bench prints `span_v`, the measured OUTP - OUTM span from code 0 to 1023 with its sign, and `common_mode_error_mv`, and its post `python3 -m ascr2r.post refusal` refuses the run when the span is more than 2% from (4/3)(1023/1024) VDD or of the wrong sign, or the common mode is more than 50 mV from VDD/2. The post also refuses a run that printed neither figure. The full-scale bench is refused on its common mode alone (`common_mode_refusal`), because its span is the row that it judges and the planted bus exchange must fail that row as a figure. The settle and DAC posts judge their own records in the same way.
 
 ## Loop gains
 
