@@ -6,21 +6,27 @@ import sys
 import klayout.db as db
 
 # Feedback capacitor, kept equal to XCFP and XCFM in the schematic
-CF_W = 17.31
-CF_L = 17.31
+CF_W = 12.0
+CF_L = 46.0
 
 # Unit resistors (res_high_po), marker lengths as in the schematic
-WIDTH = 5.73
-LENGTH_R = 175.25
-LENGTH_LEG = 175.075
+WIDTH = 3.5
+LENGTH_R = 106.56
+LENGTH_LEG = 106.455
 LENGTH_RING = 4.0
 HEAD = 2.1
-PITCH = 6.53
+GAP = 1.0
+PITCH = 4.3
+
+# Upper row of units, its bottom markers above the lower row's top heads
+ROW_B = LENGTH_R + HEAD + GAP + HEAD
+
+# Metal3 links of one column, offset from its centre so that three can pass
+LINK_OFFSET = {("A", "bottom"): -1.1, ("A", "top"): 0.0, ("B", "bottom"): 1.1}
 
 # Channel above the array, one metal2 track per net
-TRACKS = (["INP", "INM", "OUTM", "OUTP"] + [f"tapp{i}" for i in range(9)]
-          + [f"tapm{i}" for i in range(9)] + ["VSSA"])
-TRACK_Y0 = 188.5
+TRACKS = (["INP", "INM", "OUTM", "OUTP"] + [f"tapp{i}" for i in range(7)]
+          + [f"tapm{i}" for i in range(7)] + ["VSSA"])
 TRACK_PITCH = 1.0
 
 LAYERS = {
@@ -56,10 +62,6 @@ def label(layer, text, x, y):
     top.shapes(index[layer + ".label"]).insert(db.Text(text, db.Trans(grid(x), grid(y))))
 
 
-def track_y(net):
-    return TRACK_Y0 + TRACKS.index(net) * TRACK_PITCH
-
-
 # Via stacks
 def via1(x, y):
     for dx in (-0.175, 0.175):
@@ -77,6 +79,10 @@ def stack_to_m3(x, y):
 
 
 # Resistor heads
+LICON_COLUMNS = int((WIDTH - 0.57 - 0.19) / 0.71) + 1
+MCON_COLUMNS = int((WIDTH / 2 - 0.195) / 0.18) + 1
+
+
 def head(x0, y_end, outward, contacted=True):
     """Poly contact region beyond one end of a resistor marker."""
     def span(near, far):
@@ -84,8 +90,8 @@ def head(x0, y_end, outward, contacted=True):
 
     y1, y2 = span(0, HEAD)
     box("poly", x0, y1, x0 + WIDTH, y2)
-    for column in range(8):
-        x = x0 + 0.285 + column * 0.71
+    for column in range(LICON_COLUMNS):
+        x = x0 + WIDTH / 2 - 0.095 + (column - (LICON_COLUMNS - 1) / 2) * 0.71
         y1, y2 = span(0.02, 2.02)
         box("licon", x, y1, x + 0.19, y2)
     if not contacted:
@@ -93,8 +99,8 @@ def head(x0, y_end, outward, contacted=True):
     y1, y2 = span(-0.06, 2.10)
     box("li", x0, y1, x0 + WIDTH, y2)
     for row in range(6):
-        for column in range(15):
-            x = x0 + WIDTH / 2 + (column - 7) * 0.36
+        for column in range(MCON_COLUMNS):
+            x = x0 + WIDTH / 2 + (column - (MCON_COLUMNS - 1) / 2) * 0.36
             y = y_end + outward * (0.12 + row * 0.36)
             square("mcon", x, y, 0.17)
     y1, y2 = span(-0.035, 2.07)
@@ -108,38 +114,31 @@ def resistor(x0, y0, length, contacted=True):
     head(x0, y0 + length, 1, contacted)
 
 
-# Driver pair: nfet_01v8_lvt w=36 nf=1 and pfet_01v8 w=195 nf=4, fingers upright.
-# Every gate finger runs from a contacted poly bar below the devices to another
-# above them, and the gate input reaches both bars, so a finger is fed from both
-# ends and its poly RC stays under 0.2 ns.
-N_FINGERS, N_FINGER = 1, 36.0
-P_FINGERS, P_FINGER = 4, 48.75
+# Drivers: fingers upright, nfet_01v8_lvt on the left and pfet_01v8 in its well on the right.
+# The binary driver is nfet w=36 nf=1 and pfet w=195 nf=4, the unary driver a quarter of
+# it (nfet w=9, one pfet finger of 48.75 um). Every gate finger runs from a contacted poly
+# bar below the devices to another above them, and the gate input reaches both bars, so a
+# finger is fed from both ends and its poly RC stays under 0.2 ns.
+DRIVERS = {
+    "binary": {"n_fingers": 1, "n_finger": 36.0, "p_fingers": 4, "p_finger": 48.75},
+    "unary": {"n_fingers": 1, "n_finger": 9.0, "p_fingers": 1, "p_finger": 48.75},
+}
 GATE_X = 0.7
 PTAP_X = 3.55
 N_X = 4.6
 P_X = 6.53
+SPINE_X = 2.865
+DRIVER_GAP = 1.0
+FINGER_HEIGHT = max(kind["p_finger"] for kind in DRIVERS.values())
+for kind in DRIVERS.values():
+    kind["width"] = P_X + kind["p_fingers"] * (0.29 + 0.18) + 0.29 + 1.2
 
-# Center both devices on the taller one
-FINGER_BOTTOM = 212.3
-FINGER_TOP = FINGER_BOTTOM + max(N_FINGER, P_FINGER)
-N_BOTTOM = FINGER_BOTTOM + (FINGER_TOP - FINGER_BOTTOM - N_FINGER) / 2
-N_TOP = N_BOTTOM + N_FINGER
-P_BOTTOM = FINGER_BOTTOM + (FINGER_TOP - FINGER_BOTTOM - P_FINGER) / 2
-P_TOP = P_BOTTOM + P_FINGER
-LOW_BAR = (FINGER_BOTTOM - 1.1, FINGER_BOTTOM - 0.3)
-HIGH_BAR = (FINGER_TOP + 0.3, FINGER_TOP + 1.1)
 
-# Horizontal metal2 rows across the fingers, repeating leg, VREFH, leg, VREFL
-ROW_PITCH = 1.0
-ROWS = [(FINGER_BOTTOM + 0.75 + k * ROW_PITCH, ("leg", "VREFH", "leg", "VREFL")[k % 4])
-        for k in range(int(FINGER_TOP - FINGER_BOTTOM - 0.5))]
-
-# Drop the reference rows that miss their own device
-ROWS = [(y, net) for y, net in ROWS
-        if net == "leg"
-        or net == "VREFH" and P_BOTTOM + 0.25 <= y <= P_TOP - 0.25
-        or net == "VREFL" and N_BOTTOM + 0.25 <= y <= N_TOP - 0.25]
-LEG_TOP_Y = max(y for y, net in ROWS if net == "leg")
+def driver_spans(kind, finger_bottom):
+    spec = DRIVERS[kind]
+    n_bottom = finger_bottom + (FINGER_HEIGHT - spec["n_finger"]) / 2
+    p_bottom = finger_bottom + (FINGER_HEIGHT - spec["p_finger"]) / 2
+    return (n_bottom, n_bottom + spec["n_finger"]), (p_bottom, p_bottom + spec["p_finger"])
 
 
 def source_drain(x, y_bottom, y_top):
@@ -189,7 +188,7 @@ def gate_bar(x_left, x_right, y_bottom, y_top, x_input):
     return y
 
 
-def fingers(left, bottom, top, count, length, implant):
+def fingers(left, bottom, top, count, length, implant, bars):
     """Gate fingers of one transistor between contacted stripes, even stripes first."""
     pitch = 0.29 + length
     even, odd = [], []
@@ -198,34 +197,38 @@ def fingers(left, bottom, top, count, length, implant):
         center = source_drain(x, bottom, top)
         (even if stripe % 2 == 0 else odd).append(center)
         if stripe < count:
-            box("poly", x + 0.29, LOW_BAR[0], x + pitch, HIGH_BAR[1])
+            box("poly", x + 0.29, bars[0], x + pitch, bars[1])
     right = left + count * pitch + 0.29
     box("diff", left, bottom, right, top)
     box(implant, left - 0.125, bottom - 0.125, right + 0.125, top + 0.125)
     return even, odd, right
 
 
-def driver(x0, gate_net, leg_x):
-    vssa_y = track_y("VSSA")
+def driver(x0, kind, gate_net, leg_x, rows):
+    spec = DRIVERS[kind]
+    (n_bottom, n_top), (p_bottom, p_top) = driver_spans(kind, FINGER_BOTTOM)
+    bars = (LOW_BAR[0], HIGH_BAR[1])
 
     # Tie the NMOS body to the VSSA tap below
-    center = tap_column(x0 + PTAP_X, N_BOTTOM, N_TOP, "psdm")
-    box("m1", center - 0.2, vssa_y - 0.2, center + 0.2, N_TOP - 0.08)
+    center = tap_column(x0 + PTAP_X, n_bottom, n_top, "psdm")
+    box("m1", center - 0.2, VSSA_Y - 0.2, center + 0.2, n_top - 0.08)
 
     # Draw the NMOS, source on the left
     n_left = x0 + N_X
-    n_sources, n_drains, n_right = fingers(n_left, N_BOTTOM, N_TOP, N_FINGERS, 0.15, "nsdm")
-    box("lvtn", n_left - 0.18, N_BOTTOM - 0.18, n_right + 0.18, N_TOP + 0.18)
+    n_sources, n_drains, n_right = fingers(n_left, n_bottom, n_top, spec["n_fingers"], 0.15,
+                                           "nsdm", bars)
+    box("lvtn", n_left - 0.18, n_bottom - 0.18, n_right + 0.18, n_top + 0.18)
 
     # Draw the PMOS, sources on both outer stripes
     p_left = x0 + P_X
-    p_sources, p_drains, p_right = fingers(p_left, P_BOTTOM, P_TOP, P_FINGERS, 0.18, "psdm")
+    p_sources, p_drains, p_right = fingers(p_left, p_bottom, p_top, spec["p_fingers"], 0.18,
+                                           "psdm", bars)
 
     # Draw the well and its VREFH tap
-    ntap = tap_column(p_right + 0.4, P_BOTTOM, P_TOP, "nsdm")
-    box("m1", ntap - 0.2, P_BOTTOM + 0.08, ntap + 0.2, P_TOP - 0.08)
+    ntap = tap_column(p_right + 0.4, p_bottom, p_top, "nsdm")
+    box("m1", ntap - 0.2, p_bottom + 0.08, ntap + 0.2, p_top - 0.08)
     well_right = p_right + 1.2
-    box("nwell", p_left - 0.4, P_BOTTOM - 0.5, well_right, P_TOP + 0.5)
+    box("nwell", p_left - 0.4, p_bottom - 0.5, well_right, p_top + 0.5)
 
     # Feed the gates from both bars
     gate_x = x0 + GATE_X
@@ -233,7 +236,7 @@ def driver(x0, gate_net, leg_x):
     high_y = gate_bar(gate_x - 0.35, p_right - 0.29, *HIGH_BAR, gate_x)
     if gate_net == "VREFH":
         box("m3", gate_x - 0.2, low_y - 0.2, gate_x + 0.2, high_y + 0.2)
-        for y, net in ROWS:
+        for y, net in rows:
             if net == "VREFH":
                 via2(gate_x, y)
     else:
@@ -241,25 +244,27 @@ def driver(x0, gate_net, leg_x):
         label("m3", gate_net, gate_x, TOP_Y - 0.2)
 
     # Join drains to the leg spine and sources to the reference rows
-    for y, net in ROWS:
+    drains = n_drains + p_drains
+    for y, net in rows:
         if net == "leg":
-            box("m2", leg_x - 0.45, y - 0.25, p_drains[-1] + 0.3, y + 0.25)
+            box("m2", min(leg_x, drains[0]) - 0.45, y - 0.25, max(leg_x, drains[-1]) + 0.45,
+                y + 0.25)
             via2(leg_x, y)
-            centers = n_drains + p_drains
+            centers = drains
         elif net == "VREFH":
             centers = p_sources + [ntap]
         else:
             centers = n_sources
         for center in centers:
-            bottom, top = (N_BOTTOM, N_TOP) if center < p_left else (P_BOTTOM, P_TOP)
+            bottom, top = (n_bottom, n_top) if center < p_left else (p_bottom, p_top)
             if bottom + 0.25 <= y <= top - 0.25:
                 square("via1", center, y, 0.15)
     return well_right
 
 
 # Feedback capacitor: top plate on metal4, bottom plate on metal3
-def feedback_cap(x0, top_net, bottom_net, top_x, bottom_x):
-    cap_left, cap_bottom = x0 + 1.5, 212.8
+def feedback_cap(cap_left, top_net, bottom_net, top_x, bottom_x):
+    cap_bottom = FINGER_BOTTOM + 0.5
     cap_right, cap_top = cap_left + CF_W, cap_bottom + CF_L
     box("capm", cap_left, cap_bottom, cap_right, cap_top)
     box("m3", cap_left - 0.3, cap_bottom - 0.3, cap_right + 0.3, cap_top + 0.3)
@@ -277,71 +282,104 @@ def feedback_cap(x0, top_net, bottom_net, top_x, bottom_x):
     box("m3", bottom_x - 0.3, y - 0.3, bottom_x + 0.3, cap_bottom - 0.3)
     via2(bottom_x, y)
 
-    # Bring the top plate out on metal4 and down to its track
+    # Bring the top plate down to its track on metal4
     y = track_y(top_net)
-    box("m4", cap_right - 1.0, cap_bottom + 0.5, top_x + 0.5, cap_bottom + 1.5)
     box("m4", top_x - 0.5, y - 0.5, top_x + 0.5, cap_bottom + 1.5)
     square("via3", top_x, y, 0.2)
     square("m3", top_x, y, 0.6)
     via2(top_x, y)
 
 
-# Floorplan: cells alternate P and M, MSBs in the middle
-def leg_cell(side, bit, gate):
-    ladder = "p" if side == "P" else "m"
+# Columns of the array: each holds a lower unit (row A) and an upper unit (row B), given as
+# (length, top net, bottom net). Units that meet across the gap on the same net are joined.
+DUMMY = (LENGTH_R, "VSSA", "VSSA")
+
+
+def leg_column(ladder, bit):
     leg, mid = f"leg{ladder}{bit}", f"mid{ladder}{bit}"
-    if bit == "T":
-        tap, lower = f"tap{ladder}0", None
-    elif bit == 9:
-        tap, lower = ("INP" if side == "P" else "INM"), f"tap{ladder}8"
-    else:
-        tap, lower = f"tap{ladder}{bit}", (f"tap{ladder}{bit - 1}" if bit else None)
-    stripes = [(LENGTH_LEG, leg, mid), (LENGTH_LEG, tap, mid)]
-    stripes.append((LENGTH_R, tap, lower) if lower else (LENGTH_R, "VSSA", "VSSA"))
-    return {"stripes": stripes, "gate": gate, "leg": leg}
+    tap = f"tap{ladder}0" if bit == "t" else f"tap{ladder}{bit}"
+    return {"A": (LENGTH_LEG, mid, leg), "B": (LENGTH_LEG, tap, mid)}
 
 
-def feedback_cell(summing, output, middle):
-    stripes = [(LENGTH_R, output, summing), (LENGTH_R, output, middle),
-               (LENGTH_R, summing, middle), (LENGTH_R, summing, "VSSA")]
-    return {"stripes": stripes, "cap": (summing, output)}
+def series_column(ladder, lower):
+    nets = [f"tap{ladder}{lower + k}" for k in range(3)]
+    return {"A": (LENGTH_R, nets[1], nets[0]), "B": (LENGTH_R, nets[2], nets[1])}
 
 
-def dummy_cell():
-    return {"stripes": [(LENGTH_R, "VSSA", "VSSA")] * 2}
+def binary_section(ladder):
+    """Columns of one binary section from the outer edge inwards."""
+    summing = "INP" if ladder == "p" else "INM"
+    output = "OUTM" if ladder == "p" else "OUTP"
+    middle = f"rf{ladder}"
+    chain = [f"tap{ladder}6"] + [f"s{ladder}{k}" for k in range(1, 7)] + [summing]
+    columns = [
+        {"A": DUMMY, "B": DUMMY},
+        {"A": (LENGTH_R, summing, output), "B": (LENGTH_R, middle, summing)},
+        {"A": (LENGTH_R, summing, "VSSA"), "B": (LENGTH_R, middle, output)},
+        {"A": (LENGTH_R, chain[1], chain[0]), "B": (LENGTH_R, chain[2], chain[1])},
+        {"A": (LENGTH_R, chain[3], chain[4]), "B": (LENGTH_R, chain[2], chain[3])},
+        {"A": (LENGTH_R, chain[5], chain[4]), "B": (LENGTH_R, chain[6], chain[5])},
+        {"A": DUMMY, "B": (LENGTH_R, chain[6], chain[7])},
+    ]
+    for item in ["t", 0, "SA", 1, 2, "SB", 3, 4, "SC", 5, 6]:
+        if isinstance(item, str) and item.startswith("S"):
+            columns.append(series_column(ladder, 2 * "ABC".index(item[1])))
+        else:
+            columns.append(leg_column(ladder, item))
+    return columns
 
 
-bits = ["T", 1, 3, 5, 7, 9, 8, 6, 4, 2, 0]
-cells = [dummy_cell(), feedback_cell("INP", "OUTM", "rfp")]
-for bit in bits:
-    for side in "PM":
-        gate = "VREFH" if bit == "T" else (f"DN{bit}" if side == "P" else f"D{bit}")
-        cells.append(leg_cell(side, bit, gate))
-cells += [feedback_cell("INM", "OUTP", "rfm"), dummy_cell()]
+def unary_leg(ladder, line):
+    """Four columns of eight R' units in a serpentine, both ends at the bottom of row A."""
+    summing = "INP" if ladder == "p" else "INM"
+    chain = [f"uleg{ladder}{line}"] + [f"u{ladder}{line}_{k}" for k in range(1, 8)] + [summing]
+    unit = lambda upper, lower: (LENGTH_LEG, chain[upper], chain[lower])
+    return [{"A": unit(1, 0), "B": unit(2, 1)}, {"A": unit(3, 4), "B": unit(2, 3)},
+            {"A": unit(5, 4), "B": unit(6, 5)}, {"A": unit(7, 8), "B": unit(6, 7)}]
 
-TOP_Y = max(HIGH_BAR[1] + 1.2, 212.8 + CF_L + 0.8)
+
+# Unary legs by place, in leg pitches from the centre (positive towards ladder M's binary
+# section). Ladder P's line j and ladder M's line j switch on the same code edge and sit at
+# mirror images, and each ladder's lines alternate sides from the centre out.
+P_OFFSETS = [0.5, -1.5, 2.5, -3.5, 4.5, -5.5, 6.5]
+UNARY_ORDER = sorted([(offset, "p", line) for line, offset in enumerate(P_OFFSETS)]
+                     + [(-offset, "m", line) for line, offset in enumerate(P_OFFSETS)])
+
+
+left = binary_section("p")
+middle = [column for _, ladder, line in UNARY_ORDER for column in unary_leg(ladder, line)]
+right = list(reversed(binary_section("m")))
+columns = left + middle + right
+for position, column in enumerate(columns):
+    column["side"] = -1 if position < len(columns) / 2 else 1
+
 X0 = 3.0
-stripes = []
-x = X0
-for cell in cells:
-    cell["x0"] = x
-    for length, upper, lower in cell["stripes"]:
-        stripes.append({"x0": x, "center": x + WIDTH / 2, "length": length,
-                        "top": upper, "bottom": lower})
-        x += PITCH
-x_end = x - PITCH + WIDTH
+for position, column in enumerate(columns):
+    column["x0"] = X0 + position * PITCH
+    column["center"] = column["x0"] + WIDTH / 2
+x_end = columns[-1]["x0"] + WIDTH
+x_middle = (X0 + x_end) / 2
 left_edge, right_edge = X0 - 2.5, x_end + 2.5
 
+
+def y_head(row, end, length):
+    if row == "A":
+        return -1.0 if end == "bottom" else LENGTH_LEG + 1.0
+    return ROW_B - 1.0 if end == "bottom" else ROW_B + LENGTH_LEG + 1.0
+
+
 # Draw the unit resistors
-for stripe in stripes:
-    resistor(stripe["x0"], 0.0, stripe["length"])
+for column in columns:
+    for row, y0 in (("A", 0.0), ("B", ROW_B)):
+        resistor(column["x0"], y0, column[row][0])
 
 # Draw the dummy rows that close the ring
-ring_bottom = -HEAD - 1.0 - HEAD - LENGTH_RING
-ring_top = LENGTH_R + HEAD + 1.0 + HEAD
-for stripe in stripes:
-    resistor(stripe["x0"], ring_bottom, LENGTH_RING, contacted=False)
-    resistor(stripe["x0"], ring_top, LENGTH_RING, contacted=False)
+row_top = ROW_B + LENGTH_R
+ring_bottom = -HEAD - GAP - HEAD - LENGTH_RING
+ring_top = row_top + HEAD + GAP + HEAD
+for column in columns:
+    resistor(column["x0"], ring_bottom, LENGTH_RING, contacted=False)
+    resistor(column["x0"], ring_top, LENGTH_RING, contacted=False)
 for y_end, outward in ((ring_bottom, -1), (ring_bottom + LENGTH_RING, 1),
                        (ring_top, -1), (ring_top + LENGTH_RING, 1)):
     y1, y2 = y_end + outward * -0.06, y_end + outward * 2.10
@@ -357,86 +395,216 @@ box("rpm", X0 - 0.29, field_bottom - 0.2, x_end + 0.29, field_top + 0.2)
 box("psdm", X0 - 0.11, field_bottom - 0.11, x_end + 0.11, field_top + 0.11)
 box("npc", X0 - 0.095, field_bottom - 0.095, x_end + 0.095, field_top + 0.095)
 
+# Place the channel and the driver row above the field
+TRACK_Y0 = field_top + 1.95
+
+
+def track_y(net):
+    return TRACK_Y0 + TRACKS.index(net) * TRACK_PITCH
+
+
+VSSA_Y = track_y("VSSA")
+VSSA_BAR = (field_bottom - 1.7, field_bottom - 0.7)
+
 # Strap neighbouring ends on the same net
-for end in ("top", "bottom"):
-    for left, right in zip(stripes, stripes[1:]):
-        if left[end] == right[end]:
-            if end == "top":
-                y1, y2 = LENGTH_R + 0.05, LENGTH_LEG + 2.02
-            else:
-                y1, y2 = -2.02, -0.05
-            box("m1", left["x0"] + 0.05, y1, right["x0"] + WIDTH - 0.05, y2)
+STRAP_Y = {("A", "bottom"): (-2.02, -0.05),
+           ("A", "top"): (LENGTH_R + 0.05, LENGTH_LEG + 2.02),
+           ("B", "bottom"): (ROW_B - 2.02, ROW_B - 0.05),
+           ("B", "top"): (ROW_B + LENGTH_R + 0.05, ROW_B + LENGTH_LEG + 2.02)}
 
-# Connect each strapped group once
-VSSA_BAR = (-13.0, -12.0)
+
+def net_at(column, row, end):
+    length, upper, lower = column[row]
+    return upper if end == "top" else lower
+
+
+for (row, end), (y1, y2) in STRAP_Y.items():
+    for left_column, right_column in zip(columns, columns[1:]):
+        if net_at(left_column, row, end) == net_at(right_column, row, end):
+            box("m1", left_column["x0"] + 0.05, y1, right_column["x0"] + WIDTH - 0.05, y2)
+for column in columns:
+    if net_at(column, "A", "top") == net_at(column, "B", "bottom"):
+        box("m1", column["x0"] + 0.05, LENGTH_R + 0.05, column["x0"] + WIDTH - 0.05,
+            ROW_B - 0.05)
+
+# Group the ends that the straps join
+ENDS = [("A", "bottom"), ("B", "top"), ("A", "top"), ("B", "bottom")]
+owner = {}
+
+
+def find(end):
+    while owner.setdefault(end, end) != end:
+        end = owner[end]
+    return end
+
+
+def join(first, second):
+    owner[find(first)] = find(second)
+
+
+for position, column in enumerate(columns):
+    for row, end in ENDS:
+        find((position, row, end))
+        if position and net_at(columns[position - 1], row, end) == net_at(column, row, end):
+            join((position - 1, row, end), (position, row, end))
+    if net_at(column, "A", "top") == net_at(column, "B", "bottom"):
+        join((position, "A", "top"), (position, "B", "bottom"))
+members = {}
+for position in range(len(columns)):
+    for row, end in ENDS:
+        members.setdefault(find((position, row, end)), []).append((position, row, end))
+groups = []
+for ends in members.values():
+    ends.sort(key=lambda item: (item[0], ENDS.index(item[1:])))
+    position, row, end = ends[0]
+    groups.append({"net": net_at(columns[position], row, end),
+                   "ends": [(columns[p], r, e) for p, r, e in ends]})
+
+# Connect each group once: top heads on metal1, the others on metal3 links
+LEG_NETS = {f"{prefix}{ladder}{bit}" for prefix in ("leg", "uleg") for ladder in "pm"
+            for bit in list(range(7)) + ["t"]}
 pins = {net: [] for net in TRACKS}
-spines = {}
-for end in ("top", "bottom"):
-    previous = None
-    for stripe in stripes:
-        net = stripe[end]
-        if net == previous:
-            continue
-        previous = net
-        x = stripe["center"]
-        y_head = stripe["length"] + 1.0 if end == "top" else -1.0
-        if net.startswith("mid") or net.startswith("rf"):
-            continue
-        if net.startswith("leg"):
-            stack_to_m3(x, y_head)
-            box("m3", x - 0.3, y_head - 0.3, x + 0.3, LEG_TOP_Y + 0.3)
-            spines[net] = x
-        elif end == "top":
-            y = track_y(net)
-            box("m1", x - 0.35, y_head, x + 0.35, y + 0.35)
-            if net != "VSSA":
-                via1(x, y)
+links = {}
+for group in groups:
+    net = group["net"]
+    if net not in TRACKS and net not in LEG_NETS:
+        continue
+    column, row, end = group["ends"][0]
+    y = y_head(row, end, column[row][0])
+    if (row, end) == ("B", "top"):
+        x = column["center"]
+        box("m1", x - 0.35, y, x + 0.35, track_y(net) + 0.35)
+        if net != "VSSA":
+            via1(x, track_y(net))
             pins[net].append(x)
-        elif net == "VSSA":
-            box("m1", x - 0.35, VSSA_BAR[0], x + 0.35, y_head)
-        else:
-            y = track_y(net)
-            stack_to_m3(x, y_head)
-            box("m3", x - 0.3, y_head - 0.3, x + 0.3, y + 0.3)
-            via2(x, y)
-            pins[net].append(x)
+        continue
+    if (row, end) == ("A", "bottom") and net == "VSSA":
+        x = column["center"]
+        box("m1", x - 0.35, VSSA_BAR[0], x + 0.35, y)
+        continue
+    x = column["center"] + LINK_OFFSET[(row, end)] * column["side"]
+    stack_to_m3(x, y)
+    if net in LEG_NETS:
+        assert (row, end) == ("A", "bottom"), net
+        links[net] = (x, y)
+        continue
+    box("m3", x - 0.3, y - 0.3, x + 0.3, track_y(net) + 0.3)
+    via2(x, track_y(net))
+    if net != "VSSA":
+        pins[net].append(x)
 
-# Draw the drivers and feedback capacitors
+
+# Place the drivers over their legs, pushed towards the centre where they crowd, and the
+# feedback capacitors at the outer ends
+def gate_of(net):
+    ladder, bit = net[-2], net[-1]
+    if bit == "t":
+        return "VREFH"
+    if net.startswith("uleg"):
+        return f"UN{bit}" if ladder == "p" else f"U{bit}"
+    return f"DN{bit}" if ladder == "p" else f"D{bit}"
+
+
+cap_left_p = X0 + 1.5
+cap_right_m = x_end - 1.5
+drivers = sorted(({"net": net, "link": x, "kind": "unary" if net.startswith("uleg") else "binary",
+                   "gate": gate_of(net)} for net, (x, y) in links.items()),
+                 key=lambda item: item["link"])
+half = [item for item in drivers if item["link"] < x_middle]
+limit = cap_left_p + CF_W + 2.0
+for item in half:
+    item["x0"] = max(item["link"] - SPINE_X, limit)
+    limit = item["x0"] + DRIVERS[item["kind"]]["width"] + DRIVER_GAP
+inner_left = limit
+half = [item for item in drivers if item["link"] >= x_middle]
+limit = cap_right_m - CF_W - 2.0
+for item in reversed(half):
+    width = DRIVERS[item["kind"]]["width"]
+    item["x0"] = min(item["link"] - SPINE_X, limit - width)
+    limit = item["x0"] - DRIVER_GAP
+assert inner_left <= limit + DRIVER_GAP, "drivers overlap at the centre"
+for item in drivers:
+    low, high = item["x0"] + 1.6, item["x0"] + DRIVERS[item["kind"]]["width"] - 0.6
+    item["spine"] = min(max(item["link"], low), high)
+
+# Stack the jogs so that none crosses a spine below it: the innermost jog is lowest
+JOG_PITCH = 0.8
+jogs = [item for item in drivers if abs(item["spine"] - item["link"]) > 1e-6]
+jogs.sort(key=lambda item: abs(item["link"] - x_middle))
+levels = {}
+for side in (-1, 1):
+    ranked = [item for item in jogs if (item["link"] - x_middle) * side > 0]
+    for level, item in enumerate(ranked):
+        levels[item["net"]] = level
+        assert (item["spine"] - x_middle) * side > 0, "a jog crosses the centre"
+JOG_LEVELS = max(levels.values(), default=-1) + 1
+JOG_Y0 = VSSA_Y + 1.0
+FINGER_BOTTOM = JOG_Y0 + JOG_LEVELS * JOG_PITCH + 1.8
+FINGER_TOP = FINGER_BOTTOM + FINGER_HEIGHT
+LOW_BAR = (FINGER_BOTTOM - 1.1, FINGER_BOTTOM - 0.3)
+HIGH_BAR = (FINGER_TOP + 0.3, FINGER_TOP + 1.1)
+TOP_Y = max(HIGH_BAR[1] + 1.2, FINGER_BOTTOM + 0.5 + CF_L + 0.8)
+
+# Cross the fingers with metal2 rows, repeating leg, VREFH, leg, VREFL, and drop the
+# reference rows that miss their own device
+(n_span, p_span) = driver_spans("binary", FINGER_BOTTOM)
+ROWS = [(FINGER_BOTTOM + 0.75 + k * 1.0, ("leg", "VREFH", "leg", "VREFL")[k % 4])
+        for k in range(int(FINGER_HEIGHT - 0.5))]
+ROWS = [(y, net) for y, net in ROWS
+        if net == "leg"
+        or net == "VREFH" and p_span[0] + 0.25 <= y <= p_span[1] - 0.25
+        or net == "VREFL" and n_span[0] + 0.25 <= y <= n_span[1] - 0.25]
+LEG_TOP_Y = max(y for y, net in ROWS if net == "leg")
+quarter_n = driver_spans("unary", FINGER_BOTTOM)[0]
+assert any(net == "VREFL" and quarter_n[0] + 0.25 <= y <= quarter_n[1] - 0.25
+           for y, net in ROWS), "no VREFL row on the unary NMOS"
+
+# Draw the drivers and their spines
 driver_left, driver_right = None, None
-for cell in cells:
-    x0 = cell["x0"]
-    if "gate" in cell:
-        right = driver(x0, cell["gate"], spines[cell["leg"]])
-        driver_left = driver_left if driver_left is not None else x0
-        driver_right = right
-    if "cap" in cell:
-        summing, output = cell["cap"]
-        top_x = x0 + 3 * PITCH + WIDTH / 2
-        bottom_x = x0 + PITCH + WIDTH / 2
-        feedback_cap(x0, summing, output, top_x, bottom_x)
-        pins[summing].append(top_x)
-        pins[output].append(bottom_x)
+for item in drivers:
+    right = driver(item["x0"], item["kind"], item["gate"], item["spine"], ROWS)
+    driver_left = item["x0"] if driver_left is None else min(driver_left, item["x0"])
+    driver_right = right if driver_right is None else max(driver_right, right)
+    x, y = links[item["net"]]
+    if item["net"] in levels:
+        jog_y = JOG_Y0 + levels[item["net"]] * JOG_PITCH
+        box("m3", x - 0.3, y - 0.3, x + 0.3, jog_y + 0.2)
+        box("m3", min(x, item["spine"]) - 0.3, jog_y - 0.2, max(x, item["spine"]) + 0.3,
+            jog_y + 0.2)
+        box("m3", item["spine"] - 0.3, jog_y - 0.2, item["spine"] + 0.3, LEG_TOP_Y + 0.3)
+    else:
+        box("m3", x - 0.3, y - 0.3, x + 0.3, LEG_TOP_Y + 0.3)
+    label("m3", item["net"], x, 5.0)
+
+# Draw the feedback capacitors over the outer columns, their drops in the gaps between
+# columns, clear of the links
+gap_x = [column["x0"] + WIDTH + 0.4 for column in columns]
+feedback_cap(cap_left_p, "INP", "OUTM", gap_x[2], gap_x[0])
+feedback_cap(cap_right_m - CF_W, "INM", "OUTP", gap_x[-4], gap_x[-2])
+pins["INP"].append(gap_x[2])
+pins["OUTM"].append(gap_x[0])
+pins["INM"].append(gap_x[-4])
+pins["OUTP"].append(gap_x[-2])
 
 # Draw the substrate tap under the VSSA track
-vssa_y = track_y("VSSA")
-box("tap", left_edge, vssa_y - 0.3, right_edge, vssa_y + 0.3)
-box("psdm", left_edge - 0.125, vssa_y - 0.425, right_edge + 0.125, vssa_y + 0.425)
-box("li", left_edge, vssa_y - 0.17, right_edge, vssa_y + 0.17)
-box("m1", left_edge, vssa_y - 0.2, right_edge, vssa_y + 0.2)
+box("tap", left_edge, VSSA_Y - 0.3, right_edge, VSSA_Y + 0.3)
+box("psdm", left_edge - 0.125, VSSA_Y - 0.425, right_edge + 0.125, VSSA_Y + 0.425)
+box("li", left_edge, VSSA_Y - 0.17, right_edge, VSSA_Y + 0.17)
+box("m1", left_edge, VSSA_Y - 0.2, right_edge, VSSA_Y + 0.2)
 x = left_edge + 0.2
 while x + 0.17 <= right_edge - 0.2:
-    box("licon", x, vssa_y - 0.085, x + 0.17, vssa_y + 0.085)
-    box("mcon", x, vssa_y - 0.085, x + 0.17, vssa_y + 0.085)
+    box("licon", x, VSSA_Y - 0.085, x + 0.17, VSSA_Y + 0.085)
+    box("mcon", x, VSSA_Y - 0.085, x + 0.17, VSSA_Y + 0.085)
     x += 0.5
 x = left_edge + 1.0
 while x <= right_edge - 1.0:
-    square("via1", x, vssa_y, 0.15)
+    square("via1", x, VSSA_Y, 0.15)
     x += 2.0
 
 # Tie the VSSA bar, ring and tap together at both edges
 box("m1", left_edge, VSSA_BAR[0], right_edge, VSSA_BAR[1])
 for x in (left_edge, right_edge - 1.0):
-    box("m1", x, VSSA_BAR[0], x + 1.0, vssa_y + 0.2)
+    box("m1", x, VSSA_BAR[0], x + 1.0, VSSA_Y + 0.2)
 
 # Run the reference rows along the driver row
 for y, net in ROWS:
@@ -454,12 +622,12 @@ for net, xs in pins.items():
         continue
     box("m2", min(xs) - 0.6, y - 0.25, max(xs) + 0.6, y + 0.25)
     label("m2", net, min(xs), y)
-for net in ("legp9", "legm9"):
-    label("m3", net, spines[net], LENGTH_LEG + 5.0)
 
 box("boundary", left_edge - 0.5, VSSA_BAR[0] - 0.5, right_edge + 0.5, TOP_Y)
 
 if __name__ == "__main__":
     target = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ladder_array.gds"
     layout.write(target)
-    print(f"wrote {target}")
+    area = (right_edge - left_edge + 1.0) * (TOP_Y - VSSA_BAR[0] + 0.5)
+    print(f"wrote {target}, {len(columns)} columns, {len(drivers)} drivers, "
+          f"{JOG_LEVELS} jog levels, {area:.0f} um2")
