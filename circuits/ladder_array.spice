@@ -323,17 +323,21 @@ XRMTB midmt tapm0 VSSA sky130_fd_pr__res_high_po w=3.5 l=106.455
 * ground, and it loads the node with about 2.7 unit capacitances. The 7R does the same,
 * so the legs give about 23 unit capacitances of 40 fF (0.107 fF/um2), 0.92 pF. With the
 * input device's Cgg of 0.494 pF at its operating point and 80 fF of route, Csum is
-* 1.49 pF at tt 27 C and Cf = 1.12 pF.
+* 1.49 pF at tt 27 C, which asks for Cf = 1.12 pF.
+* The lumped sum undercounts the distributed legs. An AC run of the feedback factor on
+* the extracted array (benches/summing_node.sp) left it 0.94 of its DC value at 30 MHz
+* with w=12 (1.12 pF), and 0.988 at worst with no lag and a 4.6 deg lead at 30 MHz with
+* w=14, so Cf is 14 x 46 um, 1.31 pF.
 XRFP1 OUTM INP VSSA sky130_fd_pr__res_high_po w=3.5 l=106.56
 XRFP2 OUTM rfp VSSA sky130_fd_pr__res_high_po w=3.5 l=106.56
 XRFP3 rfp INP VSSA sky130_fd_pr__res_high_po w=3.5 l=106.56
-XCFP INP OUTM sky130_fd_pr__cap_mim_m3_1 w=12 l=46
+XCFP INP OUTM sky130_fd_pr__cap_mim_m3_1 w=14 l=46
 
 * Feed back OUTP into INM
 XRFM1 OUTP INM VSSA sky130_fd_pr__res_high_po w=3.5 l=106.56
 XRFM2 OUTP rfm VSSA sky130_fd_pr__res_high_po w=3.5 l=106.56
 XRFM3 rfm INM VSSA sky130_fd_pr__res_high_po w=3.5 l=106.56
-XCFM INM OUTP sky130_fd_pr__cap_mim_m3_1 w=12 l=46
+XCFM INM OUTP sky130_fd_pr__cap_mim_m3_1 w=14 l=46
 
 * Shift the input common mode
 XRSP INP VSSA VSSA sky130_fd_pr__res_high_po w=3.5 l=106.56

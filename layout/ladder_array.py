@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 # Feedback capacitor, kept equal to XCFP and XCFM in the schematic
-CF_W = 12.0
+CF_W = 14.0
 CF_L = 46.0
 
 # Unit resistors (res_high_po), marker lengths as in the schematic
