@@ -12,7 +12,7 @@
 * Leg unit R' = R - Ron/2, with Ron = 19.8 Ohm, the mean of the P and N binary drivers
 * carrying the leg current (benches/ladder.sp). The body costs 92.74 Ohm/um, so l drops
 * by 0.107 um, 0.105 on the 5 nm grid: R' = 9990.3 Ohm at l=106.455 (373 um2). A binary
-* leg is 2R' + Ron = 20000.4 Ohm against 2R = 20000.1 Ohm.
+* leg is 2R' + Ron = 20000.5 Ohm against 2R = 20000.1 Ohm.
 *
 * Unary leg: eight R' units and a quarter-size driver, one 48.75 um finger of the binary
 * PMOS and an nfet_01v8_lvt w=9 (a quarter of w=36, in the same kit bin). Its Ron is
@@ -326,8 +326,8 @@ XRMTB midmt tapm0 VSSA sky130_fd_pr__res_high_po w=3.5 l=106.455
 * 1.49 pF at tt 27 C, which asks for Cf = 1.12 pF.
 * The lumped sum undercounts the distributed legs. An AC run of the feedback factor on
 * the extracted array (benches/summing_node.sp) left it 0.94 of its DC value at 30 MHz
-* with w=12 (1.12 pF), and 0.988 at worst with no lag and a 4.6 deg lead at 30 MHz with
-* w=14, so Cf is 14 x 46 um, 1.31 pF.
+* with w=12 (1.12 pF). With w=14 it stays above 0.986 at every corner with no lag, and
+* leads by 2.7 to 6.7 deg at 30 MHz, so Cf is 14 x 46 um, 1.31 pF.
 XRFP1 OUTM INP VSSA sky130_fd_pr__res_high_po w=3.5 l=106.56
 XRFP2 OUTM rfp VSSA sky130_fd_pr__res_high_po w=3.5 l=106.56
 XRFP3 rfp INP VSSA sky130_fd_pr__res_high_po w=3.5 l=106.56
