@@ -38,16 +38,20 @@ Xrcomp comp 0 0 vddd vddd comp_in sky130_fd_sc_hd__buf_2
 Ain [clk_in rst_in code9_in code8_in code7_in code6_in code5_in code4_in code3_in code2_in code1_in code0_in comp_in]
 + [l_clk l_rst l_c9 l_c8 l_c7 l_c6 l_c5 l_c4 l_c3 l_c2 l_c1 l_c0 l_comp] to_logic
 Alogic [l_clk l_rst l_c9 l_c8 l_c7 l_c6 l_c5 l_c4 l_c3 l_c2 l_c1 l_c0 l_comp]
-+ [l_d9 l_d8 l_d7 l_d6 l_d5 l_d4 l_d3 l_d2 l_d1 l_d0 l_n9 l_n8 l_n7 l_n6 l_n5 l_n4 l_n3 l_n2 l_n1 l_n0
++ [l_d6 l_d5 l_d4 l_d3 l_d2 l_d1 l_d0 l_dn6 l_dn5 l_dn4 l_dn3 l_dn2 l_dn1 l_dn0
++ l_u6 l_u5 l_u4 l_u3 l_u2 l_u1 l_u0 l_un6 l_un5 l_un4 l_un3 l_un2 l_un1 l_un0
 + l_t5 l_t4 l_t3 l_t2 l_t1 l_t0 l_swap l_connect l_compclk l_done] logic
-Aout [l_d9 l_d8 l_d7 l_d6 l_d5 l_d4 l_d3 l_d2 l_d1 l_d0 l_n9 l_n8 l_n7 l_n6 l_n5 l_n4 l_n3 l_n2 l_n1 l_n0
+Aout [l_d6 l_d5 l_d4 l_d3 l_d2 l_d1 l_d0 l_dn6 l_dn5 l_dn4 l_dn3 l_dn2 l_dn1 l_dn0
++ l_u6 l_u5 l_u4 l_u3 l_u2 l_u1 l_u0 l_un6 l_un5 l_un4 l_un3 l_un2 l_un1 l_un0
 + l_t5 l_t4 l_t3 l_t2 l_t1 l_t0 l_swap l_connect l_compclk l_done]
-+ [d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ [d6 d5 d4 d3 d2 d1 d0 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ u6 u5 u4 u3 u2 u1 u0 un6 un5 un4 un3 un2 un1 un0
 + t5 t4 t3 t2 t1 t0 swap connect compclk done] from_logic
 Cdone done 0 2f
 
 * analog top
-Xdut d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
+Xdut d6 d5 d4 d3 d2 d1 d0 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ u6 u5 u4 u3 u2 u1 u0 un6 un5 un4 un3 un2 un1 un0
 + t5 t4 t3 t2 t1 t0 swap connect compclk comp outp outm
 + vdda 0 vrefh 0 vddd 0 ascr2r_analog
 

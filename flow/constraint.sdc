@@ -23,7 +23,7 @@ set_input_delay -clock clk -min 0.0 [get_ports comp]
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [all_inputs -no_clocks]
 
 # Analog controls through their predrivers
-set analog_controls [get_ports {d[*] dn[*] trim[*] swap connect comp_clk done}]
+set analog_controls [get_ports {d[*] dn[*] u[*] un[*] trim[*] swap connect comp_clk done}]
 set_output_delay -clock clk -max [expr 0.2 * $period] $analog_controls
 set_output_delay -clock clk -min 0.0 $analog_controls
 set_load 0.02 $analog_controls

@@ -7,8 +7,10 @@ module ascr2r_logic (
     input  logic       rst_n,
     input  logic [9:0] code,
     input  logic       comp,
-    output logic [9:0] d,
-    output logic [9:0] dn,
+    output logic [6:0] d,
+    output logic [6:0] dn,
+    output logic [6:0] u,
+    output logic [6:0] un,
     output logic [5:0] trim,
     output logic       swap,
     output logic       connect,
@@ -65,14 +67,30 @@ module ascr2r_logic (
     else next_code = CODE_ABOVE;
   end
 
-  // Register D and DN on the same edge
+  // Decode CODE[9:7] into seven thermometer lines
+  // Line j is high when the three MSBs exceed j, so code 512 gives 0001111.
+  function automatic logic [6:0] thermometer(logic [2:0] count);
+    logic [6:0] lines;
+    for (int line = 0; line < 7; line++) lines[line] = 32'(count) > line;
+    return lines;
+  endfunction
+
+  localparam logic [6:0] UNARY_ABOVE = thermometer(CODE_ABOVE[9:7]);
+
+  // Register D, DN, U and UN on the same edge
+  logic [6:0] next_unary;
+  assign next_unary = thermometer(next_code[9:7]);
   always_ff @(posedge clk or negedge run_n) begin
     if (!run_n) begin
-      d  <= CODE_ABOVE;
-      dn <= ~CODE_ABOVE;
+      d  <= CODE_ABOVE[6:0];
+      dn <= ~CODE_ABOVE[6:0];
+      u  <= UNARY_ABOVE;
+      un <= ~UNARY_ABOVE;
     end else begin
-      d  <= next_code;
-      dn <= ~next_code;
+      d  <= next_code[6:0];
+      dn <= ~next_code[6:0];
+      u  <= next_unary;
+      un <= ~next_unary;
     end
   end
 

@@ -2,12 +2,17 @@
 
 `timescale 1ns / 1ps
 
+// Split the outputs into two ports
+// The Icarus shim of d_cosim holds each port in one 32-bit word and hangs on a wider one. It
+// lists the ports one after the other, so ngspice still sees {d, dn, u, un, trim, swap,
+// connect, comp_clk, done} as one 38-bit vector.
 module ascr2r_logic_cosim (
     input  logic [12:0] inputs,
-    output logic [29:0] outputs
+    output logic [27:0] drives,
+    output logic [9:0]  controls
 );
 
-  logic [9:0] d, dn;
+  logic [6:0] d, dn, u, un;
   logic [5:0] trim;
   logic swap, connect, comp_clk, done;
 
@@ -18,6 +23,8 @@ module ascr2r_logic_cosim (
       .comp    (inputs[0]),
       .d       (d),
       .dn      (dn),
+      .u       (u),
+      .un      (un),
       .trim    (trim),
       .swap    (swap),
       .connect (connect),
@@ -25,6 +32,7 @@ module ascr2r_logic_cosim (
       .done    (done)
   );
 
-  assign outputs = {d, dn, trim, swap, connect, comp_clk, done};
+  assign drives   = {d, dn, u, un};
+  assign controls = {trim, swap, connect, comp_clk, done};
 
 endmodule

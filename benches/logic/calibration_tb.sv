@@ -13,7 +13,7 @@ module calibration_tb;
   logic rst_n = 1'b0;
   logic [9:0] code = 10'd0;
   logic comp = 1'b0;
-  logic [9:0] d, dn;
+  logic [6:0] d, dn, u, un;
   logic [5:0] trim;
   logic swap, connect, comp_clk, done;
 
@@ -21,14 +21,43 @@ module calibration_tb;
 
   always #100 clk = ~clk;
 
+  // Segment encoding of the two calibration codes
+  localparam logic [6:0] UNARY_ABOVE = 7'b0001111;
+  localparam logic [6:0] BINARY_ABOVE = 7'b0000000;
+  localparam logic [6:0] UNARY_BELOW = 7'b0000111;
+  localparam logic [6:0] BINARY_BELOW = 7'b1111111;
+
+  // Thermometer lines expected for a code
+  function automatic logic [6:0] expected_unary(logic [9:0] applied_code);
+    case (applied_code[9:7])
+      3'd0: return 7'b0000000;
+      3'd1: return 7'b0000001;
+      3'd2: return 7'b0000011;
+      3'd3: return 7'b0000111;
+      3'd4: return 7'b0001111;
+      3'd5: return 7'b0011111;
+      3'd6: return 7'b0111111;
+      default: return 7'b1111111;
+    endcase
+  endfunction
+
+  // Read the code back from the ladder drives
+  function automatic logic [9:0] applied_code();
+    return 10'(128 * $countones(u)) + 10'(d);
+  endfunction
+
   // Analog model
-  // OUTP - OUTM at the applied code, offset and trim, in mV
+  // Ladder P has a unary leg high for every U line and binary leg i high for D[i], ladder M
+  // the same for UN and DN. OUTP - OUTM is half their difference in LSB, so 512 gives +0.5 LSB.
   real buffer_offset_mv = 0.0;
   real comparator_offset_mv = 0.0;
   real full_step_mv = 1.43;
 
-  function automatic real output_mv(logic [9:0] applied_code, logic [5:0] applied_trim);
-    return (real'(applied_code) - 511.5) * LSB_MV + buffer_offset_mv
+  function automatic real output_mv(logic [5:0] applied_trim);
+    real ladder_p, ladder_m;
+    ladder_p = 128.0 * $countones(u) + real'(d);
+    ladder_m = 128.0 * $countones(un) + real'(dn);
+    return (ladder_p - ladder_m) / 2.0 * LSB_MV + buffer_offset_mv
         + (real'(applied_trim) - 32.0) * full_step_mv / 2.0;
   endfunction
 
@@ -45,15 +74,15 @@ module calibration_tb;
   realtime strobe_settle[STROBE_LIMIT];
   realtime last_control_change = 0;
 
-  always @(d or trim or swap or connect) last_control_change = $realtime;
+  always @(d or dn or u or un or trim or swap or connect) last_control_change = $realtime;
 
   always @(posedge comp_clk) begin
     real seen_mv;
     logic decision;
-    seen_mv = (swap ? -output_mv(d, trim) : output_mv(d, trim)) + comparator_offset_mv;
-    decision = connect ? (seen_mv > 0.0) : 1'bx;
+    seen_mv = (swap ? -output_mv(trim) : output_mv(trim)) + comparator_offset_mv;
+    decision = connect && !$isunknown({d, dn, u, un}) ? (seen_mv > 0.0) : 1'bx;
     if (strobes < STROBE_LIMIT) begin
-      strobe_code[strobes]    = d;
+      strobe_code[strobes]    = applied_code();
       strobe_trim[strobes]    = trim;
       strobe_swap[strobes]    = swap;
       strobe_connect[strobes] = connect;
@@ -83,11 +112,29 @@ module calibration_tb;
 
   // Check the reset state
   task automatic check_reset_state(string when);
-    if (d !== 10'd512 || dn !== ~10'd512 || trim !== 6'd32 || swap !== 1'b0
-        || connect !== 1'b0 || comp_clk !== 1'b0 || done !== 1'b0)
-      fail($sformatf("%s: outputs d=%0d trim=%0d swap=%b connect=%b comp_clk=%b done=%b",
-                     when, d, trim, swap, connect, comp_clk, done));
+    if (u !== UNARY_ABOVE || un !== ~UNARY_ABOVE || d !== BINARY_ABOVE || dn !== ~BINARY_ABOVE
+        || trim !== 6'd32 || swap !== 1'b0 || connect !== 1'b0 || comp_clk !== 1'b0
+        || done !== 1'b0)
+      fail($sformatf("%s: outputs u=%b un=%b d=%b dn=%b trim=%0d swap=%b connect=%b comp_clk=%b done=%b",
+                     when, u, un, d, dn, trim, swap, connect, comp_clk, done));
   endtask
+
+  // Check the drives of one code
+  function automatic bit drives_match(logic [9:0] expected_code);
+    return u === expected_unary(expected_code) && un === ~expected_unary(expected_code)
+        && d === expected_code[6:0] && dn === ~expected_code[6:0];
+  endfunction
+
+  // Watch the drives between clock edges
+  // Under reset the drives may change at any time, and otherwise only at a rising edge of CLK.
+  realtime last_edge = -1.0;
+  int drive_changes = 0;
+  always @(posedge clk) last_edge = $realtime;
+  always @(d or dn or u or un) begin
+    drive_changes++;
+    if (rst_n === 1'b1 && $realtime != last_edge)
+      fail($sformatf("drives changed at %.1f ns, last edge at %.1f ns", $realtime, last_edge));
+  end
 
   // Threshold of one search in full steps
   // The search returns the largest trial S below it, clamped at 0 and 31.
@@ -178,9 +225,10 @@ module calibration_tb;
       clocks++;
       #1;
       if (dn !== ~d) fail($sformatf("clock %0d: dn %b is not the complement of d %b", clocks, dn, d));
+      if (un !== ~u) fail($sformatf("clock %0d: un %b is not the complement of u %b", clocks, un, u));
       if (done === 1'b1) break;
-      if (d !== (swap ? 10'd511 : 10'd512))
-        fail($sformatf("clock %0d: code %0d with swap %b", clocks, d, swap));
+      if ({u, d} !== (swap ? {UNARY_BELOW, BINARY_BELOW} : {UNARY_ABOVE, BINARY_ABOVE}))
+        fail($sformatf("clock %0d: u %b d %b with swap %b", clocks, u, d, swap));
       if (connect !== (clocks > SYNC_CLOCKS)) fail($sformatf("clock %0d: connect %b", clocks, connect));
     end
     if (done !== 1'b1) begin
@@ -244,12 +292,46 @@ module calibration_tb;
       sampled_code = code;
       @(posedge clk);
       #1;
-      if (d !== sampled_code || dn !== ~sampled_code)
-        fail($sformatf("after DONE: d %0d for code %0d", d, sampled_code));
+      if (!drives_match(sampled_code))
+        fail($sformatf("after DONE: u %b un %b d %b dn %b for code %0d", u, un, d, dn,
+                       sampled_code));
       if (connect !== 1'b0 || swap !== 1'b0 || comp_clk !== 1'b0 || done !== 1'b1
           || trim !== loaded)
         fail($sformatf("after DONE: connect %b swap %b comp_clk %b done %b trim %0d", connect,
                        swap, comp_clk, done, trim));
+    end
+  endtask
+
+  // Walk every code after DONE
+  // Each code is set between edges, must not reach the drives before the next rising edge, and
+  // must be on them after it. An odd stride visits every code once in a scrambled order.
+  int decode_checks = 0;
+
+  task automatic check_decode(int stride);
+    logic [9:0] held_code;
+    logic [5:0] loaded;
+    case_label = $sformatf("decode, stride %0d", stride);
+    held_code = code;
+    loaded = trim;
+    if (done !== 1'b1) begin
+      fail("DONE low before the walk");
+      return;
+    end
+    for (int step = 0; step < 1024; step++) begin
+      @(negedge clk) code = 10'(step * stride);
+      #1;
+      if (!drives_match(held_code))
+        fail($sformatf("code %0d reached the drives before the edge: u %b d %b", code, u, d));
+      @(posedge clk);
+      #1;
+      decode_checks++;
+      if (!drives_match(code))
+        fail($sformatf("code %0d: u %b un %b d %b dn %b", code, u, un, d, dn));
+      if (connect !== 1'b0 || swap !== 1'b0 || comp_clk !== 1'b0 || done !== 1'b1
+          || trim !== loaded)
+        fail($sformatf("code %0d: connect %b swap %b comp_clk %b done %b trim %0d", code,
+                       connect, swap, comp_clk, done, trim));
+      held_code = code;
     end
   endtask
 
@@ -291,6 +373,17 @@ module calibration_tb;
     end
     calibrate(5.3, 0.6, 1.43, 12, 1'b1);
     $display("reset at every clock: %0d failures", failures - sweep_start);
+
+    // Decode every code in two orders after a calibration of each offset sign
+    sweep_start = failures;
+    calibrate(3.7, 0.6, 1.43);
+    check_decode(1);
+    check_decode(389);
+    calibrate(-6.2, -2.0, 1.29);
+    check_decode(1);
+    check_decode(389);
+    $display("decode at every code: %0d checks, %0d drive changes, %0d failures", decode_checks,
+             drive_changes, failures - sweep_start);
 
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);

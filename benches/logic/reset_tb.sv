@@ -8,7 +8,7 @@ module reset_tb;
   logic rst_n;
   logic [9:0] code;
   logic comp;
-  logic [9:0] d, dn;
+  logic [6:0] d, dn, u, un;
   logic [5:0] trim;
   logic swap, connect, comp_clk, done;
   int unknown = 0;
@@ -20,8 +20,8 @@ module reset_tb;
 
   // Count unknown output bits
   task automatic check(string when);
-    logic [29:0] outputs;
-    outputs = {d, dn, trim, swap, connect, comp_clk, done};
+    logic [37:0] outputs;
+    outputs = {d, dn, u, un, trim, swap, connect, comp_clk, done};
     checks++;
     for (int bit_index = 0; bit_index < $bits(outputs); bit_index++) begin
       if ($isunknown(outputs[bit_index])) unknown++;
