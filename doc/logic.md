@@ -110,7 +110,7 @@ The figures below come from `signoff sim signoff/ascr2r.toml logic reset flow --
 | Decode checks | 4096 (1024 codes in two orders after each of two calibrations), 0 failures | logic bench |
 | `reset.unknown_outputs` | 0 of 4 checks of 38 output bits | reset test |
 
-With the planted fault `tests/faults/comp_xor_swap_dropped.patch` applied to a copy of the tree, which makes the decision COMP alone, `bash benches/logic/logic.sh` completes and prints `failures = 12862` over 2172 cases (a case can fail several checks), and exits 0.
+With the planted fault `tests/faults/comp_xor_swap_dropped.patch` applied to a copy of the tree, which makes the decision COMP alone, `bash benches/logic/logic.sh` completes and prints `failures = 12862` over 2172 cases (a case can fail several checks), and exits 0. Copies of the logic with other errors in the decode were run through the same bench and each failed it: U[j] high from a count of j rather than j + 1 (7252 decode failures), UN or DN registered one clock after U or D (4133 and 8202), U5 and U6 exchanged in U or in UN (1027 each) and a reset code of 384 on U (10). With U and UN left out of the reset, the reset test printed `unknown_outputs = 28`.
 
 ## Flow
 
