@@ -1,13 +1,13 @@
 # ascr2r
 
-ascr2r is a self-calibrating 10-bit differential voltage DAC for SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 105 C). It sets the reference of a fast dynamic-voltage-scaling buck's error amplifier at up to 5 MS/s, and it is built for linearity. Two R-2R ladders of res_high_po, one driven by the code and one by its complement, feed a fully differential amplifier in the inverting connection with a gain of 2/3. Each 2R leg is two R' units plus the on-resistance of the inverter that switches it, so the switch is part of the leg and no longer bends the transfer curve. After reset a comparator across the outputs and a trim DAC in the amplifier's first stage cancel the midscale offset.
+ascr2r is a self-calibrating 10-bit differential voltage DAC for SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 105 C). It sets the reference of a fast dynamic-voltage-scaling buck's error amplifier at up to 5 MS/s, and it is built for linearity. Two segmented ladders of res_high_po, one driven by the code and one by its complement, feed a fully differential amplifier in the inverting connection with a gain of 2/3. In each ladder the three most significant bits drive seven equal unary legs of 8R, thermometer-coded so that the transfer curve is monotonic at the segment boundaries, and the seven lower bits drive an R-2R section that joins the summing node through a series 7R. Each leg is made of R' units plus the on-resistance of the inverter that switches it, so the switch is part of the leg and no longer bends the transfer curve. After reset a comparator across the outputs and a trim DAC in the amplifier's first stage cancel the midscale offset.
 
 ```
                 ┌─────────────────── ascr2r_logic ───────────────────┐
   CODE[9:0] ──► │ code register, calibration sequencer, trim register │ ──► DONE
   CLK, RST_N ─► │                                                     │
                 └───┬──────────────┬──────────────┬──────────────▲────┘
-               D, DN[9:0]      TRIM[5:0]   SWAP, CONNECT,       COMP
+        D, DN, U, UN[6:0]  TRIM[5:0]   SWAP, CONNECT,       COMP
                     │              │        COMP_CLK             │
                     ▼              ▼              ▼              │
   VREFH ──► ┌──────────────┐   ┌──────────┐   ┌──────────────────┴┐

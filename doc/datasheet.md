@@ -1,6 +1,6 @@
 # ascr2r datasheet
 
-ascr2r is a self-calibrating 10-bit differential voltage DAC for SKY130 at 1.8 V. You use it as the reference of a fast dynamic-voltage-scaling buck's error amplifier, updated at up to 5 MS/s. Two R-2R ladders of res_high_po, one driven by the code and one by its complement, feed a fully differential amplifier in the inverting connection with a gain of 2/3. The on-resistance of the inverter that switches each 2R leg is part of that leg, so the switch does not bend the transfer curve. After reset, a comparator across the outputs and a 5-bit trim DAC with a half-weight bit cancel the midscale offset, and DONE rises when the trim code is loaded.
+ascr2r is a self-calibrating 10-bit differential voltage DAC for SKY130 at 1.8 V. You use it as the reference of a fast dynamic-voltage-scaling buck's error amplifier, updated at up to 5 MS/s. Two segmented ladders of res_high_po, one driven by the code and one by its complement, feed a fully differential amplifier in the inverting connection with a gain of 2/3. In each ladder CODE[9:7] switches seven equal unary legs of 8R in thermometer code and CODE[6:0] switches a 7-bit R-2R section, which joins the summing node through a series 7R. The on-resistance of the inverter that switches each leg is part of that leg, so the switch does not bend the transfer curve. After reset, a comparator across the outputs and a 5-bit trim DAC with a half-weight bit cancel the midscale offset, and DONE rises when the trim code is loaded.
 
 ## Block diagram
 
@@ -9,7 +9,7 @@ ascr2r is a self-calibrating 10-bit differential voltage DAC for SKY130 at 1.8 V
   CODE[9:0] ──► │ code register, calibration sequencer, trim register │ ──► DONE
   CLK, RST_N ─► │                                                     │
                 └───┬──────────────┬──────────────┬──────────────▲────┘
-               D, DN[9:0]      TRIM[5:0]   SWAP, CONNECT,       COMP
+        D, DN, U, UN[6:0]  TRIM[5:0]   SWAP, CONNECT,       COMP
                     │              │        COMP_CLK             │
                     ▼              ▼              ▼              │
   VREFH ──► ┌──────────────┐   ┌──────────┐   ┌──────────────────┴┐
@@ -28,7 +28,8 @@ ascr2r is a self-calibrating 10-bit differential voltage DAC for SKY130 at 1.8 V
 
 | Block | Contents |
 |---|---|
-| ladder_array | Ladders P and M with 22 sized inverter drivers, feedback resistors Rf = 2R/3 with their capacitors Cf, and level-shift resistors Rs to VSSA, drawn as one interleaved array with a dummy ring |
+| ladder_array | Ladders P and M, each with seven unary legs of 8R on quarter-size inverter drivers and a 7-bit R-2R section on full-size drivers with a tied dummy on its termination, joined through a series 7R, feedback resistors Rf = 2R/3 with their capacitors Cf, and level-shift resistors Rs to VSSA, drawn as one interleaved array with a dummy ring |
+| code_predrivers | Kit buffers between the logic and the ladder drivers, buf_4 on the binary lines and buf_1 on the thermometer lines, whose drivers are a quarter of the gate load |
 | buffer | Two-stage fully differential amplifier with a pfet_01v8_lvt input pair, class-AB output, Miller compensation on cap_mim_m3_1 and a resistive-sense CMFB loop holding VDD/2 |
 | trim_dac | Five binary-weighted current bits and a half-weight bit into the buffer's first stage, with a unit current that tracks the input pair's gm and VDDA |
 | comparator | Input switches that connect the outputs straight, exchanged or not at all, a static preamplifier that is on only while they are closed, and a StrongARM latch with an SR latch |
