@@ -67,6 +67,35 @@ OUTP - OUTM = (4/3) VDD (N - 511.5) / 1024
 
 for the code N from 0 to 1023, so one LSB is (4/3) VDD/1024 (2.109, 2.344 and 2.578 mV at 1.62, 1.80 and 1.98 V). Code 512 gives +0.5 LSB and code 511 gives -0.5 LSB. The output is ratiometric to VREFH - VREFL, and each output swings VDD/2 +- VDD/3. The code reaches the ladders one clock after it is sampled.
 
+### Segmented code
+
+The logic splits the code into two parts and registers both on the same clock edge. CODE[6:0] drives the binary section directly (D[6:0], with DN[6:0] its complement). CODE[9:7] is decoded into seven thermometer lines, U[j] = 1 when CODE[9:7] > j, with UN[j] their complement. Ladder P sees M unary legs at VREFH and the binary code L, and its open-circuit voltage is VREFH (128 M + L)/1024. Ladder M sees the complement, 7 - M legs and 127 - L.
+
+| CODE | U[6:0] | D[6:0] |
+|---|---|---|
+| 0 | 0000000 | 0000000 |
+| 127 | 0000000 | 1111111 |
+| 128 | 0000001 | 0000000 |
+| 511 | 0000111 | 1111111 |
+| 512 | 0001111 | 0000000 |
+| 1023 | 1111111 | 1111111 |
+
+Because a unary leg is only ever added, never exchanged for a set of binary legs, each of the seven segment boundaries (127 to 128, ..., 895 to 896) is a step of one leg against the binary section's full code, and the largest binary weight that must match another is 64 LSB. The major carry from 511 to 512, which the calibration searches across, is one of the segment boundaries.
+
+### Switching order
+
+The 14 unary legs of both ladders sit interleaved in the middle of the array, with each binary section on its own side. Positions are given in leg pitches from the array's centre, positive towards ladder M's binary section. Ladder P's leg j and ladder M's leg j switch on the same code edge (U[j] rises as UN[j] falls), so they sit at mirror images, and a linear gradient across the array leaves the same constant in OUTP - OUTM at every count.
+
+| j | Ladder P leg (gate UN[j]) | Ladder M leg (gate U[j]) |
+|---|---|---|
+| 0 | +0.5 | -0.5 |
+| 1 | -1.5 | +1.5 |
+| 2 | +2.5 | -2.5 |
+| 3 | -3.5 | +3.5 |
+| 4 | +4.5 | -4.5 |
+| 5 | -5.5 | +5.5 |
+| 6 | +6.5 | -6.5 |
+
 ## Electrical characteristics
 
 The figures below come from the CI run of commit 5054862 (`.ci/run`, `signoff run signoff/ascr2r.toml` and `signoff/ladder_array.toml`) at the three corners tt_27C_1v80, ss_n40C_1v62 (res and cap high) and ff_105C_1v98 (res and cap low), with each output loaded by 5 pF and 20 kOhm to VDD/2. Min and Max are over the three corners, and over the ten mismatch samples at each corner where a row has samples. Typ is the tt_27C_1v80 run without mismatch, or the range of its ten samples. The source column says how each figure was made: "extracted" is a transistor simulation with the ladder array from its extracted layout and every other block from its schematic, "schematic" is a block alone from its schematic, and "model" is the Python model built from the operating points of the same transistor run.
@@ -197,6 +226,6 @@ The waveform's SFDR is set by the buffer's large-signal settling. The slew boost
 
 ## Layout
 
-The ladder array is drawn by `layout/ladder_array.py` with klayout.db. Each unit cell holds one driver, one R and two R' in the same orientation, ladder P and ladder M cells alternate, the most significant bits sit in the middle, and Rf, Cf and Rs sit among the ladder units inside a ring of dummy units. It covers 142,450 um2 (0.142 mm2), passes DRC with zero errors and matches its schematic in LVS in the CI run of commit 6b949e6. Each driver is drawn as four PMOS fingers of 48.75 um and one NMOS finger of 36 um with gates fed from both ends. The other blocks are not drawn in this release, so every figure of theirs is from the schematic with junction areas and estimated wire loads.
+The ladder array is drawn by `layout/ladder_array.py` with klayout.db. Every resistor is a res_high_po unit 3.5 um wide (R = 10.0 kOhm at l = 106.56 um, 373 um2), in 92 columns of two units each. The 14 unary legs sit in the middle in the switching order above, each binary section with its series 7R and its feedback network on its own side, and a ring of dummy units surrounds the field. The drivers sit in one row above the routing channel, binary drivers with four PMOS fingers of 48.75 um and one NMOS finger of 36 um, unary drivers with one of each at 48.75 um and 9 um. The array covers 131,190 um2 (0.131 mm2, at most 0.15 mm2) and ends SIGNOFF PASS in its own configuration, with DRC clean, LVS matched and its layout fault caught, in the CI run named under Electrical characteristics. The other blocks are not drawn in this release, so every figure of theirs is from the schematic with junction areas and estimated wire loads.
 
 ![Ladder array](ladder_array_layout.png)
