@@ -252,3 +252,33 @@ The near-Nyquist tone on transistors showed that the first release's spectrum de
      - minor
      - The model takes the slew rate from the steps' error area, so that it errs on the safe side, and the agreement row stands open.
      - Row tone_model_agreement, open with its best figures.
+
+Review of the second release
+----------------------------
+
+The thermometer-coded MSB segment was read by one reviewer who had no part in it, working by nodal solves and small AC runs on the kit's res_high_po. The open-circuit voltage and the Thevenin resistance R at every code, the quarter drivers, the ladder current, units of 300 to 450 um2 against the matching budgets, the calibration codes, the reset code and the co-simulation port count were found sound. Three faults were found and fixed before the segment was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - The model bench's first-release codes (0, 511, 512, 1023 and the one-hot codes) give unary counts 0, 1, 2, 3, 4 and 7 only, so three unary legs always switch together and KCL at the summing node fixes only their sum. With 0.1% unit mismatch and 1 uV of noise on the node voltages their conductances came back 11 900% to 65 100% off, one negative, and the bench refused every run.
+     - major
+     - Codes 384, 640, 768 and 896 are added, so every count from 0 to 7 appears. Leg states are thermometer functions of CODE[9:7], and the bench fails when two legs share one state pattern over its codes.
+     - The model bench at every corner with 10 mismatch samples (rows inl, model_agreement and smallest_code_step) in the CI run recorded in ``doc/ci_time.md``, and the model tests of a known wrong unary leg and of a code list without the four codes (``tests/test_model.py``).
+   * - 36
+     - Sizing Cf from the resistor ends alone undercounts the summing node, because each unary leg is a chain of eight units with its driver end at AC ground and the 7R loads the node as much again. The lumped estimate left the feedback factor 11% low at 15 MHz in the review, and on the drawn array the formula's 1.12 pF left it at 0.940 of its DC value at 30 MHz.
+     - major
+     - Cf is 14 x 46 um (1.31 pF), sized by an AC run of the feedback factor on the extracted array with the buffer's input device as its load.
+     - The summing-node bench of the array's configuration (rows summing_node_beta_ratio and summing_node_beta_lag at every corner), and the stability and settle rows, in the CI run recorded in ``doc/ci_time.md``.
+   * - 37
+     - With the unary legs of both ladders switched in the same order, a linear gradient along the array leaves a code-dependent error in OUTP - OUTM, because ladder M turns its legs on in the order that ladder P turns them off. A first wording of the fix paired the wrong lines.
+     - minor
+     - The leg driven by UN[j] in ladder M sits at the mirror image, about the array's centre, of ladder P's leg for U[j], the two that switch on the same code edge, and along each ladder the legs alternate sides from the centre out.
+     - The order table in ``circuits/ladder_array.spice`` and the model's leg map, and the model test with a planted linear gradient (``tests/test_model.py``): constant error only with the mirrored order, INL with the same order in both ladders.
