@@ -271,7 +271,7 @@ The thermometer-coded MSB segment was read by one reviewer who had no part in it
      - The model bench's first-release codes (0, 511, 512, 1023 and the one-hot codes) give unary counts 0, 1, 2, 3, 4 and 7 only, so three unary legs always switch together and KCL at the summing node fixes only their sum. With 0.1% unit mismatch and 1 uV of noise on the node voltages their conductances came back 11 900% to 65 100% off, one negative, and the bench refused every run.
      - major
      - Codes 384, 640, 768 and 896 are added, so every count from 0 to 7 appears. Leg states are thermometer functions of CODE[9:7], and the bench fails when two legs share one state pattern over its codes.
-     - The model bench at every corner with 10 mismatch samples (rows inl, model_agreement and smallest_code_step) in the CI run recorded in ``doc/ci_time.md``, and the model tests of a known wrong unary leg and of a code list without the four codes (``tests/test_model.py``).
+     - The model bench at every corner with 10 mismatch samples (rows inl, model_agreement and smallest_step) in the CI run recorded in ``doc/ci_time.md``, and the model tests of a known wrong unary leg and of a code list without the four codes (``tests/test_model.py``).
    * - 36
      - Sizing Cf from the resistor ends alone undercounts the summing node, because each unary leg is a chain of eight units with its driver end at AC ground and the 7R loads the node as much again. The lumped estimate left the feedback factor 11% low at 15 MHz in the review, and on the drawn array the formula's 1.12 pF left it at 0.940 of its DC value at 30 MHz.
      - major
