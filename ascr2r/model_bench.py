@@ -12,8 +12,10 @@ import numpy as np
 
 from . import measure, model, spectrum
 
-# Operating points: the ends, both sides of the major carry and every one-hot code
-CODES = [0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 511, 1023]
+# Operating points: the ends, every one-hot code of the binary section, and every count of unary legs
+# Every unary leg ends on the summing node, where KCL fixes only the sum of legs that always switch
+# together, so codes 384, 640, 768 and 896 give the counts 3, 5, 6 and 7 that the one-hot codes lack.
+CODES = [0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 384, 511, 512, 640, 768, 896, 1023]
 HOLD_NS = 300
 EDGE_NS = 2
 # Full-scale steps down and up from the last operating point, each held until settled to 1e-4 at ss
@@ -28,9 +30,12 @@ SIDES = {"p": "inp", "m": "inm"}
 COMMON_MODE_TOLERANCE = 0.05
 
 
+def leg_nets(side):
+    return [f"leg{side}{bit}" for bit in range(model.BINARY)] + [f"uleg{side}{line}" for line in range(model.UNARY)]
+
+
 def ladder_nets(side):
-    return ([f"leg{side}{bit}" for bit in range(model.BITS)] + [f"leg{side}t"]
-            + [f"tap{side}{bit}" for bit in range(model.BITS - 1)])
+    return leg_nets(side) + [f"leg{side}t"] + [f"tap{side}{bit}" for bit in range(model.BINARY)]
 
 
 def columns():
@@ -54,22 +59,29 @@ def edges(plan):
     return np.concatenate([[0], np.cumsum([hold for _, hold in plan])])
 
 
+def code_nets():
+    """Every code net at the analog top with the line it carries and whether it is the complement."""
+    nets = []
+    for line, name in enumerate(model.LINE_NAMES):
+        nets += [(name, line, False), (name[0] + "n" + name[1:], line, True)]
+    return nets
+
+
 def code_sources(plan):
-    """Code and complement sources stepping through the plan, through 50 Ohm as in top_codes."""
+    """Sources for D, DN, U and UN stepping through the plan, through 50 Ohm as in top_codes."""
     starts = edges(plan)
+    levels = model.code_lines([code for code, _ in plan])
     lines = []
-    for bit in range(model.BITS):
-        for name, node, invert in (("Vd", "d", False), ("Vn", "n", True)):
-            levels = [((code >> bit) & 1) ^ invert for code, _ in plan]
-            points = [f"0 {{vdd*{levels[0]}}}"]
-            for index in range(1, len(levels)):
-                edge = starts[index]
-                points.append(f"{edge:g}n {{vdd*{levels[index - 1]}}}")
-                points.append(f"{edge + EDGE_NS:g}n {{vdd*{levels[index]}}}")
-            lines.append(f"{name}{bit} {node}{bit}s 0 pwl({' '.join(points)})")
-    for bit in range(model.BITS):
-        lines.append(f"Rd{bit} d{bit}s d{bit} 50")
-        lines.append(f"Rn{bit} n{bit}s dn{bit} 50")
+    for net, line, invert in code_nets():
+        level = (levels[line] ^ invert).astype(int)
+        points = [f"0 {{vdd*{level[0]}}}"]
+        for index in range(1, len(plan)):
+            edge = starts[index]
+            points.append(f"{edge:g}n {{vdd*{level[index - 1]}}}")
+            points.append(f"{edge + EDGE_NS:g}n {{vdd*{level[index]}}}")
+        lines.append(f"V{net} {net}s 0 pwl({' '.join(points)})")
+    for net, _, _ in code_nets():
+        lines.append(f"R{net} {net}s {net} 50")
     return "\n".join(lines)
 
 
@@ -116,10 +128,10 @@ def control(vdd, reltol, plan, small_signal=True):
     # The header's reltol is restored first, because with the looser one the operating point
     # at code 512 fails gmin and source stepping and takes the slow transient fallback.
     lines += ["* output noise at midscale", f"option reltol={reltol}"]
-    for bit in range(model.BITS):
-        level = (MIDSCALE >> bit) & 1
-        lines.append(f"alter @vd{bit}[pwl] = [ 0 {vdd * level:.6g} 1 {vdd * level:.6g} ]")
-        lines.append(f"alter @vn{bit}[pwl] = [ 0 {vdd * (1 - level):.6g} 1 {vdd * (1 - level):.6g} ]")
+    midscale = model.code_lines([MIDSCALE])[:, 0]
+    for net, line, invert in code_nets():
+        level = vdd * (midscale[line] ^ invert)
+        lines.append(f"alter @v{net}[pwl] = [ 0 {level:.6g} 1 {level:.6g} ]")
     lines += ["noise v(outp, outm) vrefh dec 20 100k 10meg", "setplot noise1",
               "wrdata density.txt onoise_spectrum", ".endc", ".end"]
     return "\n".join(lines)
@@ -172,8 +184,8 @@ def operating_points(folder):
 
 
 def side_voltages(points, side):
-    legs = np.column_stack([points[f"leg{side}{bit}"] for bit in range(model.BITS)])
-    taps = np.column_stack([points[f"tap{side}{bit}"] for bit in range(model.BITS - 1)])
+    legs = np.column_stack([points[name] for name in leg_nets(side)])
+    taps = np.column_stack([points[f"tap{side}{bit}"] for bit in range(model.BINARY)])
     summing = points[SIDES[side]]
     output = points["outm" if side == "p" else "outp"]
     return legs, points[f"leg{side}t"], taps, summing, output
@@ -201,10 +213,11 @@ def build(points, bandwidth, density, slew_rate, time_constant):
     found, currents = {}, []
     for side in SIDES:
         legs, terminal, taps, summing, output = side_voltages(points, side)
-        conductances = model.ladder_conductances(legs, terminal, taps, summing, output)
 
         # read each leg's state from its node, so that the model follows the wiring
         high = legs > vrefh / 2
+        model.check_legs(high, side)
+        conductances = model.ladder_conductances(legs, terminal, taps, summing, output)
         current = np.sum(np.where(high, model.leg_currents(conductances, legs, taps, summing), 0), axis=1)
         found[side] = (conductances, high, legs, terminal, taps, summing)
         currents.append(current)
@@ -215,10 +228,11 @@ def build(points, bandwidth, density, slew_rate, time_constant):
     for (side, (conductances, high, legs, terminal, taps, summing)), factor in zip(found.items(), scale):
         scaled = {name: value * factor for name, value in conductances.items() if name != "singular"}
         on_high, on_low, terminal_on = model.on_resistances(scaled, high, legs, terminal, taps, summing, vrefh, 0.0)
-        bit, inverted = model.wiring(CODES, high)
-        ladders[side] = model.Ladder(leg=scaled["leg"], series=scaled["series"], terminal=scaled["terminal"],
-                                     feedback=scaled["feedback"], shunt=scaled["shunt"], on_high=on_high,
-                                     on_low=on_low, terminal_on=terminal_on, bit=bit, inverted=inverted)
+        line, inverted = model.wiring(CODES, high)
+        ladders[side] = model.Ladder(leg=scaled["leg"], series=scaled["series"], link=scaled["link"],
+                                     terminal=scaled["terminal"], feedback=scaled["feedback"], shunt=scaled["shunt"],
+                                     on_high=on_high, on_low=on_low, terminal_on=terminal_on, line=line,
+                                     inverted=inverted)
 
     gain, offset = model.buffer_fit(points["inp"], points["inm"], points["outp"], points["outm"])
     common_mode = float(np.mean((points["outp"] + points["outm"]) / 2))
@@ -259,6 +273,10 @@ def setting(description):
 
 def main():
     root, folder, vdd = setting(__doc__)
+    try:
+        model.check_codes(CODES)
+    except model.SharedPattern as error:
+        raise SystemExit(f"refused before simulating: {error}") from None
 
     print(f"simulating the analog top at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}")
     simulate(folder, deck(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd))
@@ -267,21 +285,24 @@ def main():
     print("building the model from the operating points")
     try:
         dac, points, bandwidth, noise = load(folder)
+    except model.SharedPattern as error:
+        raise SystemExit(f"refused, {error}, so KCL cannot tell those legs apart") from None
     except measure.BadRecord as error:
         raise SystemExit(f"the simulation's records are unusable: {error}") from None
 
     # take the model's figures
     inl, dnl = model.linearity(dac)
+    modelled = model.transfer(dac)
     vd = dict(zip(CODES, points["outp"] - points["outm"]))
     lsb = (vd[1023] - vd[0]) / measure.FULL_SCALE_CODE
-    modelled = model.transfer(dac, [511, 512])
-    carry_model = (modelled[1] - modelled[0]) / lsb
+    carry_model = (modelled[512] - modelled[511]) / lsb
     carry_transistor = (vd[512] - vd[511]) / lsb
     ends, means = model.tone(dac)
 
     figures = {
         "inl_lsb": inl,
         "dnl_lsb": dnl,
+        "smallest_step_lsb": model.smallest_step(modelled),
         "carry_model_lsb": carry_model,
         "carry_transistor_lsb": carry_transistor,
         "carry_difference_lsb": abs(carry_model - carry_transistor),

@@ -6,28 +6,48 @@ import math
 import numpy as np
 import pytest
 
-from ascr2r import measure, model
+from ascr2r import measure, model, model_bench
 
 VDD = 1.8
 UNIT = 10e3
 LSB = 4 / 3 * VDD / 1024
 
 
-def hand_transfer(leg9_p=2 * UNIT):
-    """OUTP - OUTM of unit ladders with an ideal buffer, from each ladder's upper leg and its Thevenin rest."""
-    codes = np.arange(measure.CODES)
-    top = (codes >> 9) & 1
-    rest = (codes & 511) / 512 * VDD
-    rest_m = ((1023 - codes) & 511) / 512 * VDD
-    feedback, shunt = 2 * UNIT / 3, UNIT
+def hand_transfer(unary_p=None):
+    """OUTP - OUTM of unit ladders with an ideal buffer, from each ladder's short-circuit current and conductance.
 
-    # both summing nodes sit at one voltage, found from the sum of both nodes' KCL
-    conductance = 1 / leg9_p + 1 / (2 * UNIT) + 2 / (2 * UNIT) + 2 / feedback + 2 / shunt
-    drive = top * VDD / leg9_p + rest / (2 * UNIT) + ((1 - top) * VDD + rest_m) / (2 * UNIT) + VDD / feedback
-    summing = drive / conductance
-    current_p = (top * VDD - summing) / leg9_p + (rest - summing) / (2 * UNIT)
-    current_m = ((1 - top) * VDD - summing) / (2 * UNIT) + (rest_m - summing) / (2 * UNIT)
-    return feedback * (current_p - current_m)
+    Both summing nodes sit at one voltage Vx. Each ladder drives its node with the short-circuit
+    current of its unary legs (8R each, or the given conductances for ladder P) and of its binary
+    section through the 7R, whose Norton form is (VDD L / 128) / 8R with 1 / 8R.
+    """
+    codes = np.arange(measure.CODES)
+    count = codes >> 7
+    binary = codes & 127
+    unit = np.full(7, 1 / (8 * UNIT))
+    unary_p = unit if unary_p is None else np.asarray(unary_p)
+    on_p = count[:, None] > np.arange(7)[None, :]
+    feedback, shunt = 3 / (2 * UNIT), 1 / UNIT
+
+    # short-circuit currents and conductances of both ladders
+    current_p = VDD * (on_p @ unary_p) + VDD * binary / 128 / (8 * UNIT)
+    current_m = VDD * (~on_p @ unit) + VDD * (127 - binary) / 128 / (8 * UNIT)
+    conductance_p = np.sum(unary_p) + 1 / (8 * UNIT)
+    conductance_m = np.sum(unit) + 1 / (8 * UNIT)
+
+    # KCL at both nodes with OUTP + OUTM = VDD
+    summing = (VDD * feedback + current_p + current_m) / (conductance_p + conductance_m + 2 * feedback + 2 * shunt)
+    return (summing * (conductance_m - conductance_p) + current_p - current_m) / feedback
+
+
+def with_unary(dac, places_p, places_m, slope):
+    """The DAC with a linear gradient of slope per leg pitch on the unary legs at the given places."""
+    legs = {}
+    for side, places in (("p", places_p), ("m", places_m)):
+        ladder = getattr(dac, f"ladder_{side}")
+        leg = ladder.leg.copy()
+        leg[model.BINARY:] *= 1 + slope * np.asarray(places)
+        legs[f"ladder_{side}"] = dataclasses.replace(ladder, leg=leg)
+    return dataclasses.replace(dac, **legs)
 
 
 def test_ideal_dac_is_linear_and_on_its_line():
@@ -36,23 +56,75 @@ def test_ideal_dac_is_linear_and_on_its_line():
     volts = model.transfer(dac)
     codes = np.arange(measure.CODES)
     assert np.max(np.abs(volts - LSB * (codes - 511.5))) < 1e-5 * LSB
+    assert np.max(np.abs(volts - hand_transfer())) < 1e-5 * LSB
     inl, dnl = model.linearity(dac)
     assert inl < 1e-5 and dnl < 1e-5
+    assert model.smallest_step(volts) == pytest.approx(1, abs=1e-5)
 
 
-def test_wrong_msb_unit_moves_inl_as_the_hand_solution():
-    print("solving ladders with one MSB unit 0.3% long")
+def test_open_circuit_voltage_counts_unary_legs_and_binary_code():
+    print("reading each ladder's summing node without the buffer's feedback")
     dac = model.ideal(VDD, unit=UNIT)
-    leg = dac.ladder_p.leg.copy()
-    leg[9] = 1 / (UNIT * (2 + 0.003))
-    dac.ladder_p = dataclasses.replace(dac.ladder_p, leg=leg)
+    for side in ("ladder_p", "ladder_m"):
+        setattr(dac, side, dataclasses.replace(getattr(dac, side), feedback=0.0, shunt=0.0))
+    codes = np.arange(measure.CODES)
+    volts = model.node_voltages(dac, codes)
+    expected = VDD * (128 * (codes >> 7) + (codes & 127)) / 1024
+    assert np.max(np.abs(volts[:, model.NODES - 1] - expected)) < 1e-9
+    assert np.max(np.abs(volts[:, 2 * model.NODES - 1] - (VDD * 1023 / 1024 - expected))) < 1e-9
+
+
+@pytest.mark.parametrize("leg, error", [(3, 0.01), (3, -0.01), (0, 0.004), (6, -0.02)])
+def test_one_wrong_unary_leg_moves_its_boundary_as_the_hand_solution(leg, error):
+    print(f"solving ladders with unary leg {leg} of ladder P {100 * error:+.1f}% in conductance")
+    dac = model.ideal(VDD, unit=UNIT)
+    unary = np.full(7, 1 / (8 * UNIT))
+    unary[leg] *= 1 + error
+    dac.ladder_p = dataclasses.replace(dac.ladder_p, leg=np.concatenate([dac.ladder_p.leg[:7], unary]))
     volts = model.transfer(dac)
-    expected = hand_transfer(leg9_p=UNIT * (2 + 0.003))
+    expected = hand_transfer(unary)
     assert np.max(np.abs(volts - expected)) < 1e-5 * LSB
-    inl, _ = model.linearity(dac)
-    hand_inl, _ = measure.worst(measure.inl(expected))
-    assert inl == pytest.approx(abs(hand_inl), abs=1e-5)
-    assert inl > 0.1
+
+    # the step onto the leg's count carries its error: one ladder's leg is 64 LSB
+    boundary = 128 * (leg + 1)
+    steps = measure.dnl(volts) + 1
+    hand_steps = measure.dnl(expected) + 1
+    assert steps[boundary - 1] == pytest.approx(hand_steps[boundary - 1], abs=1e-6)
+    assert steps[boundary - 1] - 1 == pytest.approx(64 * error, rel=0.05)
+    others = np.delete(steps, boundary - 1)
+    assert np.max(np.abs(others - 1)) < 0.05 * abs(steps[boundary - 1] - 1)
+    assert model.smallest_step(volts) == pytest.approx(min(1.0, 1 + 64 * error), abs=0.05 * abs(64 * error))
+
+
+def test_mirrored_switching_order_leaves_a_gradient_as_a_constant():
+    slope = 2e-5
+    places = np.array(model.UNARY_PLACES)
+    dac = model.ideal(VDD, unit=UNIT)
+    plain = model.transfer(dac)
+
+    # ladder M's leg j at the mirror image of ladder P's
+    print(f"planting a gradient of {slope:g} a pitch with ladder M mirrored")
+    mirrored = with_unary(dac, places, -places, slope)
+    error = (model.transfer(mirrored) - plain) / LSB
+    assert abs(np.mean(error)) > 1e-4
+    assert np.ptp(error) < 1e-6
+    inl, _ = model.linearity(mirrored)
+    assert inl < 1e-6
+
+    # the same order in both ladders adds the two ladders' gradient errors
+    print("planting the same gradient with both ladders in one order")
+    same = with_unary(dac, places, places, slope)
+    inl, _ = model.linearity(same)
+    assert inl > 1e-2
+    print(f"INL {inl:.4f} LSB with one order in both ladders")
+
+
+def test_switching_order_places_every_leg_once():
+    places = np.array(model.UNARY_PLACES)
+    both = np.concatenate([places, -places])
+    assert sorted(both) == list(np.arange(-6.5, 7))
+    assert np.all(np.abs(places[1:]) > np.abs(places[:-1]))
+    assert np.all(np.sign(places[1:]) != np.sign(places[:-1]))
 
 
 def test_worst_picks_the_larger_error_in_both_orders():
@@ -68,20 +140,35 @@ def test_worst_picks_the_larger_error_in_both_orders():
         assert dnl == pytest.approx(0.8, abs=1e-6)
 
 
-def known_ladder(rng):
-    """Conductances of one ladder with mismatch and its drivers' on-resistances."""
-    return {"leg": rng.normal(1, 0.01, 10) / (2 * UNIT), "series": rng.normal(1, 0.01, 9) / UNIT,
+@pytest.mark.parametrize("code, size", [(300, -0.7), (640, 0.4)])
+def test_smallest_step_reads_a_planted_step(code, size):
+    codes = np.arange(measure.CODES)
+    volts = LSB * (codes - 511.5)
+    volts[code:] += size * LSB
+    expected = 1 + size if size < 0 else 1.0
+    assert model.smallest_step(volts) == pytest.approx(expected, abs=2e-3)
+
+
+def known_ladder(rng, wrong_leg=None, error=0.0):
+    """Conductances of one ladder with mismatch and its drivers' on-resistances, unary drivers a quarter size."""
+    unary = rng.normal(1, 0.01, 7) / (8 * UNIT)
+    if wrong_leg is not None:
+        unary[wrong_leg] *= 1 + error
+    return {"leg": np.concatenate([rng.normal(1, 0.01, 7) / (2 * UNIT), unary]),
+            "series": rng.normal(1, 0.01, 6) / UNIT, "link": rng.normal(1, 0.01) / (7 * UNIT),
             "terminal": rng.normal(1, 0.01) / (2 * UNIT), "feedback": 3 / (2 * UNIT) * rng.normal(1, 0.01),
-            "shunt": rng.normal(1, 0.01) / UNIT, "on_high": rng.normal(20, 0.5, 10),
-            "on_low": rng.normal(20, 0.5, 10), "terminal_on": 20.3}
+            "shunt": rng.normal(1, 0.01) / UNIT,
+            "on_high": np.concatenate([rng.normal(20, 0.5, 7), rng.normal(80, 2, 7)]),
+            "on_low": np.concatenate([rng.normal(20, 0.5, 7), rng.normal(80, 2, 7)]), "terminal_on": 20.3}
 
 
-def synthesise(ladder, codes, outputs):
-    """Node voltages of one ladder: legs 0-9, terminal leg, taps 0-8 and the summing node, by a nodal solve."""
-    # nodes: legs 0-9, terminal leg, taps 0-8, summing node
-    size = 21
+def synthesise(ladder, codes, outputs, inverted=False):
+    """Node voltages of one ladder by a nodal solve: 14 leg nodes, terminal leg, taps 0-6 and the summing node."""
+    legs, terminal, taps, summing = 0, 14, 15, 22
+    size = 23
+    states = model.code_lines(codes) ^ inverted
     points = []
-    for code, output in zip(codes, outputs):
+    for index, output in enumerate(outputs):
         matrix = np.zeros((size, size))
         source = np.zeros(size)
 
@@ -92,54 +179,160 @@ def synthesise(ladder, codes, outputs):
                 matrix[a, b] -= g
                 matrix[b, a] -= g
 
-        for bit in range(10):
-            high = (code >> bit) & 1
-            on = ladder["on_high"][bit] if high else ladder["on_low"][bit]
-            resistor(bit, None, 1 / on)
-            source[bit] += VDD / on if high else 0.0
-            resistor(bit, 11 + bit, ladder["leg"][bit])
-        resistor(10, None, 1 / ladder["terminal_on"])
-        resistor(10, 11, ladder["terminal"])
-        for bit in range(1, 10):
-            resistor(11 + bit, 10 + bit, ladder["series"][bit - 1])
-        resistor(20, None, ladder["feedback"] + ladder["shunt"])
-        source[20] += ladder["feedback"] * output
+        # drivers and legs, binary on the taps, unary on the summing node
+        for leg in range(14):
+            high = states[leg, index]
+            on = ladder["on_high"][leg] if high else ladder["on_low"][leg]
+            resistor(legs + leg, None, 1 / on)
+            source[legs + leg] += VDD / on if high else 0.0
+            resistor(legs + leg, taps + leg if leg < 7 else summing, ladder["leg"][leg])
+        resistor(terminal, None, 1 / ladder["terminal_on"])
+        resistor(terminal, taps, ladder["terminal"])
+
+        # series chain, the 7R and the summing-node network
+        for bit in range(6):
+            resistor(taps + bit, taps + bit + 1, ladder["series"][bit])
+        resistor(taps + 6, summing, ladder["link"])
+        resistor(summing, None, ladder["feedback"] + ladder["shunt"])
+        source[summing] += ladder["feedback"] * output
         points.append(np.linalg.solve(matrix, source))
-    return np.array(points)
+    nodes = np.array(points)
+    return nodes[:, :14], nodes[:, terminal], nodes[:, taps:taps + 7], nodes[:, summing]
 
 
-def test_kcl_recovers_a_known_ladder():
-    print("recovering a synthesised ladder from its node voltages")
+def bench_outputs(codes):
+    return 0.9 - 0.6 * (np.array(codes) - 511.5) / 511.5
+
+
+@pytest.mark.parametrize("inverted", [False, True])
+def test_kcl_recovers_a_known_ladder_with_one_wrong_unary_leg(inverted):
+    print("recovering a synthesised ladder with unary leg 5 2% high from its node voltages")
     rng = np.random.default_rng(7)
-    ladder = known_ladder(rng)
-    codes = [0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 511, 1023]
-    outputs = 0.9 - 0.6 * (np.array(codes) - 511.5) / 511.5
-    nodes = synthesise(ladder, codes, outputs)
-    legs, terminal, taps, summing = nodes[:, :10], nodes[:, 10], nodes[:, 11:20], nodes[:, 20]
+    ladder = known_ladder(rng, wrong_leg=5, error=0.02)
+    codes = model_bench.CODES
+    outputs = bench_outputs(codes)
+    legs, terminal, taps, summing = synthesise(ladder, codes, outputs, inverted)
     found = model.ladder_conductances(legs, terminal, taps, summing, outputs)
 
-    # the KCL fixes only ratios, so compare against leg 9
-    scale = ladder["leg"][9]
-    for name in ("leg", "series", "terminal", "feedback", "shunt"):
+    # the KCL fixes only ratios, so compare against binary leg 0
+    scale = ladder["leg"][0]
+    for name in ("leg", "series", "link", "terminal", "feedback", "shunt"):
         assert np.allclose(found[name] * scale, ladder[name], rtol=1e-9), name
+    assert found["leg"][12] * scale == pytest.approx(ladder["leg"][12], rel=1e-9)
     scaled = {name: found[name] * scale for name in ("leg", "terminal")}
     high = legs > VDD / 2
+    assert np.array_equal(high, (model.code_lines(codes) ^ inverted).T)
     on_high, on_low, terminal_on = model.on_resistances(scaled, high, legs, terminal, taps, summing, VDD, 0.0)
     assert np.allclose(on_high, ladder["on_high"], rtol=1e-6)
     assert np.allclose(on_low, ladder["on_low"], rtol=1e-6)
     assert terminal_on == pytest.approx(ladder["terminal_on"], rel=1e-6)
 
 
-def test_wiring_follows_exchanged_bits():
+def test_bench_codes_tell_every_line_apart():
+    codes = model_bench.CODES
+    model.check_codes(codes)
+    assert sorted(set(np.array(codes) >> 7)) == list(range(8))
+    patterns = model.code_lines(codes)
+    assert len({tuple(row) for row in patterns}) == model.LEGS
+
+
+def test_codes_without_every_unary_count_are_refused():
+    first_release = [0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 511, 1023]
+    with pytest.raises(model.SharedPattern, match="u4 and u5"):
+        model.check_codes(first_release)
+    added = (384, 640, 768, 896)
+    with pytest.raises(model.SharedPattern, match="u4 and u5"):
+        model.check_codes([code for code in model_bench.CODES if code not in added])
+
+    # 511 and 1023 already give the counts 3 and 7, so 640 and 768 are each needed alone
+    for missing, lines in ((640, "u4 and u5"), (768, "u5 and u6")):
+        with pytest.raises(model.SharedPattern, match=lines):
+            model.check_codes([code for code in model_bench.CODES if code != missing])
+
+
+@pytest.mark.parametrize("noise", [0.0, 1e-6])
+def test_kcl_refuses_unary_legs_that_switch_together(noise):
+    print(f"recovering a ladder at the first release's codes with {noise:g} V of noise, where U4 to U6 switch together")
+    rng = np.random.default_rng(3)
     codes = [0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 511, 1023]
-    high = model.code_bits(codes).T.copy()
-    high[:, [7, 8]] = high[:, [8, 7]]
-    bit, inverted = model.wiring(codes, ~high)
-    assert list(bit) == [0, 1, 2, 3, 4, 5, 6, 8, 7, 9]
+    outputs = bench_outputs(codes)
+    nodes = [value + rng.normal(0, noise, np.shape(value)) for value in synthesise(known_ladder(rng), codes, outputs)]
+    with pytest.raises(model.SharedPattern, match="unary leg 4 and unary leg 5"):
+        model.check_legs(nodes[0] > VDD / 2, "p")
+    with pytest.raises(model.SharedPattern, match="more than one set"):
+        model.ladder_conductances(*nodes, outputs)
+
+
+def test_kcl_reads_through_a_microvolt_of_noise_at_the_bench_codes():
+    rng = np.random.default_rng(3)
+    ladder = known_ladder(rng)
+    codes = model_bench.CODES
+    outputs = bench_outputs(codes)
+    nodes = [value + rng.normal(0, 1e-6, np.shape(value)) for value in synthesise(ladder, codes, outputs)]
+    found = model.ladder_conductances(*nodes, outputs)
+    error = found["leg"] * ladder["leg"][0] / ladder["leg"] - 1
+    assert np.max(np.abs(error)) < 1e-4
+
+
+def test_check_legs_refuses_two_unary_legs_on_one_line():
+    codes = model_bench.CODES
+    high = model.code_lines(codes).T.copy()
+    model.check_legs(high, "p")
+    high[:, 9] = high[:, 10]
+    with pytest.raises(model.SharedPattern, match="unary leg 2 and unary leg 3"):
+        model.check_legs(high, "p")
+
+
+def test_wiring_follows_exchanged_binary_bits():
+    codes = model_bench.CODES
+    high = model.code_lines(codes).T.copy()
+    high[:, [2, 6]] = high[:, [6, 2]]
+    line, inverted = model.wiring(codes, ~high)
+    assert list(line) == [0, 1, 6, 3, 4, 5, 2] + list(range(7, 14))
     assert np.all(inverted)
-    high[3, 2] = ~high[3, 2]
-    with pytest.raises(model.BadWiring):
-        model.wiring(codes, high)
+
+
+def test_wiring_accepts_thermometer_legs_and_refuses_a_wrong_leg():
+    codes = model_bench.CODES
+    high = model.code_lines(codes).T.copy()
+    line, inverted = model.wiring(codes, high)
+    assert list(line) == list(range(14)) and not np.any(inverted)
+
+    # exchanged thermometer lines are followed
+    high[:, [8, 12]] = high[:, [12, 8]]
+    line, _ = model.wiring(codes, high)
+    assert list(line[7:]) == [7, 12, 9, 10, 11, 8, 13]
+
+    # a unary leg that follows CODE[8] alone, or one flipped state, matches no line
+    wrong = high.copy()
+    wrong[:, 10] = model.code_bits(codes)[8]
+    with pytest.raises(model.BadWiring, match="unary leg 3"):
+        model.wiring(codes, wrong)
+    wrong = high.copy()
+    wrong[4, 7] = ~wrong[4, 7]
+    with pytest.raises(model.BadWiring, match="unary leg 0"):
+        model.wiring(codes, wrong)
+
+
+@pytest.mark.parametrize("cut", ["legs", "taps", "summing"])
+def test_truncated_node_voltages_fail(cut):
+    rng = np.random.default_rng(5)
+    codes = model_bench.CODES
+    outputs = bench_outputs(codes)
+    nodes = dict(zip(("legs", "terminal", "taps", "summing"), synthesise(known_ladder(rng), codes, outputs)))
+    nodes[cut] = nodes[cut][..., :-1] if cut != "summing" else nodes[cut][:-1]
+    with pytest.raises(measure.BadRecord):
+        model.ladder_conductances(nodes["legs"], nodes["terminal"], nodes["taps"], nodes["summing"], outputs)
+
+
+def test_garbled_node_voltage_fails():
+    rng = np.random.default_rng(5)
+    codes = model_bench.CODES
+    outputs = bench_outputs(codes)
+    legs, terminal, taps, summing = synthesise(known_ladder(rng), codes, outputs)
+    legs[3, 9] = np.nan
+    with pytest.raises(measure.BadRecord):
+        model.ladder_conductances(legs, terminal, taps, summing, outputs)
 
 
 def test_tone_of_an_ideal_dac_is_clean_and_repeatable():
