@@ -16,13 +16,16 @@ from . import measure, model, spectrum
 # Every unary leg ends on the summing node, where KCL fixes only the sum of legs that always switch
 # together, so codes 384, 640, 768 and 896 give the counts 3, 5, 6 and 7 that the one-hot codes lack.
 CODES = [0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 384, 511, 512, 640, 768, 896, 1023]
-HOLD_NS = 300
+# The summing nodes settle their last 1e-4 with a time constant near 65 ns at tt, so a hold is 600 ns
+HOLD_NS = 600
 EDGE_NS = 2
 # Full-scale steps down and up from the last operating point, each held until settled to 1e-4 at ss
 STEPS = [0, 1023]
 STEP_HOLD_NS = 400
 GRID_NS = 1
 GRID_LENGTH_NS = 130
+END_GRID_NS = 2
+END_GRID_LENGTH_NS = 40
 MIDSCALE = 512
 NOISE_FREQUENCY = 1e6
 TRIM = 32
@@ -85,14 +88,21 @@ def code_sources(plan):
     return "\n".join(lines)
 
 
-def grid_source(plan, gridded):
-    """A dummy source whose corners put a time point every GRID_NS for GRID_LENGTH_NS after the edges of the gridded holds."""
+def grid_source(plan, stepped, held):
+    """A dummy source whose corners put time points after the edges of the stepped holds and before the ends of the held ones.
+
+    The points come every GRID_NS for GRID_LENGTH_NS after an edge, and every END_GRID_NS over
+    the last END_GRID_LENGTH_NS of a hold.
+    """
     starts = edges(plan)
-    points = ["0 0"]
-    for hold in gridded:
+    instants = []
+    for hold in stepped:
         edge = starts[hold]
-        for index, instant in enumerate(np.arange(edge, edge + min(GRID_LENGTH_NS, plan[hold][1]), GRID_NS)):
-            points.append(f"{instant:g}n {index % 2}m")
+        instants += list(np.arange(edge, edge + min(GRID_LENGTH_NS, plan[hold][1]), GRID_NS))
+    for hold in held:
+        end = starts[hold + 1]
+        instants += list(np.arange(end - min(END_GRID_LENGTH_NS, plan[hold][1]), end, END_GRID_NS))
+    points = ["0 0"] + [f"{instant:g}n {index % 2}m" for index, instant in enumerate(sorted(set(instants)))]
     return f"Vgrid grid 0 pwl({' '.join(points)})\nRgrid grid 0 1meg"
 
 
@@ -150,10 +160,12 @@ def deck(root, header, netlist, vdd, plan=None, small_signal=True):
         "* code inputs",
         code_sources(plan),
         "",
-        "* time points after the full-scale steps",
+        "* time points after the full-scale steps and before the ends of the operating points",
         "* The time constant is read from the decay of a ripple near 1e-3 of the step, which gear damps",
         "* when its steps grow to several ns at the loose reltol. Breakpoints every 1 ns keep it.",
-        grid_source(plan, range(len(CODES), len(CODES) + len(STEPS))),
+        "* Steps of 100 ns at the end of a hold leave capacitor currents that KCL reads as conductance,",
+        "* so the last 40 ns of every operating point get a breakpoint every 2 ns.",
+        grid_source(plan, range(len(CODES), len(CODES) + len(STEPS)), range(len(CODES))),
         "",
         "* KLU gives wrong noise",
         ".options sparse",

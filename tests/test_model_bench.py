@@ -179,3 +179,19 @@ def test_bench_refuses_two_unary_legs_on_one_line():
     dac.ladder_m = dataclasses.replace(dac.ladder_m, line=line)
     with pytest.raises(model.SharedPattern, match="ladder M: unary leg 4 and unary leg 5"):
         model_bench.build(bench_points(dac, model_bench.CODES), 20e6, 50e-9, 80e6, 8e-9)
+
+
+def test_grid_puts_time_points_after_the_steps_and_before_every_operating_point_ends():
+    plan = model_bench.schedule()
+    text = model_bench.grid_source(plan, range(len(model_bench.CODES), len(plan)), range(len(model_bench.CODES)))
+    words = re.search(r"pwl\(([^)]*)\)", text).group(1).split()
+    instants = np.array([float(word.rstrip("n")) for word in words[0::2]])
+    assert np.all(np.diff(instants) > 0)
+    starts = model_bench.edges(plan)
+    for hold in range(len(model_bench.CODES)):
+        end = starts[hold + 1]
+        inside = instants[(instants >= end - 40) & (instants < end)]
+        assert inside.size == 20 and np.max(np.diff(inside)) <= 2
+    for hold in range(len(model_bench.CODES), len(plan)):
+        edge = starts[hold]
+        assert np.count_nonzero((instants >= edge) & (instants < edge + 130)) == 130
