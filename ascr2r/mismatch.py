@@ -11,6 +11,13 @@ from .measure import BadRecord
 
 SAMPLE = re.compile(r"^(?P<corner>\S+) sample (?P<index>\d+)$")
 
+# Budgets of the architecture that a row's three-sigma band must hold, tighter than the row's own limit
+# The smallest step of the model must stay above 0 (monotonic) and its INL within 0.5 LSB at tt.
+BUDGETS = {
+    "smallest_step": {"min": 0.0},
+    "inl": {"max": 0.5, "corners": ["tt_27C_1v80"]},
+}
+
 
 def read_limits(config):
     """Every [[spec]] row of a configuration and the files it includes, by name.
@@ -101,6 +108,22 @@ def statistics(values, row):
     }
 
 
+def budget_result(name, corner, result):
+    """The budget of a row at a corner and whether the three-sigma band holds it, or two empty cells."""
+    budget = BUDGETS.get(name)
+    if budget is None or corner not in budget.get("corners", [corner]):
+        return "", ""
+    low, high = budget.get("min"), budget.get("max")
+    held = (low is None or result["low"] > low) and (high is None or result["high"] <= high)
+    if low is not None and high is not None:
+        text = f"band within {low:g} to {high:g}"
+    elif low is not None:
+        text = f"mean - 3 sigma above {low:g}"
+    else:
+        text = f"mean + 3 sigma at most {high:g}"
+    return text, "yes" if held else "no"
+
+
 def limit_text(row):
     low, high = row.get("min"), row.get("max")
     if low is not None and high is not None:
@@ -129,8 +152,8 @@ def table(values_paths, config, names, command, corners):
             f"## {corner}",
             "",
             "| Row | Unit | Samples | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | abs(Mean) + 3 sigma "
-            "| Worst | Limit | Band inside the limit | Samples outside |",
-            "|---|---|---|---|---|---|---|---|---|---|---|---|",
+            "| Worst | Limit | Band inside the limit | Samples outside | Three-sigma budget | Budget held |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
         ]
         for name in names:
             row = limits[name]
@@ -138,10 +161,11 @@ def table(values_paths, config, names, command, corners):
             if not values:
                 raise BadRecord(f"no sample of {name} at {corner}")
             result = statistics(values, row)
+            budget, held = budget_result(name, corner, result)
             lines.append(
                 f"| {name} | {row.get('unit', '')} | {result['count']} | {result['mean']:.4g} | {result['sigma']:.3g} "
                 f"| {result['low']:.4g} | {result['high']:.4g} | {result['magnitude']:.4g} | {result['worst']:.4g} "
-                f"| {limit_text(row)} | {result['band']} | {result['misses']} |"
+                f"| {limit_text(row)} | {result['band']} | {result['misses']} | {budget} | {held} |"
             )
     return "\n".join(lines) + "\n"
 

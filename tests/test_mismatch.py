@@ -66,7 +66,7 @@ def test_table_reads_samples_by_row(tmp_path):
     text = mismatch.table(values, config, ["carry", "error"], "signoff sim", ["tt_27C_1v80"])
     assert "| carry | LSB | 2 | 1 |" in text
     assert "| error | mV | 2 | 1.5 |" in text
-    assert text.rstrip().endswith("| at most 2 | no | 1 |")
+    assert text.rstrip().endswith("| at most 2 | no | 1 |  |  |")
 
 
 def test_table_keeps_the_corners_apart(tmp_path):
@@ -135,3 +135,48 @@ def test_truncated_file_fails(tmp_path):
     path.write_text("row,wh")
     with pytest.raises(BadRecord):
         mismatch.read_samples(path, ["carry"])
+
+
+SMALLEST_STEP = """
+[[spec]]
+name = "smallest_step"
+figure = "model.smallest_step_lsb"
+min = 0.5
+unit = "LSB"
+
+[[spec]]
+name = "inl"
+figure = "model.inl_lsb"
+max = 1.5
+unit = "LSB"
+"""
+
+
+@pytest.mark.parametrize(
+    "steps, held",
+    [([0.80, 0.82, 0.84], "yes"), ([0.84, 0.82, 0.80], "yes"), ([1.0, 0.51, 1.0], "no"), ([0.51, 1.0, 1.0], "no")],
+)
+def test_smallest_step_band_must_stay_above_zero(tmp_path, steps, held):
+    config = tmp_path / "limits.toml"
+    config.write_text(SMALLEST_STEP)
+    values = write_values(
+        tmp_path, [f"smallest_step,ss_n40C_1v62 sample {index},{value},LSB,schematic" for index, value in enumerate(steps)]
+    )
+    text = mismatch.table(values, config, ["smallest_step"], "signoff sim", ["ss_n40C_1v62"])
+    row = next(line for line in text.splitlines() if line.startswith("| smallest_step"))
+    assert row.endswith(f"| mean - 3 sigma above 0 | {held} |")
+
+    # every sample meets the row's limit of 0.5 LSB, so only the budget can tell them apart
+    assert "| at least 0.5 | " in row and row.split("|")[12].strip() == "0"
+
+
+def test_inl_budget_holds_at_tt_only(tmp_path):
+    config = tmp_path / "limits.toml"
+    config.write_text(SMALLEST_STEP)
+    lines = []
+    for corner in ("tt_27C_1v80", "ff_105C_1v98"):
+        lines += [f"inl,{corner} sample {index},{value},LSB,schematic" for index, value in enumerate([0.3, 0.4, 0.5])]
+    text = mismatch.table(write_values(tmp_path, lines), config, ["inl"], "signoff sim", ["tt_27C_1v80", "ff_105C_1v98"])
+    typical, fast = text.split("## tt_27C_1v80")[1].split("## ff_105C_1v98")
+    assert "| mean + 3 sigma at most 0.5 | no |" in typical
+    assert fast.rstrip().endswith("| 0 |  |  |")
