@@ -27,6 +27,7 @@ class SharedPattern(measure.BadRecord):
 BINARY = 7
 UNARY = 7
 LEGS = BINARY + UNARY
+SEGMENT_CODES = 1 << BINARY
 
 # Node of every leg within its ladder: taps 0-6, then the summing node
 NODES = BINARY + 1

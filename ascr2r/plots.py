@@ -118,12 +118,14 @@ def transfer_plot(runs, target):
         inl.plot(codes, measure.inl(volts), label=run_label(name))
         dnl.plot(codes[1:], measure.dnl(volts), label=run_label(name))
     error.set_ylabel("error from ideal (LSB)")
-    error.set_title("Modelled transfer, from the model bench's operating points")
+    error.set_title("Modelled transfer, from the model bench's operating points (segment boundaries in grey)")
     inl.set_ylabel("INL (LSB)")
     dnl.set_ylabel("DNL (LSB)")
     dnl.set_xlabel("code")
     for axes in (error, inl, dnl):
         axes.grid(True, alpha=0.3)
+        for boundary in range(model.SEGMENT_CODES, measure.CODES, model.SEGMENT_CODES):
+            axes.axvline(boundary, color="grey", linewidth=0.5, alpha=0.5)
     error.legend(fontsize=8)
     save(figure, target)
 
