@@ -21,7 +21,7 @@ HOLD_NS = 600
 EDGE_NS = 2
 # Full-scale steps down and up from the last operating point, each held until settled to 1e-4 at ss
 STEPS = [0, 1023]
-STEP_HOLD_NS = 400
+STEP_HOLD_NS = 600
 GRID_NS = 1
 GRID_LENGTH_NS = 130
 END_GRID_NS = 2
