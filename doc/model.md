@@ -1,14 +1,28 @@
 # Model of errors and noise
 
-The model solves the two R-2R ladders, the summing-node network and the buffer of ascr2r as a linear network whose every element is taken from one simulation of the analog top. It gives the settled output at every code, INL and DNL against the endpoint line, and the spectrum of a near-Nyquist tone at 5 MS/s. The code is `ascr2r/model.py`, and its bench is `ascr2r/model_bench.py`.
+The model solves the two segmented ladders, the summing-node network and the buffer of ascr2r as a linear network whose every element is taken from one simulation of the analog top. It gives the settled output at every code, INL, DNL and the smallest code step against the endpoint line, and the spectrum of a near-Nyquist tone at 5 MS/s. The code is `ascr2r/model.py`, and its bench is `ascr2r/model_bench.py`.
 
 ## Equations
 
-Each ladder is a nodal system of ten taps, tap 9 being its summing node (INP for ladder P, INM for ladder M). Leg k joins the rail of its driver to tap k through the conductance
+Each ladder is a nodal system of eight nodes: taps 0 to 6 of the binary section and the summing node (INP for ladder P, INM for ladder M). Binary leg k joins the rail of its driver to tap k, and each of the seven unary legs joins its driver to the summing node. Every leg has the conductance
 
 G_k = 1 / (1 / g_k + R_on,k)
 
-where g_k is the pair of R' in the leg and R_on,k is the PMOS on-resistance to VREFH when the leg is high or the NMOS on-resistance to VREFL when it is low. Leg k of ladder P is high when CODE[k] is 1, and leg k of ladder M when CODE[k] is 0. The terminating leg is always low. A series conductance joins each pair of neighbouring taps. At each summing node, Rf comes from the opposite output (OUTM into INP, OUTP into INM) and Rs goes to VSSA.
+where g_k is the leg's resistor (a pair of R' in a binary leg, eight R' in a unary leg) and R_on,k is the PMOS on-resistance to VREFH when the leg is high or the NMOS on-resistance to VREFL when it is low. A unary leg's driver is a quarter of a binary leg's, so its R_on is four times larger. The terminating leg on tap 0 is always low. A series conductance joins each pair of neighbouring taps, and the series 7R joins tap 6 to the summing node. At each summing node, Rf comes from the opposite output (OUTM into INP, OUTP into INM) and Rs goes to VSSA. With exact units the summing node sees eight branches of 8R, and its open-circuit voltage is VREFH (128 M + L) / 1024 for M unary legs high and binary code L.
+
+| Leg | Ladder P is high when | Ladder M is high when |
+|---|---|---|
+| Binary leg k (k = 0..6) | CODE[k] = 1 | CODE[k] = 0 |
+| Unary leg j (j = 0..6) | U[j] = 1, that is CODE[9:7] > j | U[j] = 0 |
+
+Ladder M therefore has 7 - M unary legs high when ladder P has M. The model keeps the code line that drives each leg (D0 to D6, U0 to U6) and its polarity, so a leg wired to another line is solved as wired.
+
+The unary legs sit in the array's middle in the switching order below, in leg pitches from the array's centre (`model.UNARY_PLACES`). Ladder M's leg j sits at the mirror image of ladder P's leg j, because the two switch on the same code edge. A linear gradient then moves OUTP - OUTM by the same amount at every count, because the high legs of ladder P and of ladder M, taken with their signs in OUTP - OUTM, cover the seven places of ladder P once at every count. With one order in both ladders the gradient leaves an INL that grows with it (`tests/test_model.py` plants both).
+
+| Line | U0 | U1 | U2 | U3 | U4 | U5 | U6 |
+|---|---|---|---|---|---|---|---|
+| Ladder P's leg | +0.5 | -1.5 | +2.5 | -3.5 | +4.5 | -5.5 | +6.5 |
+| Ladder M's leg | -0.5 | +1.5 | -2.5 | +3.5 | -4.5 | +5.5 | -6.5 |
 
 The buffer closes the system with two equations:
 
@@ -38,21 +52,23 @@ The model gives two SFDR figures. `sfdr_dbc` is taken from the period means, whi
 
 ## What the bench reads
 
-The bench writes one deck of the analog top through the sign-off header and netlist, at trim 32 with CONNECT low, and runs ngspice once. You can find the deck (`model.sp`), its log and its records in the run folder.
+The bench writes one deck of the analog top through the sign-off header and netlist, at trim 32 with CONNECT low, and runs ngspice once. The code nets d0 to d6, dn0 to dn6, u0 to u6 and un0 to un6 are driven through 50 Ohm, as in `benches/top_codes.spice`. You can find the deck (`model.sp`), its log and its records in the run folder.
 
 | Parameter | Source in the deck |
 |---|---|
-| Leg, series, Rf and Rs conductances | KCL at every tap and summing node over 13 operating points (codes 0, 511, 512, 1023 and the ten one-hot codes), from the labelled nets `legpN`, `tappN`, `legpt`, INP and their M counterparts |
+| Leg, series, 7R, Rf and Rs conductances | KCL at every tap and summing node over 17 operating points (the codes below), from the labelled nets `legpN`, `ulegpN`, `tappN`, `legpt`, INP and their M counterparts |
 | Absolute scale of both ladders | Current from VREFH at the same points |
 | Driver on-resistances | Leg node against its rail, over the leg current, per leg and state |
-| Code bit that drives each leg | Leg node states at the one-hot codes |
+| Code line that drives each leg | Leg node states at the 17 codes |
 | Buffer gain, offset and common mode | INP - INM against OUTP - OUTM at the same points |
 | Closed-loop bandwidth | -3 dB point of OUTP - OUTM in an .ac from VREFH at code 0 |
 | Slew rate S | Smaller of the equivalent slew rates of the full-scale steps from code 1023 to 0 and back: the S that leaves a clipped step with the same error area as the step, from `measure.step_dynamics` and `model.equivalent_slew_rate` |
 | Time constant tau | Larger of the final time constants of the same steps, from the envelope of the remaining error between 1e-2 and 1e-4 of the step |
 | Output noise density | .noise at code 512, interpolated at 1 MHz |
 
-The operating points are the ends of 300 ns holds of one transient that steps the codes. The model reads which bit drives each leg from the points, so a wiring slip at the predrivers appears in its INL. The same transient then steps from code 1023 to 0 and back, holding each for 400 ns. A dummy source puts a breakpoint every 1 ns for 130 ns after each of these two edges, because the time constant is read from a ripple near 1e-3 of the step that Gear integration damps when its steps grow to several ns.
+The operating points are codes 0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 384, 511, 512, 640, 768, 896 and 1023. The one-hot codes tell the binary legs apart. Every unary leg ends on the summing node, where KCL fixes only the sum of legs that always switch together, so the codes must give every count of unary legs from 0 to 7. Codes 640 and 768 give the counts 5 and 6, and 384 and 896 give the counts 3 and 7 with the binary section at 0. Before it simulates, the bench refuses a code list in which two code lines share one state pattern (or complementary ones), and after the run it refuses leg states in which two unary legs of one ladder share a pattern, for example a leg stuck on another leg's line. Both refusals exit with a non-zero status and name the lines or legs. KCL itself refuses node voltages whose null vector is less than 100 times below the next singular value.
+
+Each operating point is the end of a 600 ns hold of one transient that steps the codes, with a breakpoint every 2 ns over the last 40 ns of every hold (`doc/notes/model.md` gives the reason). The model reads which line drives each leg from the points, so a wiring slip at the predrivers appears in its INL. The same transient then steps from code 1023 to 0 and back, holding each for 600 ns. A dummy source puts a breakpoint every 1 ns for 130 ns after each of these two edges, because the time constant is read from a ripple near 1e-3 of the step that Gear integration damps when its steps grow to several ns.
 
 ## Figures
 
@@ -60,6 +76,7 @@ The operating points are the ends of 300 ns holds of one transient that steps th
 |---|---|---|
 | inl_lsb | Largest \|INL\| over all 1024 codes of the model | LSB |
 | dnl_lsb | Largest \|DNL\| over all steps of the model | LSB |
+| smallest_step_lsb | Smallest of the model's 1023 code steps | LSB |
 | carry_model_lsb | Model step from code 511 to 512 | LSB |
 | carry_transistor_lsb | Transistor step from code 511 to 512, same deck | LSB |
 | carry_difference_lsb | \|carry_model_lsb - carry_transistor_lsb\| | LSB |
@@ -74,23 +91,24 @@ The operating points are the ends of 300 ns holds of one transient that steps th
 
 Every LSB is the transistor span (vd1023 - vd0) / 1023 of the same run. The bench refuses a run, after printing its figures, when that span is more than 2% from (4/3)(1023/1024) VDD or of the wrong sign, or when the output common mode at code 512 is more than 50 mV from VDD/2.
 
-The figures below are from `signoff sim signoff/ascr2r.toml model --corner tt_27C_1v80,ss_n40C_1v62,ff_105C_1v98` at commit 7a07fca, with the buffer's slew boost and degenerated fold sinks, the extracted ladder array and no mismatch.
+The figures below are from the schematic of the segmented array without mismatch, at commit b7e5427: `signoff sim signoff/ascr2r.toml model --corner tt_27C_1v80 --schematic --samples 3` and `signoff sim signoff/ascr2r.toml model --corner ss_n40C_1v62,ff_105C_1v98 --schematic`. The extracted array has not been run yet.
 
 | Figure | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 |
 |---|---|---|---|
-| inl_lsb | 0.00028 | 0.0053 | 0.013 |
-| dnl_lsb | 0.00038 | 0.0101 | 0.022 |
-| carry_difference_lsb | 0.00001 | 0.0006 | 0.0005 |
-| sfdr_dbc | 32.9 | 30.6 | 35.4 |
-| sfdr_settled_dbc | 82.1 | 82.1 | 82.1 |
-| slew_v_per_us | 84.9 | 54.5 | 120.5 |
-| tau_ns | 7.80 | 14.25 | 6.00 |
-| gain | 3633 | 2965 | 1657 |
-| offset_mv | -0.159 | -0.160 | -0.163 |
-| bandwidth_mhz | 20.6 | 15.8 | 25.7 |
-| noise_nv_rthz | 48.1 | 43.9 | 53.5 |
+| inl_lsb | 0.00008 | 0.0027 | 0.0069 |
+| dnl_lsb | 0.00011 | 0.0035 | 0.0079 |
+| smallest_step_lsb | 0.99989 | 0.9965 | 0.9921 |
+| carry_difference_lsb | 0.000001 | 0.00044 | 0.00043 |
+| sfdr_dbc | 24.8 | 76.4 | 28.9 |
+| sfdr_settled_dbc | 82.1 | 82.0 | 82.1 |
+| slew_v_per_us | 41.1 | none | 62.7 |
+| tau_ns | 14.90 | 57.27 | 12.11 |
+| gain | 3617 | 2832 | 1683 |
+| offset_mv | -0.158 | -0.149 | -0.174 |
+| bandwidth_mhz | 12.2 | 9.4 | 15.9 |
+| noise_nv_rthz | 48.3 | 44.1 | 53.6 |
 
-With the ten mismatch samples at each corner of the same run, inl_lsb read 0.031 to 0.161 LSB and carry_difference_lsb at most 0.0086 LSB. sfdr_dbc read 30.7 to 57.4 dBc at tt and ss and 35.2 to 35.9 dBc at ff, except one draw at tt that read 79.4 dBc. In that draw the final time constant read 29.8 ns instead of about 8 ns, so the steps' error area showed no excess over D tau and the model had no slew limit. The final time constant is read from a ripple near 1e-3 of the step, which mismatch moves. The model's period means are limited by the buffer's large-signal settling, and `doc/notes/model.md` compares them with the transistors.
+With mismatch (three samples at tt, ten at ss and ff in the same runs), inl_lsb read 0.037 to 0.063 LSB, smallest_step_lsb 0.888 to 0.993 LSB and carry_difference_lsb at most 0.0011 LSB. At ss the final time constant of the full-scale steps reads 40 to 83 ns, the steps leave no error area beyond D tau, and the model has no slew limit. Its period means then read 25.0 to 77.7 dBc, and its settled samples down to 56.8 dBc where tau is longest, because a step no longer settles within the 200 ns period. The closed-loop bandwidth is 12.2 MHz at tt and 9.4 MHz at ss, against 20.6 and 15.8 MHz with the first release's ladder. The model's period means are limited by the buffer's large-signal settling, and `doc/notes/model.md` compares them with the transistors.
 
 ## Tone bench on transistors
 
@@ -105,15 +123,17 @@ The tone bench (`python3 -m ascr2r.tone_bench`, bench `tone`) checks the wavefor
 | harmonic3_dbc, model_harmonic3_dbc | Third harmonic, folded to bin 29, of the transistors and the model | dBc |
 | slew_v_per_us, tau_ns | S and tau from the steps of this deck | V/us, ns |
 
-The bench refuses a run whose span or common mode is wrong, as the model bench does. Its rows are `tone_model_agreement` (at most 3 dB) and `tone_sfdr` (at least 62 dBc) at every corner. Both are open. At commit 7a07fca without mismatch (`signoff sim signoff/ascr2r.toml tone --corner tt_27C_1v80,ss_n40C_1v62,ff_105C_1v98`) it read:
+The bench refuses a run whose span or common mode is wrong, as the model bench does. Its rows are `tone_model_agreement` (at most 3 dB) and `tone_sfdr` (at least 62 dBc) at every corner. Both are open. On the schematic of the segmented array at tt_27C_1v80 without mismatch (`signoff sim signoff/ascr2r.toml tone --corner tt_27C_1v80 --schematic` at commit b7e5427) it read:
 
-| Figure | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 |
-|---|---|---|---|
-| sfdr_dbc | 46.0 | 40.2 | 47.1 |
-| sfdr_settled_dbc | 68.9 | 69.4 | 68.9 |
-| model_sfdr_dbc | 32.9 | 30.6 | 35.4 |
-| model_difference_db | 13.1 | 9.6 | 11.7 |
-| harmonic3_dbc | -74.6 | -51.7 | -47.1 |
-| model_harmonic3_dbc | -32.9 | -30.6 | -35.4 |
+| Figure | tt_27C_1v80 |
+|---|---|
+| sfdr_dbc | 35.4 |
+| sfdr_settled_dbc | 68.8 |
+| model_sfdr_dbc | 24.8 |
+| model_difference_db | 10.5 |
+| harmonic3_dbc | -35.4 |
+| model_harmonic3_dbc | -24.8 |
+| slew_v_per_us | 41.1 |
+| tau_ns | 14.90 |
 
-The model puts its distortion in the third harmonic. At tt and ss the transistors' largest spur is another harmonic (their third reads -74.6 and -51.7 dBc), from the bends of the boosted first stage's current against its input error, and at ff their third harmonic is the largest spur, 11.7 dB below the model's. So the model reads the waveform 10 to 13 dB worse than the transistors, which is the safe side for a datasheet figure but misses the 3 dB agreement.
+The model puts its distortion in the third harmonic, and so do the transistors at tt, but the model reads it 10.5 dB worse. That is the safe side for a datasheet figure but misses the 3 dB agreement. With the first release's ladder at commit 7a07fca the tone read 46.0 dBc on transistors and 32.9 dBc in the model at tt, and the full-scale steps' steepest slope read 317.9 V/us, against 68.1 V/us in this run.

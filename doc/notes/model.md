@@ -1,16 +1,16 @@
 # Model
 
-The model takes every parameter from one ngspice run of the analog top, because ngspice draws mismatch in netlist order and a ladder-only deck would get other unit values under the same seed. The ladders' conductances are not read from the netlist but recovered by KCL from node voltages, which works on the extracted array, where devices are renumbered and only the nets `legpN`, `legpt`, `tappN`, INP and their M counterparts are labelled.
+The model takes every parameter from one ngspice run of the analog top, because ngspice draws mismatch in netlist order and a ladder-only deck would get other unit values under the same seed. The ladders' conductances are not read from the netlist but recovered by KCL from node voltages, which works on the extracted array, where devices are renumbered and only the nets `legpN`, `ulegpN`, `legpt`, `tappN`, INP and their M counterparts are labelled.
 
 ## KCL extraction
 
-At each operating point, the ten taps of a ladder (tap 9 being the summing node) give ten equations that are linear in the 22 unknown conductances (ten legs, nine series, the terminating leg, Rf and Rs). The midpoint between the two R' of a leg is not labelled, so the pair is one unknown. Thirteen points give 130 equations whose null vector is the set of conductances up to a common scale. The columns are normalized before the SVD, and at tt the null vector's singular value is below 1e-6 of the largest while the next is 0.04, so the ratios are well defined. The scale is fixed by the current from VREFH, although the transfer does not depend on it. At tt without mismatch this reads R' pairs of 19978.1 Ohm, series resistors of 9999.0 Ohm, Rf of 6666.0 Ohm and driver on-resistances of 19.75 Ohm (PMOS) and 20.02 Ohm (NMOS), in line with the ladder note.
+At each operating point, the seven taps and the summing node of a ladder give eight equations that are linear in the 24 unknown conductances (seven binary legs, seven unary legs, six series resistors, the 7R, the terminating leg, Rf and Rs). The inner nodes of a leg and of the 7R are not labelled, so each chain is one unknown. Seventeen points give 136 equations whose null vector is the set of conductances up to a common scale. The columns are normalized before the SVD. On the schematic at tt without mismatch the null vector's singular value is 1.5e-8 of the largest (ladder P) while the next is 0.028, so the ratios are well defined. The scale is fixed by the current from VREFH, although the transfer does not depend on it. That run reads binary R' pairs of 19978.0 Ohm, unary legs of 79912.1 Ohm, series resistors of 9998.9 Ohm, the 7R at 69992.5 Ohm and Rf at 6666.0 Ohm, with driver on-resistances of 19.75 and 19.87 Ohm (binary PMOS and NMOS) and 79.04 and 79.90 Ohm (unary), so a unary leg with its driver is 79991.6 Ohm against 8R = 79991.2 Ohm (`signoff sim signoff/ascr2r.toml model --corner tt_27C_1v80 --schematic --samples 3` at commit 8d3e2c1).
 
-A leg's state is read from its node (above VREFH/2 is high), and the code bit that drives it is found from the states at the thirteen codes. The model therefore follows a slip in the predriver wiring instead of assuming the schematic's order.
+A leg's state is read from its node (above VREFH/2 is high), and the code line that drives it (D0 to D6 or U0 to U6, either polarity) is found from the states at the seventeen codes. The model therefore follows a slip in the predriver wiring instead of assuming the schematic's order.
 
 ## Operating points by one transient
 
-Every `op` of the analog top starts afresh with gmin stepping, even after `alter` of the code sources without `reset`, at about 5 s a code and 9 s at codes 511 and 512. A DC sweep of a selector that moved the codes through PWL functions also fell back to gmin stepping at every point. The bench instead steps the codes in one transient, 300 ns a code with 2 ns edges, and reads the points at the end of each hold, where a PWL corner puts a time point. Code 0 is the transient's own operating point. The whole transient takes about 15 s at tt.
+Every `op` of the analog top starts afresh with gmin stepping, even after `alter` of the code sources without `reset`, at about 5 s a code and 9 s at codes 511 and 512. A DC sweep of a selector that moved the codes through PWL functions also fell back to gmin stepping at every point. The bench instead steps the codes in one transient, 600 ns a code with 2 ns edges, and reads the points 1 ns before the end of each hold, where the breakpoints of the last 40 ns put time points. Code 0 is the transient's own operating point. The whole transient takes about 20 s at tt.
 
 ## Slew rate and time constant from the steps
 
@@ -68,6 +68,25 @@ The steepest slope takes the boost's best moment for the whole step, so the mode
 
 ## Failures met and mended
 
+**Operating points read before the segmented summing nodes had settled.** On the schematic of the segmented array at tt_27C_1v80 without mismatch, the first run of the bench with the first release's 300 ns holds recovered the seven identical unary legs of each ladder as 79860 to 79949 Ohm (a spread of 1100 and 1300 ppm), so the model's INL read 0.082 LSB and its carry 0.9919 LSB against the transistors' 1.0013 LSB, and with ten samples carry_difference_lsb reached 0.0167 LSB (`signoff sim signoff/ascr2r.toml model --corner tt_27C_1v80 --schematic` at commit 0009f35). At the end of each hold INP still moved by 10 to 160 uV over the last 100 ns time step, because the summing node, now loaded by seven chains of eight units and the 7R, settles its last 1e-4 with a time constant near 65 ns, and Gear with such long steps turns the motion into capacitor currents that KCL reads as conductance. The bench now holds every operating point 600 ns and puts a breakpoint every 2 ns over the last 40 ns of each hold. The variants below were decks written by the bench's own functions at commit 0009f35 with the hold, breakpoints or reltol changed, run by a script in the run folder that is not committed, at tt without mismatch on the schematic.
+
+| Hold (ns) | Breakpoints over the last 40 ns | reltol of the transient | ngspice (s) | Unary spread, P and M (ppm) | Model INL (LSB) | Carry, model and transistors (LSB) |
+|---|---|---|---|---|---|---|
+| 300 | none | 1e-3 | 14 | 1107, 1319 | 0.0819 | 0.9919, 1.0013 |
+| 300 | every 2 ns | 1e-3 | 17 | 108, 119 | 0.0110 | 0.9965, 1.0005 |
+| 300 | none | 1e-4 | 30 | 51, 51 | 0.0055 | 0.9990, 1.0002 |
+| 300 | every 2 ns | 1e-4 | 33 | 12, 12 | 0.0006 | 1.0002, 0.9999 |
+| 400 | every 2 ns | 1e-3 | 20 | 21, 24 | 0.0015 | 1.0000, 0.9998 |
+| 500 | every 2 ns | 1e-3 | 21 | 5, 8 | 0.0006 | 1.0000, 0.9998 |
+| 600 | none | 1e-3 | 15 | 22, 27 | 0.0019 | 1.0002, 0.9998 |
+| 600 | every 2 ns (chosen) | 1e-3 | 20 | 1, 2 | 0.0001 | 0.9999, 0.9999 |
+
+With the chosen setting, `signoff sim signoff/ascr2r.toml model --corner tt_27C_1v80 --schematic --samples 3` at commit 8d3e2c1 read inl_lsb = 7.8e-5 and carry_difference_lsb = 1.0e-6 without mismatch, and carry_difference_lsb at most 0.0002 LSB in the three samples. At ss_n40C_1v62 the same deck with 900 ns holds gave the same INL (0.0030 against 0.0027 LSB) and a spread of 1 ppm against 10 to 13 ppm, so 600 ns holds stay.
+
+**Full-scale steps too short at ss.** With the segmented array, the step from code 1023 to 0 at ss_n40C_1v62 still moved by 1.2e-4 of its size in the last tenth of its 400 ns hold, so `measure.step_dynamics` refused it and the bench gave no value in the nominal run and in four of ten samples (`signoff sim signoff/ascr2r.toml model --corner ss_n40C_1v62,ff_105C_1v98 --schematic` at commit 8d3e2c1). The buffer's final time constant there reads 57 ns. Both steps are now held 600 ns.
+
+**Unary legs that switch together.** With the first release's codes (0, 511, 512, 1023 and the one-hot codes) the unary counts are 0, 1, 2, 3, 4 and 7 only, so U4, U5 and U6 always switch together. In a synthesised ladder with 1% unit mismatch, KCL at those codes leaves a null space of three dimensions (the three smallest singular values are 1.8e-16, 5.7e-17 and 1.2e-17 of the largest, the next 0.015), and its null vector holds negative conductances (a script in the run folder, not committed, on the ladder of `tests/test_model.py`). The bench's codes now include 384, 640, 768 and 896, the bench refuses a code list or leg states in which two unary legs share one state pattern, and KCL refuses a null vector that stands less than 100 times below the next singular value. At the bench's codes the same synthesised ladder with 1 uV of noise on every node comes back within 0.004% on every leg.
+
 **Trapezoidal ringing read as conductance.** With the default trapezoidal integration, the capacitor currents at the taps kept ringing at the ends of the holds, and KCL took them for resistor currents. The recovered leg 9 of ladder P read 19943 Ohm instead of 19978 Ohm, and the model's carry differed from the transistors' by 0.0014 LSB. Loosening reltol or trtol to save time made it worse (up to 0.25 LSB). The transient now uses Gear integration, which damps the ringing, so reltol can be loosened to 1e-3 and trtol raised to 20 for the transient alone. The carry difference is then 0.0001 LSB at tt.
 
 **Noise operating point with the loose reltol.** With reltol at 1e-3, the operating point of the .noise at code 512 failed gmin and source stepping and took the transient fallback, which cost 13 s more. The bench restores the header's reltol before the .noise.
@@ -78,6 +97,8 @@ One run at tt without mismatch took 45 to 51 s of user time (ngspice and Python)
 
 The full-scale steps and their breakpoints add about 9 s of ngspice time a run at tt (6.7 s against 15.4 s for the transient alone, in the table of the steps above), so about 5 CPU-minutes over the 30 runs in CI. With commit b388c66 and one or two jobs on the shared machine, `signoff sim` of the model bench took 62.3 s of user time for three runs at tt_27C_1v80 (`--samples 2 --seed 1`) and 56.4 s for ss_n40C_1v62 and ff_105C_1v98 without mismatch, and the tone bench took 170.1 s of user time for its three corners (40, 74 and 44 s a run from the deck to the end of the command). The tone bench adds 3 runs in CI.
 
+With the segmented array's 17 operating points, 600 ns holds and 600 ns steps, `signoff sim signoff/ascr2r.toml model --corner tt_27C_1v80 --schematic --samples 3 -j 2` at commit b7e5427 took 80.2 s of user time for four runs, and the same for ss_n40C_1v62 and ff_105C_1v98 (22 runs) took 542.7 s, about 25 s a run. With the first release's 13 points and 300 ns holds the same machine took about 19 s a run on the segmented array, so the new codes and holds add about 6 s a run, about 3 CPU-minutes over CI's 30 runs. The tone bench at tt took 43.1 s.
+
 ## Planted fault
 
-`tests/faults/code_bits_exchanged.patch` exchanges the inputs of the D predrivers of bits 7 and 8 in the analog top. Codes 0, 511, 512 and 1023 keep bits 7 and 8 equal, so the span and the common mode are untouched and the bench does not refuse the run. On a copy of the project with the patch, the model bench at tt_27C_1v80 without mismatch printed inl_lsb = 64.0 and dnl_lsb = 128, while carry_difference_lsb stayed at 0.0003.
+`tests/faults/code_bits_exchanged.patch` exchanges two lines of the binary section at the D predrivers, which feed ladder M alone. Codes 0, 511, 512 and 1023 keep every binary bit equal, so the span and the common mode are untouched and the bench does not refuse the run, while the wiring check finds the exchanged legs and the model follows them. Exchanging bits a and b of one ladder moves the INL by (2^b - 2^a) / 2 LSB, so among the bits 2 and higher the pair 2 and 6 moves it most (30 LSB), and the pair 5 and 6 by 16 LSB. These figures are nodal solves of the model, which `tests/test_model_bench.py` checks on a known DAC built through the bench's own functions. Exchanging two thermometer lines changes nothing without mismatch.
