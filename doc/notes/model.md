@@ -101,4 +101,4 @@ With the segmented array's 17 operating points, 600 ns holds and 600 ns steps, `
 
 ## Planted fault
 
-`tests/faults/code_bits_exchanged.patch` exchanges two lines of the binary section at the D predrivers, which feed ladder M alone. Codes 0, 511, 512 and 1023 keep every binary bit equal, so the span and the common mode are untouched and the bench does not refuse the run, while the wiring check finds the exchanged legs and the model follows them. Exchanging bits a and b of one ladder moves the INL by (2^b - 2^a) / 2 LSB, so among the bits 2 and higher the pair 2 and 6 moves it most (30 LSB), and the pair 5 and 6 by 16 LSB. These figures are nodal solves of the model, which `tests/test_model_bench.py` checks on a known DAC built through the bench's own functions. Exchanging two thermometer lines changes nothing without mismatch.
+`tests/faults/code_bits_exchanged.patch` exchanges two lines of the binary section at the D predrivers, which feed ladder M alone. Codes 0, 511, 512 and 1023 keep every binary bit equal, so the span and the common mode are untouched and the bench does not refuse the run, while the wiring check finds the exchanged legs and the model follows them. Exchanging bits a and b of one ladder moves the INL by (2^b - 2^a) / 2 LSB, so among the bits 2 and higher the pair 2 and 6 moves it most (30 LSB), and the pair 5 and 6 by 16 LSB. These figures are nodal solves of the model, which `tests/test_model_bench.py` checks on a known DAC built through the bench's own functions. On a copy of the project at commit ef14ce8 with the patch (bits 5 and 6), `signoff sim signoff/ascr2r.toml model --corner tt_27C_1v80 --schematic --samples 0` printed inl_lsb = 16.0, dnl_lsb = 32 and smallest_step_lsb = -31, while carry_difference_lsb stayed at 0.00005. With bits 2 and 6 exchanged by hand in the same copy it printed inl_lsb = 30.0 and dnl_lsb = 60. Exchanging two thermometer lines changes nothing without mismatch.
