@@ -91,24 +91,24 @@ Each operating point is the end of a 600 ns hold of one transient that steps the
 
 Every LSB is the transistor span (vd1023 - vd0) / 1023 of the same run. The bench refuses a run, after printing its figures, when that span is more than 2% from (4/3)(1023/1024) VDD or of the wrong sign, or when the output common mode at code 512 is more than 50 mV from VDD/2.
 
-The figures below are from the schematic of the segmented array without mismatch, at commit b7e5427: `signoff sim signoff/ascr2r.toml model --corner tt_27C_1v80 --schematic --samples 3` and `signoff sim signoff/ascr2r.toml model --corner ss_n40C_1v62,ff_105C_1v98 --schematic`. The extracted array has not been run yet.
+The figures below are from the extracted segmented array without mismatch, at commit bf0153f: `signoff sim signoff/ascr2r.toml model --corner tt_27C_1v80 --samples 3` and `signoff sim signoff/ascr2r.toml model --corner ss_n40C_1v62,ff_105C_1v98`.
 
 | Figure | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 |
 |---|---|---|---|
-| inl_lsb | 0.00008 | 0.0027 | 0.0069 |
-| dnl_lsb | 0.00011 | 0.0035 | 0.0079 |
-| smallest_step_lsb | 0.99989 | 0.9965 | 0.9921 |
-| carry_difference_lsb | 0.000001 | 0.00044 | 0.00043 |
-| sfdr_dbc | 24.8 | 76.4 | 28.9 |
-| sfdr_settled_dbc | 82.1 | 82.0 | 82.1 |
-| slew_v_per_us | 41.1 | none | 62.7 |
-| tau_ns | 14.90 | 57.27 | 12.11 |
-| gain | 3617 | 2832 | 1683 |
+| inl_lsb | 0.0018 | 0.0047 | 0.0085 |
+| dnl_lsb | 0.0021 | 0.0054 | 0.0098 |
+| smallest_step_lsb | 0.9979 | 0.9946 | 0.9902 |
+| carry_difference_lsb | 0.00001 | 0.00023 | 0.00042 |
+| sfdr_dbc | 26.3 | 21.5 | 29.3 |
+| sfdr_settled_dbc | 82.1 | 82.1 | 82.1 |
+| slew_v_per_us | 48.2 | 29.8 | 71.6 |
+| tau_ns | 10.69 | 11.92 | 6.82 |
+| gain | 3618 | 2833 | 1684 |
 | offset_mv | -0.158 | -0.149 | -0.174 |
-| bandwidth_mhz | 12.2 | 9.4 | 15.9 |
-| noise_nv_rthz | 48.3 | 44.1 | 53.6 |
+| bandwidth_mhz | 13.5 | 10.5 | 17.1 |
+| noise_nv_rthz | 48.1 | 43.9 | 53.5 |
 
-With mismatch (three samples at tt, ten at ss and ff in the same runs), inl_lsb read 0.037 to 0.063 LSB, smallest_step_lsb 0.888 to 0.993 LSB and carry_difference_lsb at most 0.0011 LSB. At ss the final time constant of the full-scale steps reads 40 to 83 ns, the steps leave no error area beyond D tau, and the model has no slew limit. Its period means then read 25.0 to 77.7 dBc, and its settled samples down to 56.8 dBc where tau is longest, because a step no longer settles within the 200 ns period. The closed-loop bandwidth is 12.2 MHz at tt and 9.4 MHz at ss, against 20.6 and 15.8 MHz with the first release's ladder. The model's period means are limited by the buffer's large-signal settling, and `doc/notes/model.md` compares them with the transistors.
+With mismatch (three samples at tt, ten at ss and ff in the same runs), inl_lsb read 0.048 to 0.181 LSB, smallest_step_lsb 0.849 to 0.981 LSB and carry_difference_lsb at most 0.0008 LSB. The closed-loop bandwidth is 13.5 MHz at tt and 10.5 MHz at ss, against 20.6 and 15.8 MHz with the first release's ladder. The model's period means are limited by the buffer's large-signal settling, and `doc/notes/model.md` compares them with the transistors.
 
 ## Tone bench on transistors
 
@@ -123,17 +123,17 @@ The tone bench (`python3 -m ascr2r.tone_bench`, bench `tone`) checks the wavefor
 | harmonic3_dbc, model_harmonic3_dbc | Third harmonic, folded to bin 29, of the transistors and the model | dBc |
 | slew_v_per_us, tau_ns | S and tau from the steps of this deck | V/us, ns |
 
-The bench refuses a run whose span or common mode is wrong, as the model bench does. Its rows are `tone_model_agreement` (at most 3 dB) and `tone_sfdr` (at least 62 dBc) at every corner. Both are open. On the schematic of the segmented array at tt_27C_1v80 without mismatch (`signoff sim signoff/ascr2r.toml tone --corner tt_27C_1v80 --schematic` at commit b7e5427) it read:
+The bench refuses a run whose span or common mode is wrong, as the model bench does. Its rows are `tone_model_agreement` (at most 3 dB) and `tone_sfdr` (at least 62 dBc) at every corner. Both are open. On the extracted segmented array at tt_27C_1v80 without mismatch (`signoff sim signoff/ascr2r.toml tone --corner tt_27C_1v80` at commit bf0153f) it read:
 
 | Figure | tt_27C_1v80 |
 |---|---|
-| sfdr_dbc | 35.4 |
-| sfdr_settled_dbc | 68.8 |
-| model_sfdr_dbc | 24.8 |
-| model_difference_db | 10.5 |
-| harmonic3_dbc | -35.4 |
-| model_harmonic3_dbc | -24.8 |
-| slew_v_per_us | 41.1 |
-| tau_ns | 14.90 |
+| sfdr_dbc | 39.7 |
+| sfdr_settled_dbc | 69.3 |
+| model_sfdr_dbc | 26.3 |
+| model_difference_db | 13.3 |
+| harmonic3_dbc | -39.7 |
+| model_harmonic3_dbc | -26.3 |
+| slew_v_per_us | 48.2 |
+| tau_ns | 10.69 |
 
-The model puts its distortion in the third harmonic, and so do the transistors at tt, but the model reads it 10.5 dB worse. That is the safe side for a datasheet figure but misses the 3 dB agreement. With the first release's ladder at commit 7a07fca the tone read 46.0 dBc on transistors and 32.9 dBc in the model at tt, and the full-scale steps' steepest slope read 317.9 V/us, against 68.1 V/us in this run.
+The model puts its distortion in the third harmonic, and so do the transistors at tt, but the model reads it 13.3 dB worse. That is the safe side for a datasheet figure but misses the 3 dB agreement. With the first release's ladder at commit 7a07fca the tone read 46.0 dBc on transistors and 32.9 dBc in the model at tt, and the full-scale steps' steepest slope read 317.9 V/us, against 119.6 V/us in this run.
