@@ -108,7 +108,7 @@ The figures below are from the extracted segmented array without mismatch, at co
 | bandwidth_mhz | 13.5 | 10.5 | 17.1 |
 | noise_nv_rthz | 48.1 | 43.9 | 53.5 |
 
-With mismatch (three samples at tt, ten at ss and ff in the same runs), inl_lsb read 0.048 to 0.181 LSB, smallest_step_lsb 0.849 to 0.981 LSB and carry_difference_lsb at most 0.0008 LSB. The closed-loop bandwidth is 13.5 MHz at tt and 10.5 MHz at ss, against 20.6 and 15.8 MHz with the first release's ladder. The model's period means are limited by the buffer's large-signal settling, and `doc/notes/model.md` compares them with the transistors.
+With the ten mismatch samples at each corner (the run at ss and ff above, and `signoff sim signoff/ascr2r.toml model --corner tt_27C_1v80` at the same commit), inl_lsb read 0.048 to 0.181 LSB, smallest_step_lsb 0.849 to 0.984 LSB and carry_difference_lsb at most 0.0008 LSB. The closed-loop bandwidth is 13.5 MHz at tt and 10.5 MHz at ss, against 20.6 and 15.8 MHz with the first release's ladder. The model's period means are limited by the buffer's large-signal settling, and `doc/notes/model.md` compares them with the transistors.
 
 ## Tone bench on transistors
 
