@@ -427,3 +427,12 @@ def test_equivalent_slew_rate_recovers_a_clipped_step(slew_rate):
 
 def test_a_linear_step_has_no_equivalent_slew_limit():
     assert model.equivalent_slew_rate(-2.4, 8e-9, 2.4 * 8e-9) == math.inf
+
+
+def test_wiring_refuses_a_truncated_state_table():
+    codes = model_bench.CODES
+    high = model.code_lines(codes).T
+    with pytest.raises(model.BadWiring):
+        model.wiring(codes, high[:, :-1])
+    with pytest.raises(model.BadWiring):
+        model.wiring(codes, high[:-1])
