@@ -195,3 +195,13 @@ def test_grid_puts_time_points_after_the_steps_and_before_every_operating_point_
     for hold in range(len(model_bench.CODES), len(plan)):
         edge = starts[hold]
         assert np.count_nonzero((instants >= edge) & (instants < edge + 130)) == 130
+
+
+def test_bench_exits_before_simulating_on_codes_without_every_count(monkeypatch, tmp_path):
+    monkeypatch.setattr(model_bench, "CODES", [0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 511, 1023])
+    monkeypatch.setattr(model_bench, "simulate", lambda folder, text: pytest.fail("simulated anyway"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr("sys.argv", ["model_bench", "--folder", str(tmp_path)])
+    with pytest.raises(SystemExit) as refused:
+        model_bench.main()
+    assert "u4 and u5 share one state pattern" in str(refused.value.code)
