@@ -41,7 +41,7 @@ crossings: setup build
 # Run the long mismatch sweep at every corner, outside CI, and tabulate it
 # Each part writes its own folder, so a part can be run again alone before the table.
 MISMATCH_ROWS := major_carry midscale_offset_untrimmed midscale_offset_calibrated midscale_error_512 midscale_error_511 comparator_path_difference \
-	inl model_agreement trim_span_mismatch trim_step_mismatch
+	inl model_agreement smallest_step trim_span_mismatch trim_step_mismatch
 MISMATCH_CORNERS := tt_27C_1v80,ss_n40C_1v62,ff_105C_1v98
 SAMPLES ?= 100
 TRIM_SAMPLES ?= 100
