@@ -17,7 +17,7 @@ Every block works at every crossing, and every budget row of the blocks is met t
 
 The slew boost first cost the trim span at ff_105C_1v62, 15.1 mV against 20, because the boost devices' leakage at 105 C turned their mirrors on at idle (buffer design note, Failures). With the stronger bleeds the span there is 21.84 mV, as before the boost.
 
-The rows that the configuration sets at tt_27C_1v80 alone (driver_on_resistance, ladder_current, buffer_quiescent) are printed at the crossings by `signoff sim` too, and they make those runs exit 1. They do not apply there, and the buffer's quiescent current of 0.93 mA at ff_105C_1v62 and 0.84 mA at ff_105C_1v98_passives_high is not a miss. The major carry of the ladders alone stays within the architecture's 1 +- 0.15 LSB at every crossing (0.875 to 1.069 LSB).
+The rows that the configuration sets at tt_27C_1v80 alone (driver_on_resistance, driver_on_resistance_unary, ladder_current, buffer_quiescent) are printed at the crossings by `signoff sim` too, and they make those runs exit 1. They do not apply there, and the buffer's quiescent current of 0.93 mA at ff_105C_1v62 and 0.84 mA at ff_105C_1v98_passives_high is not a miss. The major carry of the ladders alone stays within the architecture's 1 +- 0.15 LSB at every crossing (0.875 to 1.069 LSB).
 
 The segmented ladder array, drawn and extracted, keeps every ladder row at every crossing. Its segment steps and binary carries lie between 0.955 and 1.021 LSB without mismatch, both driver shares stay at most 0.131% of the leg, and the ladder current at its worst code reaches 441.8 uA at ss_n40C_1v62_passives_low, against the 460 uA that applies at tt.
 
