@@ -70,3 +70,5 @@ signoff prints the note 'resistors were typical in every run: no corner sets res
 **Plots stopped by an open row.** Once the slew-rate row was added and missed, `signoff sim` of the settle bench exited 1, and `make plots` stopped before it drew any curve. The plot target now goes on after that one run with a message that names the open row, and the plot script still refuses a run folder without records.
 
 **Step area read from the first sample before the edge.** The first estimate of a full-scale step's error area integrated from the last record point before the code edge, which in the model bench's coarse transient lay up to 70 ns earlier, and gave 165 V ns where the step left 36. The area is now the step's mean from the edge itself to the window's end (`measure.period_means`), taken against its final value.
+
+**Calibration bench stepping removed sources.** With the segmented ports the calibration bench still stepped the code by altering the PWL of the sources of bits 0 to 9, and every run ended with 'no such device or model name vd7' before a figure was printed. The bench now steps D[6:0] and DN[6:0] from CODE[6:0] and U[6:0] and UN[6:0] from CODE[9:7] in the same loop, which `signoff sim signoff/ascr2r.toml calibration --corner tt_27C_1v80 --schematic --samples 2` then ran to its figures (calibrated errors of 0.53 and 0.61 mV).
