@@ -60,9 +60,11 @@ mismatch-trim: setup build
 	signoff sim signoff/ascr2r.toml trim --corner $(MISMATCH_CORNERS) --samples $(TRIM_SAMPLES) -j $(JOBS) \
 		--out build/mismatch/trim
 
+MISMATCH_TABLE ?= doc/mismatch.md
+MISMATCH_PARTS ?= linearity calibration trim
 mismatch-table: setup
-	$(PYTHON) -m ascr2r.mismatch doc/mismatch.md \
-		--values $(foreach part,linearity calibration trim,build/mismatch/$(part)/spec/values.csv) \
+	$(PYTHON) -m ascr2r.mismatch $(MISMATCH_TABLE) \
+		--values $(foreach part,$(MISMATCH_PARTS),build/mismatch/$(part)/spec/values.csv) \
 		--rows $(MISMATCH_ROWS) --corners $(subst $(comma),$(space),$(MISMATCH_CORNERS)) \
 		--command "$(MISMATCH_COMMAND)"
 
