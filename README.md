@@ -125,9 +125,9 @@ The ideal output is OUTP - OUTM = (4/3) VDD (N - 511.5)/1024, so one LSB is 2.34
 
 | Path | Contents |
 |---|---|
-| `circuits/` | One SPICE subcircuit a block, and `ascr2r_analog.spice`, the analog top, which holds only instances |
-| `rtl/ascr2r_logic.sv` | Code register, reset synchronizer and calibration sequencer |
-| `benches/` | ngspice benches of the sign-off, and the Icarus testbench and reset test of the logic (`benches/logic/`) |
+| `circuits/` | One SPICE subcircuit a block (the code predrivers included), and `ascr2r_analog.spice`, the analog top, which holds only instances |
+| `rtl/ascr2r_logic.sv` | Code register with the thermometer decode of CODE[9:7], reset synchronizer and calibration sequencer |
+| `benches/` | ngspice benches of the sign-off with their shared fixtures (`top_fixture.spice`, `block_fixture.spice`, `top_codes.spice`), and the Icarus testbench and reset test of the logic (`benches/logic/`) |
 | `flow/` | The OpenROAD flow settings, constraints and run script of the logic |
 | `ascr2r/` | The model of errors and noise and its bench, the measurements (INL, DNL, endpoint error, settling, spectrum), the whole-circuit bench's code schedule, the mismatch table and the plots |
 | `signoff/` | Locked limits, the project's configurations and the list of open items |
