@@ -59,9 +59,10 @@ Xdut d6 d5 d4 d3 d2 d1 d0 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 set num_threads=1
 save v(outp) v(outm) i(Vdda) i(Vrefh) i(Vddd)
 save v(clk_in) v(rst_in) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(swap) v(compclk) v(comp_in)
-* Cap the time step at 2 ns rather than at TSTEP. The default cap of 0.5 ns took twice
-* the CPU time for the same samples, and the source edges still set their breakpoints.
-tran 0.5n $&stop_time 0 2n uic
+* Cap the time step at 4 ns rather than at TSTEP. The default cap of 0.5 ns took twice
+* the CPU time of a 2 ns cap for the same samples, and 4 ns took 13% less than 2 ns with
+* the same printed samples at tt. The source edges still set their breakpoints.
+tran 0.5n $&stop_time 0 4n uic
 
 * average supply current over the conversion window, every code included
 meas tran idda avg i(Vdda) from=$&window_start to=$&stop_time
