@@ -2,36 +2,50 @@
 
 The budget is 120 CPU-minutes for the sign-off with the planted faults, 20 minutes on 8 cores and about an hour on 2.
 
-The last run, of commit 7844ff0 (the same netlists and figures as 5054862, with the model bench's code tidied), took 16.0 minutes and 112.2 CPU-minutes (110.9 user, 1.3 system), and ended as below. A run of the same commit just before it took 17.7 minutes and 125.1 CPU-minutes with identical figures, every bench about 30% slower than in the run of 5054862, and nothing else was running, so the machine's own speed varies by that much between runs. The per-bench table below is from the run of 5054862.
+The last run, of commit 5b96f02 with the segmented release (`.ci/run` in a fresh clone with an empty HOME, on 8 cores, timed with `time`, with nothing else running), took 18.4 minutes of wall time and 131.0 CPU-minutes (129.3 user, 1.6 system). That is over the 120 CPU-minute budget, which stands open on `signoff/pending`. The array's configuration ended SIGNOFF PASS and the DAC's SIGNOFF OPEN, with only rows on `signoff/pending` missed. The run before it, of commit 06aa5c7 with a 2 ns cap on the whole-circuit transient's step, took 18.2 minutes and 129.6 CPU-minutes with the same figures.
 
-The run of commit 5054862 (`.ci/run` in a fresh clone with an empty HOME, on 8 cores, timed with `time`, with nothing else running) took 13.8 minutes of wall time and 98.0 CPU-minutes (96.8 user, 1.2 system), inside the budget. The array's configuration ended SIGNOFF PASS and the DAC's SIGNOFF OPEN, with only rows on `signoff/pending` missed. An earlier run of commit e8dcdc9, whose buffer had weaker bleeds on its slew boost, took 14.5 minutes and 105.4 CPU-minutes. The 7 CPU-minutes between the two runs were not traced, and the per-bench sums of that run (dac 40.0, calibration 34.1, model 14.3 minutes) were higher throughout. The run of commit 00d4e13, before the buffer work, took 13.3 minutes and 94.1 CPU-minutes.
-
-The checks' seconds, as the run printed them:
+The checks' seconds, as the run of 5b96f02 printed them:
 
 | Configuration | Check | Seconds (wall) |
 |---|---|---|
 | ascr2r | lock | 0 |
-| ascr2r | spec (every bench at every corner and sample) | 741 |
-| ascr2r | faults (four planted faults) | 38 |
-| ladder_array | drc, pex, lvs, spec and its layout fault | 78 together |
+| ascr2r | spec (every bench at every corner and sample) | 1007 |
+| ascr2r | faults (four planted faults) | 46 |
+| ladder_array | drc, pex, lvs, spec and its layout fault | 66 together |
 
 The time of each bench below is the sum over its runs of the time from writing the run's first file to its last one, in the same run folder, so it approximates CPU time with one thread a run. Runs that wait for a free core count their wait too, which is why the sum exceeds the measured total.
 
-| Bench | Runs | Minutes | Run of 00d4e13 |
+| Bench | Runs | Minutes, run of 5b96f02 | Run of 5054862 |
 |---|---|---|---|
-| dac | 3 | 37.4 | 36.5 |
-| calibration | 30 | 27.3 | 29.2 |
-| trim | 9 | 13.3 | 12.1 |
-| carry | 30 | 12.1 | 11.0 |
-| model | 31 | 11.3 | 9.0 |
-| settle | 6 | 6.0 | 6.2 |
-| stability | 9 | 3.6 | 5.3 |
+| dac | 3 | 48.2 | 37.4 |
+| calibration | 30 | 36.8 | 27.3 |
+| model | 31 | 21.3 | 11.3 |
+| carry | 30 | 16.7 | 12.1 |
+| trim | 9 | 14.8 | 13.3 |
+| settle | 6 | 9.2 | 6.0 |
+| stability | 9 | 6.4 | 3.6 |
+| tone | 3 | 3.4 | 2.2 |
 | comparator_paths | 30 | 2.4 | 2.4 |
-| tone | 3 | 2.2 | |
-| flow | 1 | 1.8 | 1.7 |
-| comparator, noise, fullscale, buffer_op, ladder, startup, logic, reset | 21 | 0.9 | 0.9 |
+| flow | 1 | 1.9 | 1.8 |
+| comparator, noise, fullscale, buffer_op, ladder, startup, logic, reset | 21 | 1.2 | 0.9 |
+
+## What the segmented release added
+
+The comparator_paths and flow benches, whose circuits did not change, took the same time as in the run of 5054862, so the machine ran at its speed of that run, and the rise of about 33 CPU-minutes comes from the release itself. The extracted array holds 178 active units, about 190 dummies, 108 transistors and 1005 capacitors (580 of them under 1 fF), against 70 units and 110 transistors before, and every deck of the whole circuit carries it. The model bench's 17 operating points of 600 ns and its 600 ns steps (`doc/notes/model.md`) add about 8 CPU-minutes, and the code predrivers in the stability, noise and buffer_op benches about 3.
+
+Three ways to cut the time were tried, none enough:
+
+| Attempt | Result |
+|---|---|
+| Whole-circuit transient's step capped at 4 ns instead of 2 ns | 237 s against 274 s of user time at tt_27C_1v80, run side by side, with the same printed samples, so it was kept (commit 5b96f02); in CI the dac bench's sum moved from 49.0 to 48.2 minutes |
+| The same cap at 10 ns | 258 s, no gain over 4 ns, because the error control and the code edges set the steps |
+| The transient operating point's ramp and settle halved (15 us) in a copy of a carry deck | 14% less time, but the copy's operating points failed, so the figure shows no working gain, and the 30 us of the sign-off configuration was set against draws that failed with less (bench design note) |
+
+The model bench's holds were not shortened, because its own table shows that 300 to 600 ns holds cost the same ngspice time within 20%. What would cut the time is fewer transient operating points in the carry and calibration benches, each of which solves four to seven of them at about 6 s each, by stepping their codes in one transient as the model bench does. That was not done in this release.
 
 ## What the buffer work added
+
+The figures of this part come from the run of commit 5054862.
 
 | Addition | Runs | Minutes |
 |---|---|---|
