@@ -26,42 +26,47 @@ ascr2r is a self-calibrating 10-bit differential voltage DAC for SKY130 at 1.8 V
 
 ## Results
 
-The figures below are from `signoff run` on `signoff/ascr2r.toml` and `signoff/ladder_array.toml`, run by `.ci/run` in a fresh clone of commit 5054862 with an empty HOME (their `build/signoff/*/spec/table.md`). The array's configuration ended SIGNOFF PASS and the DAC's SIGNOFF OPEN, because three project rows of the output waveform's large-signal settling are missed (listed below and on `signoff/pending`). Every row of the specification that binds is met, and all five planted faults are caught. The ladder array is simulated from its drawn layout, extracted with capacitance only, in every bench. The buffer, bias, comparator, trim DAC and the kit's predrivers are simulated from their schematics with junction areas and estimated wire loads, and the logic runs in Icarus through ngspice's d_cosim. Items that are open are on `signoff/pending` with their reasons.
+The figures below are from `signoff run` on `signoff/ascr2r.toml` and `signoff/ladder_array.toml`, run by `.ci/run` in a fresh clone of commit 5b96f02 with an empty HOME (their `build/signoff/*/spec/table.md`). This is the second release, with the thermometer-coded segment drawn and extracted. The array's configuration ended SIGNOFF PASS and the DAC's SIGNOFF OPEN, because three project rows of the output waveform's large-signal settling are missed (listed below and on `signoff/pending`). Every row of the specification that binds is met, and all five planted faults are caught. The ladder array is simulated from its drawn layout, extracted with capacitance only, in every bench. The buffer, bias, comparator, trim DAC and the kit's predrivers are simulated from their schematics with junction areas and estimated wire loads, so signoff marks those rows "met on the schematic", and the logic runs in Icarus through ngspice's d_cosim. The run took 131 CPU-minutes, over the 120 that the architecture allows, which stands open too (`doc/ci_time.md`).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Whole DAC at 5 MS/s after calibration, typical corner (function_typical) | at most 1 LSB | 0.0072 LSB | tt_27C_1v80 | extracted array |
-| Whole DAC at 5 MS/s after calibration (function) | at most 1 LSB | 0.0355 LSB | ss_n40C_1v62 | extracted array |
-| Supply current at 5 MS/s (supply_current) | at most 1.8 mA | 1.021 mA | tt_27C_1v80 | extracted array |
-| Full-scale output, signed (full_scale) | within 1% | -0.146% | ff_105C_1v98 | extracted array |
-| Major-carry step, 10 mismatch samples (major_carry) | 0.25 to 1.75 LSB | 0.721 to 1.312 LSB | ff_105C_1v98 sample 9, tt_27C_1v80 sample 3 | extracted array |
-| Largest INL over all codes, 10 mismatch samples (inl) | at most 1.5 LSB | 0.161 LSB | tt_27C_1v80 sample 4 | model |
-| Model against transistors on the major carry (model_agreement) | at most 0.2 LSB | 0.0083 LSB | ss_n40C_1v62 sample 5 | model and extracted array |
-| Midscale offset after calibration, 10 mismatch samples (midscale_offset_calibrated) | at most 2 mV | 0.87 mV | ss_n40C_1v62 sample 3 | extracted array |
-| Full-scale settling to 0.5 LSB (settling) | at most 150 ns | 72.3 ns | ss_n40C_1v62, -40 C | extracted array |
-| Differential loop phase margin (phase_margin_differential) | at least 55 deg | 64.8 deg | ss_n40C_1v62, -40 C | extracted array |
-| CMFB loop phase margin (phase_margin_common_mode) | at least 55 deg | 61.7 deg | ff_105C_1v98, 105 C | extracted array |
+| Whole DAC at 5 MS/s after calibration, typical corner (function_typical) | at most 1 LSB | 0.0068 LSB | tt_27C_1v80 | extracted array |
+| Whole DAC at 5 MS/s after calibration (function) | at most 1 LSB | 0.0524 LSB | ss_n40C_1v62 | extracted array |
+| Supply current at 5 MS/s (supply_current) | at most 1.8 mA | 1.000 mA | tt_27C_1v80 | extracted array |
+| Full-scale output, signed (full_scale) | within 1% | -0.149% | ff_105C_1v98 | extracted array |
+| Major-carry step, 10 mismatch samples (major_carry) | 0.25 to 1.75 LSB | 0.917 to 1.016 LSB | lowest at ff_105C_1v98 sample 8 | extracted array |
+| Largest INL over all codes, 10 mismatch samples (inl) | at most 1.5 LSB | 0.181 LSB | ss_n40C_1v62 sample 8 | model |
+| Model against transistors on the major carry (model_agreement) | at most 0.2 LSB | 0.0008 LSB | ss_n40C_1v62 sample 5 | model and extracted array |
+| Midscale offset after calibration, 10 mismatch samples (midscale_offset_calibrated) | at most 2 mV | 0.76 mV | ss_n40C_1v62 sample 4 | extracted array |
+| Full-scale settling to 0.5 LSB (settling) | at most 150 ns | 112.4 ns | ss_n40C_1v62, 105 C | extracted array |
+| Differential loop phase margin (phase_margin_differential) | at least 55 deg | 68.4 deg | ss_n40C_1v62, -40 C | extracted array |
+| CMFB loop phase margin (phase_margin_common_mode) | at least 55 deg | 60.4 deg | ff_105C_1v98, 105 C | extracted array |
 | Reference up after the supply ramp (startup_time) | at most 10 us | 0.1 us | every corner | schematic |
 | Reference current at the end of start-up (startup_current) | at least 2 uA | 6.6 uA | ss_n40C_1v62 | schematic |
-| Calibration logic testbench (logic_bench) | 0 failures | 0 of 2170 cases | Icarus | logic |
+| Calibration logic testbench (logic_bench) | 0 failures | 0 of 2172 cases | Icarus | logic |
 | Outputs unknown after reset (logic_reset) | 0 | 0 | Icarus | logic |
 | Flow violations (flow_violations) | 0 | 0 | slow and fast | flow |
-| Worst slack with a 5% derate (flow_slack) | at least 0 ns | 0.080 ns (hold) | fast | flow |
-| Midscale offset before trim, 10 samples (stretch) | printed | -5.42 to +6.39 mV | tt, ss and ff | both signs at every corner, extracted array |
-| SFDR of a 2.489 MHz tone at 5 MS/s, period means of the output (stretch) | at least 62 dBc | 26.0 dBc | ss_n40C_1v62 sample 4 | missed, model (its settled samples read 75.3 to 82.1 dBc) |
+| Worst slack with a 5% derate (flow_slack) | at least 0 ns | 0.100 ns (hold) | fast | flow |
+| Midscale offset before trim, 10 samples (stretch) | printed | -9.80 to +9.62 mV | tt, ss and ff | both signs at every corner, extracted array |
+| SFDR of a 2.489 MHz tone at 5 MS/s, period means of the output (stretch) | at least 62 dBc | 19.9 dBc | ss_n40C_1v62 sample 10 | missed, model (its settled samples read 80.1 to 82.1 dBc) |
 | Output noise at 1 MHz (stretch) | at most 60 nV/rtHz | 53.5 nV/rtHz | ff_105C_1v98 | estimate from .noise |
 
 The project's own rows guard the architecture's budgets in the same runs:
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
+| Segment boundaries 128k - 1 to 128k, ladders alone, no mismatch | 0.85 to 1.15 LSB | 0.991 to 0.998 LSB | ff_105C_1v98, tt_27C_1v80 | extracted array |
+| Binary carries 63 + 128k to 64 + 128k, ladders alone, no mismatch | 0.85 to 1.15 LSB | 0.995 to 1.000 LSB | ff_105C_1v98, ss_n40C_1v62 | extracted array |
+| Smallest of the 1023 code steps, 10 mismatch samples (smallest_step) | at least 0.5 LSB | 0.849 LSB | ff_105C_1v98 sample 8 | model |
+| Feedback factor at the summing node up to 30 MHz, against DC | at least 0.95 | 0.986 | ff_105C_1v98 | extracted array |
+| Phase lag of that feedback factor up to 30 MHz | at most 5 deg | 0 deg (it leads) | every corner | extracted array |
 | Rising clock edges from reset to DONE | at most 64 | 25 | every corner | extracted array, logic in Icarus |
-| Midscale error after the logic's calibration, no mismatch | at most 2 mV | 0.423 mV | ff_105C_1v98 | extracted array |
-| Model INL without mismatch | at most 1.5 LSB at tt | 0.0002 LSB | tt_27C_1v80 | model |
-| Driver on-resistance, share of the 2R leg | at most 0.15% at tt | 0.099% | tt_27C_1v80 | extracted array |
-| Major carry of the ladders alone, no mismatch | 0.85 to 1.15 LSB | 0.978 LSB | ff_105C_1v98 | extracted array |
-| Ladder current at the worst code | at most 460 uA at tt | 455.6 uA | tt_27C_1v80 | extracted array |
-| Area of the drawn array | at most 0.15 mm2 | 0.142 mm2 | layout | layout |
+| Midscale error after the logic's calibration, no mismatch | at most 2 mV | 0.407 mV | ff_105C_1v98 | extracted array |
+| Model INL without mismatch | at most 1.5 LSB at tt | 0.0018 LSB | tt_27C_1v80 | model |
+| Driver on-resistance, binary and unary, share of the leg | at most 0.15% at tt | 0.099% | tt_27C_1v80 | extracted array |
+| Major carry of the ladders alone, no mismatch | 0.85 to 1.15 LSB | 0.991 LSB | ff_105C_1v98 | extracted array |
+| Ladder current at the worst code (42 and 981) | at most 460 uA at tt | 405.5 uA | tt_27C_1v80 | extracted array |
+| Area of the drawn array | at most 0.15 mm2 | 0.131 mm2 | layout | layout |
 | Comparator, wrong decisions at 0.3 mV | 0 | 0 | every corner | schematic |
 | Comparator decision time at 0.3 mV | at most 20 ns | 1.15 ns | ss_n40C_1v62 | schematic |
 | Amplifier DC gain at codes 0 and 1023 | at least 57 dB | 61.8 dB | ff_105C_1v98 | extracted array |
@@ -71,17 +76,19 @@ The project's own rows guard the architecture's budgets in the same runs:
 | Buffer quiescent current | at most 0.65 mA at tt | 0.646 mA | tt_27C_1v80 | extracted array |
 | Trim span, half the range of 64 codes | at least 20 mV | 22.75 mV | ss_n40C_1v62 | extracted array |
 | Largest trim step | at most 1.75 mV | 1.614 mV | ff_105C_1v98 | extracted array |
-| Trim span, 3 mismatch samples | at least 20 mV | 22.57 mV | ss_n40C_1v62 sample 1 | extracted array |
-| Largest trim step, 3 mismatch samples | at most 1.75 mV | 1.670 mV | ff_105C_1v98 sample 3 | extracted array |
+| Trim span, 3 mismatch samples | at least 20 mV | 21.77 mV | ss_n40C_1v62 sample 1 | extracted array |
+| Largest trim step, 3 mismatch samples | at most 1.75 mV | 1.644 mV | ff_105C_1v98 sample 3 | extracted array |
 | Comparator, straight against exchanged offset, 10 mismatch samples | at most 0.5 mV | 0.141 mV | ss_n40C_1v62 sample 4 | schematic |
-| Signed error of code 512 after calibration, 10 mismatch samples | within 2 mV | -0.55 to +0.87 mV | ss_n40C_1v62 sample 3 | extracted array |
-| Signed error of code 511 after calibration, 10 mismatch samples | within 2 mV | -0.67 to +0.59 mV | ff_105C_1v98 sample 6 | extracted array |
+| Signed error of code 512 after calibration, 10 mismatch samples | within 2 mV | -0.64 to +0.72 mV | ss_n40C_1v62 sample 4 | extracted array |
+| Signed error of code 511 after calibration, 10 mismatch samples | within 2 mV | -0.58 to +0.76 mV | ss_n40C_1v62 sample 4 | extracted array |
 | Output noise at 1 MHz, project row | at most 60 nV/rtHz | 53.5 nV/rtHz | ff_105C_1v98 | estimate from .noise |
-| Steepest full-scale slope against the step over its final time constant (slew_rate) | at least 1.2 | 0.52 | ss_n40C_1v62, -40 C | missed, open, extracted array (0.52 to 2.67 over the corners) |
-| SFDR of the period means of a 64-sample tone on transistors (tone_sfdr) | at least 62 dBc | 37.6 dBc | ss_n40C_1v62 | missed, open (43.3 at tt, 46.4 at ff; settled samples 68.9 to 69.5 dBc) |
-| Model against transistors on that SFDR (tone_model_agreement) | at most 3 dB | 11.6 dB | ss_n40C_1v62 | missed, open (3.6 at tt, 11.5 at ff), the model reads worse |
+| Steepest full-scale slope against the step over its final time constant (slew_rate) | at least 1.2 | 0.38 | ss_n40C_1v62, 105 C | missed, open, extracted array (0.38 to 0.82 over the corners) |
+| SFDR of the period means of a 64-sample tone on transistors (tone_sfdr) | at least 62 dBc | 34.1 dBc | ss_n40C_1v62 | missed, open (39.7 at tt, 51.5 at ff; settled samples 69.1 to 70.0 dBc) |
+| Model against transistors on that SFDR (tone_model_agreement) | at most 3 dB | 22.1 dB | ff_105C_1v98 | missed, open (13.3 at tt, 12.6 at ss), the model reads worse |
 
-The logic is not on transistors in the whole-circuit run, so its supply comes from the flow's power report: 57.4 uW at 5 MHz at the flow's fast corner, about 0.03 mA at 1.8 V, which brings the DAC to about 1.05 mA at tt. The CI run of commit 5054862 took 13.8 minutes and 98 CPU-minutes, and the last one, of commit 7844ff0 with the same figures, 16.0 minutes and 112 CPU-minutes (`doc/ci_time.md`). `doc/datasheet.md` is the user guide with every characteristic over the corners and its plots. The crossings of the specification's ranges are recorded in `doc/crossings.md`, where the buffer now keeps its 0.1 V source margin at every one of them, and `doc/mismatch.md` holds the 100-sample sweep at every corner, with the three-sigma band of every figure. The design notes in `doc/notes/` give each block's derivation, its failures with their cause and fix, and the runs behind its figures.
+The segment has done what it is for: the major carry's spread over ten samples a corner fell from 0.72 to 1.31 LSB in the first release to 0.92 to 1.02 LSB, and no code step is smaller than 0.85 LSB in any sample. Its larger Cf (1.31 pF, sized by the summing node's feedback factor) slows the output, so the full-scale settling at ss rose from 72 to 112 ns and the tone's SFDR moved from 37.6 to 46.4 dBc to 34.1 to 51.5 dBc.
+
+The logic is not on transistors in the whole-circuit run, so its supply comes from the flow's power report: 67.6 uW at 5 MHz at the flow's fast corner, about 0.04 mA at 1.8 V, which brings the DAC to about 1.04 mA at tt. `doc/datasheet.md` is the user guide with every characteristic over the corners and its plots. The crossings of the specification's ranges are recorded in `doc/crossings.md`, `doc/mismatch_segmented.md` holds the 100-sample sweep of the carry and the model on the segmented array, and `doc/mismatch.md` the first release's sweep of every row. The design notes in `doc/notes/` give each block's derivation, its failures with their cause and fix, and the runs behind its figures.
 
 ## Use
 
@@ -103,7 +110,7 @@ Both commands install the Python packages that they need (numpy, scipy, pytest, 
 | `make layout` | Draws the ladder array into `build/gds/ladder_array.gds` |
 | `make logic`, `make flow` | Runs the calibration logic's testbench in Icarus, and the stock OpenROAD flow on the logic at the slow and fast corners |
 | `make plots` | Runs the settle, calibration and model benches at tt and writes the datasheet's plots into `doc/plots/` |
-| `make mismatch` | Runs the carry, calibration, comparator_paths, model and trim benches with 100 mismatch samples at each of the three corners, outside CI, and writes `doc/mismatch.md`. Its parts `mismatch-linearity` (carry and model), `mismatch-calibration` (calibration and comparator_paths), `mismatch-trim` and `mismatch-table` can be run alone. `SAMPLES` and `TRIM_SAMPLES` set the counts and `JOBS` the parallel runs |
+| `make mismatch` | Runs the carry, calibration, comparator_paths, model and trim benches with 100 mismatch samples at each of the three corners, outside CI, and writes `doc/mismatch.md`. Its parts `mismatch-linearity` (carry and model), `mismatch-calibration` (calibration and comparator_paths), `mismatch-trim` and `mismatch-table` can be run alone. `SAMPLES` and `TRIM_SAMPLES` set the counts and `JOBS` the parallel runs, and `MISMATCH_PARTS`, `MISMATCH_ROWS` and `MISMATCH_TABLE` let the table take some of the parts into a file of its own |
 | `make crossings` | Runs each block's shortest bench at the crossings of the specification's ranges, outside CI |
 
 ## Ports
