@@ -98,51 +98,56 @@ The 14 unary legs of both ladders sit interleaved in the middle of the array, wi
 
 ## Electrical characteristics
 
-The figures below come from the CI run of commit 5054862 (`.ci/run`, `signoff run signoff/ascr2r.toml` and `signoff/ladder_array.toml`) at the three corners tt_27C_1v80, ss_n40C_1v62 (res and cap high) and ff_105C_1v98 (res and cap low), with each output loaded by 5 pF and 20 kOhm to VDD/2. Min and Max are over the three corners, and over the ten mismatch samples at each corner where a row has samples. Typ is the tt_27C_1v80 run without mismatch, or the range of its ten samples. The source column says how each figure was made: "extracted" is a transistor simulation with the ladder array from its extracted layout and every other block from its schematic, "schematic" is a block alone from its schematic, and "model" is the Python model built from the operating points of the same transistor run.
+The figures below come from the CI run of commit 5b96f02, the second release with the thermometer-coded segment drawn and extracted (`.ci/run`, `signoff run signoff/ascr2r.toml` and `signoff/ladder_array.toml`) at the three corners tt_27C_1v80, ss_n40C_1v62 (res and cap high) and ff_105C_1v98 (res and cap low), with each output loaded by 5 pF and 20 kOhm to VDD/2. Min and Max are over the three corners, and over the ten mismatch samples at each corner where a row has samples. Typ is the tt_27C_1v80 run without mismatch, or the range of its ten samples. The source column says how each figure was made: "extracted" is a transistor simulation with the ladder array from its extracted layout and every other block from its schematic, "schematic" is a block alone from its schematic, and "model" is the Python model built from the operating points of the same transistor run.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
 | Resolution | | | 10 | | | |
-| Full-scale error, signed | codes 0 to 1023 against (4/3)(1023/1024) VDD | -0.146% | -0.064% | -0.064% | within 1% | extracted |
-| Settled error from the endpoint line | 5 MS/s, 30 codes after calibration | 0.0072 | 0.0072 | 0.0355 LSB | at most 1 LSB | extracted |
-| INL, largest over 1024 codes | 10 samples a corner | 0.031 | 0.031 to 0.161 | 0.161 LSB | at most 1.5 LSB | model |
-| INL without mismatch | tt only | | 0.0002 LSB | | at most 1.5 LSB | model |
-| DNL, largest over 1024 codes | 10 samples a corner | 0.031 | 0.036 to 0.312 | 0.312 LSB | | model |
-| DNL without mismatch | tt only | | 0.0004 LSB | | | model |
-| Major-carry step 511 to 512 | 10 samples a corner | 0.721 | 0.743 to 1.312 | 1.312 LSB | 0.25 to 1.75 LSB | extracted |
-| Model against transistors on the major carry | same run and sample | 0.00001 | | 0.0083 LSB | at most 0.2 LSB | model and extracted |
-| SFDR of the output waveform, 2.489 MHz full-scale tone at 5 MS/s | period means, 10 samples a corner, settling and noise included | 26.0 | 39.7 (without mismatch) | 79.4 dBc | at least 62 dBc (stretch, open) | model |
-| SFDR of the settled samples, same tone | sampled at the end of each period | 75.3 | 82.1 (without mismatch) | 82.1 dBc | | model |
-| SFDR of the output waveform, 2.422 MHz full-scale tone, 64 samples | period means, no mismatch | 37.6 | 43.3 | 46.4 dBc | at least 62 dBc (open) | extracted |
-| SFDR of the settled samples, same 64-sample tone | 1 ns before each code edge, no mismatch | 68.9 | 68.9 | 69.5 dBc | | extracted |
-| Midscale offset before calibration | 10 samples a corner | -5.42 | | +6.39 mV | printed | extracted |
-| Midscale error after calibration, calibration bench | 10 samples a corner | 0.06 | | 0.87 mV | at most 2 mV | extracted |
-| Midscale error after calibration by the logic | whole circuit, no mismatch | 0.352 | 0.361 | 0.423 mV | at most 2 mV | extracted |
+| Monotonicity | smallest of the 1023 code steps, 10 samples a corner | 0.849 | 0.857 to 0.984 | 0.984 LSB | at least 0.5 LSB | model |
+| Segment boundaries 128k - 1 to 128k | ladders alone, no mismatch | 0.991 | 0.998 | 0.998 LSB | 0.85 to 1.15 LSB | extracted |
+| Binary carries 63 + 128k to 64 + 128k | ladders alone, no mismatch | 0.995 | 0.999 | 1.000 LSB | 0.85 to 1.15 LSB | extracted |
+| Full-scale error, signed | codes 0 to 1023 against (4/3)(1023/1024) VDD | -0.149% | -0.067% | -0.067% | within 1% | extracted |
+| Settled error from the endpoint line | 5 MS/s, 30 codes after calibration | 0.0068 | 0.0068 | 0.0524 LSB | at most 1 LSB | extracted |
+| INL, largest over 1024 codes | 10 samples a corner | 0.048 | 0.050 to 0.179 | 0.181 LSB | at most 1.5 LSB | model |
+| INL without mismatch | tt only | | 0.0018 LSB | | at most 1.5 LSB | model |
+| DNL, largest over 1024 codes | 10 samples a corner | 0.042 | | 0.151 LSB | | model |
+| DNL without mismatch | tt only | | 0.0021 LSB | | | model |
+| Major-carry step 511 to 512 | 10 samples a corner | 0.917 | 0.924 to 1.016 | 1.016 LSB | 0.25 to 1.75 LSB | extracted |
+| Model against transistors on the major carry | same run and sample | 0.000001 | | 0.0008 LSB | at most 0.2 LSB | model and extracted |
+| SFDR of the output waveform, 2.489 MHz full-scale tone at 5 MS/s | period means, 10 samples a corner, settling and noise included | 19.9 | 26.3 (without mismatch) | 29.5 dBc | at least 62 dBc (stretch, open) | model |
+| SFDR of the settled samples, same tone | sampled at the end of each period | 80.1 | 82.1 (without mismatch) | 82.1 dBc | | model |
+| SFDR of the output waveform, 2.422 MHz full-scale tone, 64 samples | period means, no mismatch | 34.1 | 39.7 | 51.5 dBc | at least 62 dBc (open) | extracted |
+| SFDR of the settled samples, same 64-sample tone | 1 ns before each code edge, no mismatch | 69.1 | 69.3 | 70.0 dBc | | extracted |
+| Midscale offset before calibration | 10 samples a corner | -9.80 | | +9.62 mV | printed | extracted |
+| Midscale error after calibration, calibration bench | 10 samples a corner | 0.03 | | 0.76 mV | at most 2 mV | extracted |
+| Midscale error after calibration by the logic | whole circuit, no mismatch | 0.348 | 0.364 | 0.407 mV | at most 2 mV | extracted |
 | Calibration time | rising CLK edges from RST_N to DONE | | 25 | | at most 64 | extracted, and the logic testbench |
-| Full-scale settling to 0.5 LSB | both directions, -40 and 105 C at each corner | 40.2 | 46.2, 56.7 | 72.3 ns | at most 150 ns | extracted |
-| Steepest full-scale slope over 1 ns | differential, -40 and 105 C at each corner | 116 | 423, 179 | 643 V/us | | extracted |
-| Steepest slope against the step over its final time constant | worse of both directions | 0.52 | 2.67, 0.89 | 2.67 | at least 1.2 (open) | extracted |
-| Differential loop phase margin | codes 0, 512, 1023, -40 and 105 C | 64.8 | 67.1 to 71.1 | 71.3 deg | at least 55 deg | extracted |
-| CMFB loop phase margin | codes 0, 512, 1023, -40 and 105 C | 61.7 | 65.2 to 66.3 | 67.7 deg | at least 55 deg | extracted |
-| Amplifier DC gain at codes 0 and 1023 | full load, -40 and 105 C | 61.8 | 66.0 to 74.3 | 74.3 dB | at least 57 dB (budget) | extracted |
-| Amplifier DC gain at code 512 | full load, -40 and 105 C | 67.1 | 71.0 to 73.4 | 75.7 dB | at least 66 dB (budget) | extracted |
-| Loop bandwidth at code 512 | feedback factor times GBW | 15.3 | 20.9 to 21.4 | 29.0 MHz | at least 15 MHz (budget) | extracted |
-| Closed-loop bandwidth | -3 dB of OUTP - OUTM from VREFH at code 0, 10 samples a corner | 14.2 | 20.6 (without mismatch) | 25.9 MHz | | extracted |
-| Output common-mode error | 30 codes at 5 MS/s | 0.48 | 2.23 | 4.17 mV | | extracted |
+| Full-scale settling to 0.5 LSB | both directions, -40 and 105 C at each corner | 62.4 | 84.8, 86.1 | 112.4 ns | at most 150 ns | extracted |
+| Steepest full-scale slope over 1 ns | differential, -40 and 105 C at each corner | 57 | 155, 97 | 292 V/us | | extracted |
+| Steepest slope against the step over its final time constant | worse of both directions | 0.38 | 0.77, 0.40 | 0.82 | at least 1.2 (open) | extracted |
+| Differential loop phase margin | codes 0, 512, 1023, -40 and 105 C | 68.4 | 71.6, 76.5 | 76.5 deg | at least 55 deg | extracted |
+| CMFB loop phase margin | codes 0, 512, 1023, -40 and 105 C | 60.4 | 65.3, 64.0 | 66.6 deg | at least 55 deg | extracted |
+| Amplifier DC gain at codes 0 and 1023 | full load, -40 and 105 C | 61.8 | 74.2, 66.0 | 74.3 dB | at least 57 dB (budget) | extracted |
+| Amplifier DC gain at code 512 | full load, -40 and 105 C | 67.1 | 73.4, 71.0 | 75.7 dB | at least 66 dB (budget) | extracted |
+| Loop bandwidth at code 512 | feedback factor times GBW | 15.5 | 22.0, 21.6 | 29.9 MHz | at least 15 MHz (budget) | extracted |
+| Summing-node feedback factor up to 30 MHz | magnitude against DC, codes 0, 512 and 1023 | 0.986 | 0.990 | 0.995 | at least 0.95 | extracted |
+| Closed-loop bandwidth | -3 dB of OUTP - OUTM from VREFH at code 0, 10 samples a corner | 10.1 | 13.5 (without mismatch) | 17.2 MHz | | extracted |
+| Output common-mode error | 30 codes at 5 MS/s | 0.56 | 2.20 | 3.25 mV | | extracted |
 | Output noise density at 1 MHz | differential, code 512, estimate from .noise | 43.9 | 48.1 | 53.5 nV/rtHz | at most 60 (stretch) | extracted |
-| Supply current of the analog part | VDDA, VREFH and VDDD at 5 MS/s over 30 codes | 0.661 | 1.021 | 1.602 mA | at most 1.8 mA at tt | extracted |
-| Logic power | 5 MHz, from the flow's power report at its fast corner | | 57.4 uW | | | flow |
+| Supply current of the analog part | VDDA, VREFH and VDDD at 5 MS/s over 30 codes | 0.644 | 1.000 | 1.570 mA | at most 1.8 mA at tt | extracted |
+| Ladder current at the worst code (42 and 981) | ladders alone | 331 | 405.5 | 502 uA | at most 460 uA at tt | extracted |
+| Logic power | 5 MHz, from the flow's power report at its fast corner | | 67.6 uW | | | flow |
 | Reference current at the end of start-up | supply ramp from zero | 6.62 | 10.07 | 15.26 uA | at least 2 uA | schematic |
 | Reference start-up time | to 90% of the final current | | 0.1 us | 0.1 us | at most 10 us | schematic |
 | Trim range, half of the 64 codes | code 512 | 22.8 | 23.5 | 25.4 mV | at least 20 mV (budget) | extracted |
-| Trim range with mismatch | 3 samples at ss_n40C_1v62 | 22.57 | | 23.75 mV | at least 20 mV (budget) | extracted |
+| Trim range with mismatch | 3 samples at ss_n40C_1v62 | 21.77 | | 23.15 mV | at least 20 mV (budget) | extracted |
 | Largest full trim step | code 512 | 1.45 | 1.49 | 1.61 mV | at most 1.75 mV (budget) | extracted |
-| Largest full trim step with mismatch | 3 samples at ff_105C_1v98 | 1.625 | | 1.670 mV | at most 1.75 mV (budget) | extracted |
+| Largest full trim step with mismatch | 3 samples at ff_105C_1v98 | 1.598 | | 1.644 mV | at most 1.75 mV (budget) | extracted |
 | Comparator decision time at 0.3 mV | from the strobe | 0.73 | 0.81 | 1.15 ns | at most 20 ns (budget) | schematic |
-| Comparator offset difference, straight against exchanged | 10 samples a corner, magnitude | 0 | 0.012 to 0.082 | 0.141 mV | at most 0.5 mV | schematic |
+| Comparator offset difference, straight against exchanged | 10 samples a corner, magnitude | 0 | | 0.141 mV | at most 0.5 mV | schematic |
 | Comparator supply current during calibration | CONNECT high, 10 samples a corner | 5.96 | 9.32 to 11.1 | 17.3 uA | | schematic |
 
-The supply current of the logic is not simulated on transistors, because the logic runs in Icarus during the whole-circuit run. Its 57.4 uW at 5 MHz, 0.03 mA at 1.8 V, is the flow's estimate with its default switching activity, so the whole DAC draws about 1.05 mA at tt. The noise figure is an estimate from a small-signal .noise analysis at code 512, because ngspice has no periodic noise analysis and its devices are silent in transient. The comparator, which is disconnected in operation, is left out of it, and the model's spectrum adds that density as white noise over the Nyquist band. The SFDR of the output waveform is that of its means over each sample period, which is what a spectrum analyser reads. The model reads it 3.6 to 11.6 dB worse than the transistors do on the same tone, and the one draw at 79.4 dBc is a model without a slew limit, whose time constant was read from a late ripple (see the model's documentation).
+The supply current of the logic is not simulated on transistors, because the logic runs in Icarus during the whole-circuit run. Its 67.6 uW at 5 MHz, about 0.04 mA at 1.8 V, is the flow's estimate with its default switching activity, so the whole DAC draws about 1.04 mA at tt. The noise figure is an estimate from a small-signal .noise analysis at code 512, because ngspice has no periodic noise analysis and its devices are silent in transient. The comparator, which is disconnected in operation, is left out of it, and the model's spectrum adds that density as white noise over the Nyquist band. The SFDR of the output waveform is that of its means over each sample period, which is what a spectrum analyser reads. The model reads it 3.6 to 11.6 dB worse than the transistors do on the same tone, and the one draw at 79.4 dBc is a model without a slew limit, whose time constant was read from a late ripple (see the model's documentation).
 
 ## Calibration
 
@@ -172,27 +177,27 @@ The calibrated midscale is judged by the signed errors of codes 512 and 511 from
 | Trim span, mean - 3 sigma (30 samples) | 21.75 mV | 20.36 mV | 24.03 mV | at least 20 mV |
 | Largest trim step, mean + 3 sigma (30 samples) | 1.65 mV | 1.66 mV | 1.74 mV | at most 1.75 mV |
 
-The table comes from `make mismatch` in parts, listed with the whole sweep in `doc/mismatch.md`: the calibration and comparator benches with 100 samples a corner at commit efe9e06, and the trim bench with 30 samples a corner at commit 540a1a5, both with the extracted array and CI's seeds. The trim limits hold at three sigma with little to spare, 1.8% on the span at ss and 0.6% on the step at ff.
+The table comes from `make mismatch` in parts on the first release's ladder array, listed with the whole sweep in `doc/mismatch.md`, and these parts were not run again on the segmented array (an open item on `signoff/pending`). In the CI run of commit 5b96f02 the untrimmed offset spread with a sigma of 5.0 to 6.2 mV over ten samples a corner, against 4.6 to 5.1 mV over 100 in that sweep, and the calibrated error stayed within 0.76 mV. The parts were the calibration and comparator benches with 100 samples a corner at commit efe9e06, and the trim bench with 30 samples a corner at commit 540a1a5, both with the extracted array and CI's seeds. The trim limits hold at three sigma with little to spare, 1.8% on the span at ss and 0.6% on the step at ff.
 
 ![Calibration searches](plots/calibration.png)
 
-The plot shows the calibration bench at tt_27C_1v80 for mismatch samples 1 to 4, from `make plots` on the tree of commit 5c9f07f (the same seeds as CI, so the same untrimmed offsets of +1.12, -4.63, +3.71 and +0.96 mV). Each search closes on its threshold from either sign of offset, and in the CI run of commit 5054862 the same four samples end within 0.61 mV of the ideal midscale.
+The plot shows the calibration bench at tt_27C_1v80 for mismatch samples 1 to 4, from `make plots` on the tree of commit 656d5b8 with the segmented array (the same seeds as CI, so the same untrimmed offsets of -7.68, +8.87, +6.31 and -2.71 mV). Each search closes on its threshold from either sign of offset, and the four samples end within 0.51 mV of the ideal midscale.
 
 ## Curves
 
-The curves come from `make plots` on the circuits of commit 2bb57e9 (run on the tree of commit 5c9f07f, whose netlists are the same): the settle bench at tt_27C_1v80 at both temperatures, and the model bench at tt_27C_1v80 without mismatch and with mismatch samples 1 to 3. `make plots` writes them again from new runs.
+The curves come from `make plots` on the tree of commit 656d5b8, the segmented release (its circuits are those of the CI run of commit 5b96f02 except the whole-circuit bench's step cap): the settle bench at tt_27C_1v80 at both temperatures, and the model bench at tt_27C_1v80 without mismatch and with mismatch samples 1 to 3. `make plots` writes them again from new runs.
 
 ![Full-scale steps](plots/full_scale_step.png)
 
-The full-scale step settles to 0.5 LSB within 56 ns of the input edge at tt at both temperatures. The buffer's slew boost makes the start of the step steep at -40 C, and at 105 C the rising step overshoots by several LSB before it settles.
+The full-scale step settles to 0.5 LSB within 87 ns of the input edge at tt at both temperatures. The segmented array's 1.31 pF Cf puts a pole near 18 MHz in the signal path, so the step starts more gently than in the first release, whose steps settled within 56 ns.
 
 ![Modelled transfer, INL and DNL](plots/transfer.png)
 
-The error from the ideal line is dominated by the buffer's offset and the gain error of its finite loop gain. INL and DNL are taken against the endpoint line, and with mismatch the largest INL stays under 0.17 LSB.
+The error from the ideal line is dominated by the buffer's offset and the gain error of its finite loop gain. INL and DNL are taken against the endpoint line, and the segment boundaries are drawn in grey. With mismatch the INL is a sawtooth of the binary section's error repeated in each of the eight segments, offset by each unary leg's own error, and the largest INL of the three samples stays under 0.13 LSB.
 
 ![Spectrum](plots/spectrum.png)
 
-The spectrum is that of the period means of the model's 4096-sample record of a 2.489 MHz full-scale tone at 5 MS/s, with the buffer's large-signal settling and the output noise, which is what a spectrum analyser reads at the output. The largest spur is the third harmonic, folded next to the tone. The model takes its slew rate from the error area of full-scale steps, and it reads the transistors' own tone 3.6 to 11.6 dB worse than they are (see SFDR above). The settled samples, read just before each code edge, reach 75.5 to 82.1 dBc.
+The spectrum is that of the period means of the model's 4096-sample record of a 2.489 MHz full-scale tone at 5 MS/s, with the buffer's large-signal settling and the output noise, which is what a spectrum analyser reads at the output. The largest spur is the third harmonic, folded next to the tone. The model takes its slew rate from the error area of full-scale steps, and it reads the transistors' own tone 12.6 to 22.1 dB worse than they are (see SFDR above). The settled samples, read just before each code edge, reach 80.1 to 82.1 dBc.
 
 ## Mismatch
 
@@ -210,19 +215,20 @@ The untrimmed offset's three-sigma band of +-14.7 mV lies inside the trim range 
 
 ## Unmet and open items
 
-In the CI run of commit 5054862 every row of the specification that binds is met, the array's configuration ends SIGNOFF PASS, and the DAC's ends SIGNOFF OPEN, because three project rows of the output waveform are missed. They and the other open items are listed on `signoff/pending`.
+In the CI run of commit 5b96f02 every row of the specification that binds is met, the array's configuration ends SIGNOFF PASS, and the DAC's ends SIGNOFF OPEN, because three project rows of the output waveform are missed. They and the other open items are listed on `signoff/pending`.
 
 | Item | Best figure | Target |
 |---|---|---|
-| SFDR of the output waveform, 64-sample tone on transistors | 37.6 dBc at ss_n40C_1v62, 43.3 at tt, 46.4 at ff | at least 62 dBc |
-| Model against transistors on that SFDR | 3.6 to 11.6 dB (the model reads worse) | at most 3 dB |
-| Steepest full-scale slope against the step over its final time constant | 0.52 to 2.67, missed at ss -40 C and at tt and ff 105 C | at least 1.2 |
-| SFDR of the model's output waveform (stretch row) | 26.0 to 36.7 dBc with mismatch (one draw 79.4) | at least 62 dBc |
-| Trim margins under mismatch (budget) | span mean - 3 sigma 5.4% above 20 mV at ss, step mean + 3 sigma 3.5% under 1.75 mV at ff | the margins that the corners leave |
+| SFDR of the output waveform, 64-sample tone on transistors | 34.1 dBc at ss_n40C_1v62, 39.7 at tt, 51.5 at ff (37.6 to 46.4 dBc in the first release) | at least 62 dBc |
+| Model against transistors on that SFDR | 12.6 to 22.1 dB, the model reads worse (3.6 to 11.6 dB in the first release) | at most 3 dB |
+| Steepest full-scale slope against the step over its final time constant | 0.38 to 0.82 (0.52 to 2.67 in the first release) | at least 1.2 |
+| SFDR of the model's output waveform (stretch row) | 19.9 to 29.5 dBc with mismatch | at least 62 dBc |
+| CI time with the planted faults (budget) | 131.0 CPU-minutes | at most 120 |
+| Calibration and trim sweep of 100 samples on the segmented array | not run | three-sigma bands inside their limits |
+| Trim margins under mismatch (budget) | span mean - 3 sigma 5.4% above 20 mV at ss, step mean + 3 sigma 3.5% under 1.75 mV at ff, on the first release's array | the margins that the corners leave |
 | Settling of the trim units' gate line after a transient operating point | not checked on the present unit | settled |
-| Thermometer-coded MSB segment | not in this release | guaranteed monotonicity |
 
-The waveform's SFDR is set by the buffer's large-signal settling. The slew boost raised the steepest full-scale slope 3 to 8 times and the waveform's SFDR from 23 to 33 dBc to 38 to 46 dBc, but the first stage's current still bends twice against its input error, between the input pair's limit and the boost's onset. A first stage that stays linear over the 0.7 V of error that a full-scale step leaves needs about 0.35 mA more than the buffer's 0.65 mA budget. The settled samples, which a sampling load such as a converter reads just before each code edge, reach 68.9 dBc on the 64-sample record, its quantization limit.
+The waveform's SFDR is set by the buffer's large-signal settling. The slew boost raised the steepest full-scale slope 3 to 8 times and the waveform's SFDR from 23 to 33 dBc to 38 to 46 dBc, but the first stage's current still bends twice against its input error, between the input pair's limit and the boost's onset. A first stage that stays linear over the 0.7 V of error that a full-scale step leaves needs about 0.35 mA more than the buffer's 0.65 mA budget. The segmented array's larger Cf, which the summing node's feedback factor asks for, slows the step's start further. The settled samples, which a sampling load such as a converter reads just before each code edge, reach 69.1 to 70.0 dBc on the 64-sample record, near its quantization limit.
 
 ## Layout
 
