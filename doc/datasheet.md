@@ -201,17 +201,22 @@ The spectrum is that of the period means of the model's 4096-sample record of a 
 
 ## Mismatch
 
-`make mismatch` runs the carry, model, calibration, comparator and trim benches with 100 mismatch samples at every corner, outside CI, and writes the Mismatch sweep document. Its first run, at commit 6b949e6 and at tt_27C_1v80 alone, before the calibration and buffer work, gave the figures below with no sample outside any limit. The sweep at every corner in the Mismatch sweep document is newer, and neither was run again after the buffer's noise and slew work.
+`make mismatch` runs the carry, model, calibration, comparator and trim benches with 100 mismatch samples at every corner, outside CI. On the segmented release its linearity part, `make mismatch-linearity SAMPLES=100` at commit 5b96f02, gave the figures below with CI's seeds and no sample outside any limit (`doc/mismatch_segmented.md`, written by `make mismatch-table` from that part). The calibration and trim parts were not run again on the segmented array, and their sweep on the first release's array stays in `doc/mismatch.md`.
 
-| Row | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Worst of 100 | Limit |
-|---|---|---|---|---|---|---|
-| Major-carry step (LSB) | 1.016 | 0.194 | 0.432 | 1.599 | 1.49 | 0.25 to 1.75 |
-| Midscale offset before calibration (mV) | 0.26 | 4.82 | -14.19 | 14.72 | 15.05 | printed |
-| Midscale error after calibration (mV) | 0.511 | 0.291 | | 1.384 | 1.221 | at most 2 |
-| INL, model (LSB) | 0.110 | 0.052 | | 0.267 | 0.245 | at most 1.5 |
-| Model against transistors on the major carry (LSB) | 0.0003 | 0.0003 | | 0.0013 | 0.0020 | at most 0.2 |
+| Row | Corner | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Worst of 100 | Limit |
+|---|---|---|---|---|---|---|---|
+| Smallest of the 1023 code steps (LSB) | tt_27C_1v80 | 0.933 | 0.036 | 0.826 | | 0.857 | at least 0.5, and mean - 3 sigma above 0 |
+| | ss_n40C_1v62 | 0.931 | 0.037 | 0.822 | | 0.853 | |
+| | ff_105C_1v98 | 0.927 | 0.037 | 0.817 | | 0.849 | |
+| INL, model (LSB) | tt_27C_1v80 | 0.089 | 0.029 | | 0.176 | 0.179 | at most 1.5, and mean + 3 sigma at most 0.5 at tt |
+| | ss_n40C_1v62 | 0.090 | 0.029 | | 0.177 | 0.181 | |
+| | ff_105C_1v98 | 0.090 | 0.029 | | 0.177 | 0.179 | |
+| Major-carry step (LSB) | tt_27C_1v80 | 0.989 | 0.045 | 0.853 | 1.124 | 0.889 | 0.25 to 1.75 |
+| | ss_n40C_1v62 | 0.985 | 0.045 | 0.850 | 1.121 | 0.886 | |
+| | ff_105C_1v98 | 0.982 | 0.045 | 0.846 | 1.117 | 0.883 | |
+| Model against transistors on the major carry (LSB) | every corner | | | | at most 0.0012 | 0.0012 | at most 0.2 |
 
-The untrimmed offset's three-sigma band of +-14.7 mV lies inside the trim range of +-22.1 mV at ss_n40C_1v62.
+The segment did what it was built for. The major carry's sigma fell from 0.194 LSB in the first release to 0.045 LSB, because the step from 511 to 512 now turns on one unary leg of eight units against the binary section, and no code step comes closer than 0.82 LSB to zero at three sigma, so the transfer is monotonic over the population.
 
 ## Unmet and open items
 
