@@ -2,7 +2,7 @@
 
 The budget is 120 CPU-minutes for the sign-off with the planted faults, 20 minutes on 8 cores and about an hour on 2.
 
-The last run, of commit 5b96f02 with the segmented release (`.ci/run` in a fresh clone with an empty HOME, on 8 cores, timed with `time`, with nothing else running), took 18.4 minutes of wall time and 131.0 CPU-minutes (129.3 user, 1.6 system). That is over the 120 CPU-minute budget, which stands open on `signoff/pending`. The array's configuration ended SIGNOFF PASS and the DAC's SIGNOFF OPEN, with only rows on `signoff/pending` missed. The run before it, of commit 06aa5c7 with a 2 ns cap on the whole-circuit transient's step, took 18.2 minutes and 129.6 CPU-minutes with the same figures.
+The last run, of commit 676520b with the segmented release (`.ci/run` in a fresh clone with an empty HOME, on 8 cores, timed with `time`, with nothing else running), took 16.6 minutes of wall time and 116.5 CPU-minutes (115.2 user, 1.3 system), inside the 120 CPU-minute budget. The array's configuration ended SIGNOFF PASS and the DAC's SIGNOFF OPEN, with only rows on `signoff/pending` missed. The two runs before it, of the same circuits and benches, took 131.0 CPU-minutes (commit 5b96f02, 18.4 minutes) and 129.6 CPU-minutes (commit 06aa5c7, with a 2 ns cap on the whole-circuit transient's step, 18.2 minutes), with the same figures in every row. The commits between 5b96f02 and 676520b change only documents and `signoff/pending`. So the budget is met in the final run, but the total of the same work moves between runs by more than the 3.5 CPU-minutes left, and the margin stands on `signoff/pending` as thin.
 
 The checks' seconds, as the run of 5b96f02 printed them:
 
@@ -15,23 +15,23 @@ The checks' seconds, as the run of 5b96f02 printed them:
 
 The time of each bench below is the sum over its runs of the time from writing the run's first file to its last one, in the same run folder, so it approximates CPU time with one thread a run. Runs that wait for a free core count their wait too, which is why the sum exceeds the measured total.
 
-| Bench | Runs | Minutes, run of 5b96f02 | Run of 5054862 |
-|---|---|---|---|
-| dac | 3 | 48.2 | 37.4 |
-| calibration | 30 | 36.8 | 27.3 |
-| model | 31 | 21.3 | 11.3 |
-| carry | 30 | 16.7 | 12.1 |
-| trim | 9 | 14.8 | 13.3 |
-| settle | 6 | 9.2 | 6.0 |
-| stability | 9 | 6.4 | 3.6 |
-| tone | 3 | 3.4 | 2.2 |
-| comparator_paths | 30 | 2.4 | 2.4 |
-| flow | 1 | 1.9 | 1.8 |
-| comparator, noise, fullscale, buffer_op, ladder, startup, logic, reset | 21 | 1.2 | 0.9 |
+| Bench | Runs | Minutes, run of 5b96f02 | Run of 676520b | Run of 5054862 |
+|---|---|---|---|---|
+| dac | 3 | 48.2 | 42.5 | 37.4 |
+| calibration | 30 | 36.8 | 31.0 | 27.3 |
+| model | 31 | 21.3 | 18.1 | 11.3 |
+| carry | 30 | 16.7 | 12.7 | 12.1 |
+| trim | 9 | 14.8 | 15.1 | 13.3 |
+| settle | 6 | 9.2 | 6.8 | 6.0 |
+| stability | 9 | 6.4 | 5.5 | 3.6 |
+| tone | 3 | 3.4 | 3.7 | 2.2 |
+| comparator_paths | 30 | 2.4 | 2.7 | 2.4 |
+| flow | 1 | 1.9 | 2.0 | 1.8 |
+| comparator, noise, fullscale, buffer_op, ladder, startup, logic, reset | 21 | 1.2 | 1.3 | 0.9 |
 
 ## What the segmented release added
 
-The comparator_paths and flow benches, whose circuits did not change, took the same time as in the run of 5054862, so the machine ran at its speed of that run, and the rise of about 33 CPU-minutes comes from the release itself. The extracted array holds 178 active units, about 190 dummies, 108 transistors and 1005 capacitors (580 of them under 1 fF), against 70 units and 110 transistors before, and every deck of the whole circuit carries it. The model bench's 17 operating points of 600 ns and its 600 ns steps (`doc/notes/model.md`) add about 8 CPU-minutes, and the code predrivers in the stability, noise and buffer_op benches about 3.
+In the run of 5b96f02 the comparator_paths and flow benches, whose circuits did not change, took the same time as in the run of 5054862, so the rise of about 33 CPU-minutes in that run comes from the release itself. The run of 676520b was 14.5 CPU-minutes faster with the same work, and its comparator_paths bench took no less time, so the spread between runs is not the machine's speed alone. The extracted array holds 178 active units, about 190 dummies, 108 transistors and 1005 capacitors (580 of them under 1 fF), against 70 units and 110 transistors before, and every deck of the whole circuit carries it. The model bench's 17 operating points of 600 ns and its 600 ns steps (`doc/notes/model.md`) add about 8 CPU-minutes, and the code predrivers in the stability, noise and buffer_op benches about 3.
 
 Three ways to cut the time were tried, none enough:
 
