@@ -12,35 +12,8 @@ Vssa vssa 0 0
 Voutm outm 0 dc {vdd/2} ac 1
 Voutp outp 0 dc {vdd/2} ac 1 180
 
-* static code inputs
-Vd6 d6 0 0
-Vd5 d5 0 0
-Vd4 d4 0 0
-Vd3 d3 0 0
-Vd2 d2 0 0
-Vd1 d1 0 0
-Vd0 d0 0 0
-Vdn6 dn6 0 {vdd}
-Vdn5 dn5 0 {vdd}
-Vdn4 dn4 0 {vdd}
-Vdn3 dn3 0 {vdd}
-Vdn2 dn2 0 {vdd}
-Vdn1 dn1 0 {vdd}
-Vdn0 dn0 0 {vdd}
-Vu6 u6 0 0
-Vu5 u5 0 0
-Vu4 u4 0 0
-Vu3 u3 0 0
-Vu2 u2 0 0
-Vu1 u1 0 0
-Vu0 u0 0 0
-Vun6 un6 0 {vdd}
-Vun5 un5 0 {vdd}
-Vun4 un4 0 {vdd}
-Vun3 un3 0 {vdd}
-Vun2 un2 0 {vdd}
-Vun1 un1 0 {vdd}
-Vun0 un0 0 {vdd}
+* static code inputs through 50 Ohm
+.include top_codes.spice
 
 Xdut d6 d5 d4 d3 d2 d1 d0 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + u6 u5 u4 u3 u2 u1 u0 un6 un5 un4 un3 un2 un1 un0
@@ -72,21 +45,8 @@ let sign_wrong = 0
 
 * Solve the feedback factor at midscale and at both ends
 foreach code 512 0 1023
-  foreach bit 6 5 4 3 2 1 0
-    let level = floor($code/2^$bit) - 2*floor($code/2^($bit+1))
-    let vhigh = level*vdd
-    let vlow = (1-level)*vdd
-    alter vd$bit dc = $&vhigh
-    alter vdn$bit dc = $&vlow
-  end
-  let count = floor($code/128)
-  foreach line 6 5 4 3 2 1 0
-    let level = count gt $line
-    let vhigh = level*vdd
-    let vlow = (1-level)*vdd
-    alter vu$line dc = $&vhigh
-    alter vun$line dc = $&vlow
-  end
+  alterparam code=$code
+  reset
   let outm_dc = vdd*(5/6 - (2/3)*$code/1024)
   let outp_dc = vdd*(5/6 - (2/3)*(1023 - $code)/1024)
   alter voutm dc = $&outm_dc
