@@ -208,7 +208,7 @@ def refusal(folder, vdd, common_mode_only=False):
             refuse(fault)
     if abs(figures["common_mode_error_mv"]) > 1e3 * COMMON_MODE_TOLERANCE:
         refuse(f"the output common mode is {figures['common_mode_error_mv']:+.1f} mV from VDD/2")
-    print(f"refusal: span and common mode within their bounds" if not common_mode_only
+    print("refusal: span and common mode within their bounds" if not common_mode_only
           else "refusal: common mode within its bound")
 
 
