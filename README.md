@@ -26,7 +26,7 @@ ascr2r is a self-calibrating 10-bit differential voltage DAC for SKY130 at 1.8 V
 
 ## Results
 
-The figures below are from `signoff run` on `signoff/ascr2r.toml` and `signoff/ladder_array.toml`, run by `.ci/run` in a fresh clone of commit 5b96f02 with an empty HOME (their `build/signoff/*/spec/table.md`). This is the second release, with the thermometer-coded segment drawn and extracted. The array's configuration ended SIGNOFF PASS and the DAC's SIGNOFF OPEN, because three project rows of the output waveform's large-signal settling are missed (listed below and on `signoff/pending`). Every row of the specification that binds is met, and all five planted faults are caught. The ladder array is simulated from its drawn layout, extracted with capacitance only, in every bench. The buffer, bias, comparator, trim DAC and the kit's predrivers are simulated from their schematics with junction areas and estimated wire loads, so signoff marks those rows "met on the schematic", and the logic runs in Icarus through ngspice's d_cosim. A run of commit 676520b, which changes only documents after 5b96f02, gave the same figures in every row and took 116.5 CPU-minutes, inside the 120 that the architecture allows, but the two runs before it took 129.6 and 131.0, so the margin stands open too (`doc/ci_time.md`).
+The figures below are from `signoff run` on `signoff/ascr2r.toml` and `signoff/ladder_array.toml`, run by `.ci/run` in a fresh clone of commit 5b96f02 with an empty HOME (their `build/signoff/*/spec/table.md`). This is the second release, with the thermometer-coded segment drawn and extracted. The array's configuration ended SIGNOFF PASS and the DAC's SIGNOFF OPEN, because three project rows of the output waveform's large-signal settling are missed (listed below and on `signoff/pending`). Every row of the specification that binds is met, and all five planted faults are caught. The ladder array is simulated from its drawn layout, extracted with capacitance only, in every bench. The buffer, bias, comparator, trim DAC and the kit's predrivers are simulated from their schematics with junction areas and estimated wire loads, so signoff marks those rows "met on the schematic", and the logic runs in Icarus through ngspice's d_cosim. The final run, of commit e90d439, gave the same figures in every row and took 129.7 CPU-minutes, over the 120 that the architecture allows, which stands open too (`doc/ci_time.md`; one of four runs of the same circuits took 116.5).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|

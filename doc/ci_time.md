@@ -2,7 +2,7 @@
 
 The budget is 120 CPU-minutes for the sign-off with the planted faults, 20 minutes on 8 cores and about an hour on 2.
 
-The last run, of commit 676520b with the segmented release (`.ci/run` in a fresh clone with an empty HOME, on 8 cores, timed with `time`, with nothing else running), took 16.6 minutes of wall time and 116.5 CPU-minutes (115.2 user, 1.3 system), inside the 120 CPU-minute budget. The array's configuration ended SIGNOFF PASS and the DAC's SIGNOFF OPEN, with only rows on `signoff/pending` missed. The two runs before it, of the same circuits and benches, took 131.0 CPU-minutes (commit 5b96f02, 18.4 minutes) and 129.6 CPU-minutes (commit 06aa5c7, with a 2 ns cap on the whole-circuit transient's step, 18.2 minutes), with the same figures in every row. The commits between 5b96f02 and 676520b change only documents and `signoff/pending`. So the budget is met in the final run, but the total of the same work moves between runs by more than the 3.5 CPU-minutes left, and the margin stands on `signoff/pending` as thin.
+The last run, of commit e90d439 with the segmented release (`.ci/run` in a fresh clone with an empty HOME, on 8 cores, timed with `time`, with nothing else running), took 18.4 minutes of wall time and 129.7 CPU-minutes (128.3 user, 1.4 system), over the 120 CPU-minute budget, which stands open on `signoff/pending`. The array's configuration ended SIGNOFF PASS and the DAC's SIGNOFF OPEN, with only rows on `signoff/pending` missed. Four runs of the same circuits, with the same figures in every row of the DAC's table, took 129.6 (commit 06aa5c7, with a 2 ns cap on the whole-circuit transient's step), 131.0 (5b96f02), 116.5 (676520b) and 129.7 CPU-minutes (e90d439). Only one of the four stayed inside the budget.
 
 The checks' seconds, as the run of 5b96f02 printed them:
 

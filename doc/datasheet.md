@@ -228,7 +228,7 @@ In the CI run of commit 5b96f02 every row of the specification that binds is met
 | Model against transistors on that SFDR | 12.6 to 22.1 dB, the model reads worse (3.6 to 11.6 dB in the first release) | at most 3 dB |
 | Steepest full-scale slope against the step over its final time constant | 0.38 to 0.82 (0.52 to 2.67 in the first release) | at least 1.2 |
 | SFDR of the model's output waveform (stretch row) | 19.9 to 29.5 dBc with mismatch | at least 62 dBc |
-| CI time with the planted faults (budget) | 116.5 CPU-minutes in the final run, 129.6 and 131.0 in the two before it | at most 120 |
+| CI time with the planted faults (budget) | 129.7 CPU-minutes in the final run (116.5 to 131.0 over four runs of the same circuits) | at most 120 |
 | Calibration and trim sweep of 100 samples on the segmented array | not run | three-sigma bands inside their limits |
 | Trim margins under mismatch (budget) | span mean - 3 sigma 5.4% above 20 mV at ss, step mean + 3 sigma 3.5% under 1.75 mV at ff, on the first release's array | the margins that the corners leave |
 | Settling of the trim units' gate line after a transient operating point | not checked on the present unit | settled |
