@@ -256,7 +256,7 @@ The near-Nyquist tone on transistors showed that the first release's spectrum de
 Review of the second release
 ----------------------------
 
-The thermometer-coded MSB segment was read by one reviewer who had no part in it, working by nodal solves and small AC runs on the kit's res_high_po. The open-circuit voltage and the Thevenin resistance R at every code, the quarter drivers, the ladder current, units of 300 to 450 um2 against the matching budgets, the calibration codes, the reset code and the co-simulation port count were found sound. Three faults were found and fixed before the segment was built.
+The thermometer-coded MSB segment was read by one reviewer who had no part in it, working by nodal solves and small AC runs on the kit's res_high_po. The open-circuit voltage and the Thevenin resistance R at every code, the quarter drivers, the ladder current, units of 300 to 450 um2 against the matching budgets, the calibration codes, the reset code and the co-simulation port count were found sound. Three faults were found and fixed before the segment was built. A fourth was found on the built release, and its fix is in the documents.
 
 .. list-table::
    :header-rows: 1
@@ -282,3 +282,8 @@ The thermometer-coded MSB segment was read by one reviewer who had no part in it
      - minor
      - The leg driven by UN[j] in ladder M sits at the mirror image, about the array's centre, of ladder P's leg for U[j], the two that switch on the same code edge, and along each ladder the legs alternate sides from the centre out.
      - The order table in ``circuits/ladder_array.spice`` and the model's leg map, and the model test with a planted linear gradient (``tests/test_model.py``): constant error only with the mirrored order, INL with the same order in both ladders.
+   * - 59
+     - A trim code found at 27 C, held to -40 C and 1.62 V, leaves some mismatch samples over 2 mV.
+     - minor
+     - The documents state that the figures hold where calibration ran, and that RST_N recalibrates.
+     - Datasheet, Calibration.

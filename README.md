@@ -37,7 +37,7 @@ The figures below are from `signoff run` on `signoff/ascr2r.toml` and `signoff/l
 | Major-carry step, 10 mismatch samples (major_carry) | 0.25 to 1.75 LSB | 0.917 to 1.016 LSB | lowest at ff_105C_1v98 sample 8 | extracted array |
 | Largest INL over all codes, 10 mismatch samples (inl) | at most 1.5 LSB | 0.181 LSB | ss_n40C_1v62 sample 8 | model |
 | Model against transistors on the major carry (model_agreement) | at most 0.2 LSB | 0.0008 LSB | ss_n40C_1v62 sample 5 | model and extracted array |
-| Midscale offset after calibration, 10 mismatch samples (midscale_offset_calibrated) | at most 2 mV | 0.76 mV | ss_n40C_1v62 sample 4 | extracted array |
+| Midscale offset after calibration, 10 mismatch samples, calibrated at that corner (midscale_offset_calibrated) | at most 2 mV | 0.76 mV | ss_n40C_1v62 sample 4 | extracted array |
 | Full-scale settling to 0.5 LSB (settling) | at most 150 ns | 112.4 ns | ss_n40C_1v62, 105 C | extracted array |
 | Differential loop phase margin (phase_margin_differential) | at least 55 deg | 68.4 deg | ss_n40C_1v62, -40 C | extracted array |
 | CMFB loop phase margin (phase_margin_common_mode) | at least 55 deg | 60.4 deg | ff_105C_1v98, 105 C | extracted array |
@@ -61,7 +61,7 @@ The project's own rows guard the architecture's budgets in the same runs:
 | Feedback factor at the summing node up to 30 MHz, against DC | at least 0.95 | 0.986 | ff_105C_1v98 | extracted array |
 | Phase lag of that feedback factor up to 30 MHz | at most 5 deg | 0 deg (it leads) | every corner | extracted array |
 | Rising clock edges from reset to DONE | at most 64 | 25 | every corner | extracted array, logic in Icarus |
-| Midscale error after the logic's calibration, no mismatch | at most 2 mV | 0.407 mV | ff_105C_1v98 | extracted array |
+| Midscale error after the logic's calibration, no mismatch, calibrated at that corner | at most 2 mV | 0.407 mV | ff_105C_1v98 | extracted array |
 | Model INL without mismatch | at most 1.5 LSB at tt | 0.0018 LSB | tt_27C_1v80 | model |
 | Driver on-resistance, binary and unary, share of the leg | at most 0.15% at tt | 0.099% | tt_27C_1v80 | extracted array |
 | Major carry of the ladders alone, no mismatch | 0.85 to 1.15 LSB | 0.991 LSB | ff_105C_1v98 | extracted array |
@@ -79,8 +79,8 @@ The project's own rows guard the architecture's budgets in the same runs:
 | Trim span, 3 mismatch samples | at least 20 mV | 21.77 mV | ss_n40C_1v62 sample 1 | extracted array |
 | Largest trim step, 3 mismatch samples | at most 1.75 mV | 1.644 mV | ff_105C_1v98 sample 3 | extracted array |
 | Comparator, straight against exchanged offset, 10 mismatch samples | at most 0.5 mV | 0.141 mV | ss_n40C_1v62 sample 4 | schematic |
-| Signed error of code 512 after calibration, 10 mismatch samples | within 2 mV | -0.64 to +0.72 mV | ss_n40C_1v62 sample 4 | extracted array |
-| Signed error of code 511 after calibration, 10 mismatch samples | within 2 mV | -0.58 to +0.76 mV | ss_n40C_1v62 sample 4 | extracted array |
+| Signed error of code 512 after calibration, 10 mismatch samples, calibrated at that corner | within 2 mV | -0.64 to +0.72 mV | ss_n40C_1v62 sample 4 | extracted array |
+| Signed error of code 511 after calibration, 10 mismatch samples, calibrated at that corner | within 2 mV | -0.58 to +0.76 mV | ss_n40C_1v62 sample 4 | extracted array |
 | Output noise at 1 MHz, project row | at most 60 nV/rtHz | 53.5 nV/rtHz | ff_105C_1v98 | estimate from .noise |
 | Steepest full-scale slope against the step over its final time constant (slew_rate) | at least 1.2 | 0.38 | ss_n40C_1v62, 105 C | missed, open, extracted array (0.38 to 0.82 over the corners) |
 | SFDR of the period means of a 64-sample tone on transistors (tone_sfdr) | at least 62 dBc | 34.1 dBc | ss_n40C_1v62 | missed, open (39.7 at tt, 51.5 at ff; settled samples 69.1 to 70.0 dBc) |

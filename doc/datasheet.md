@@ -119,8 +119,8 @@ The figures below come from the CI run of commit 5b96f02, the second release wit
 | SFDR of the output waveform, 2.422 MHz full-scale tone, 64 samples | period means, no mismatch | 34.1 | 39.7 | 51.5 dBc | at least 62 dBc (open) | extracted |
 | SFDR of the settled samples, same 64-sample tone | 1 ns before each code edge, no mismatch | 69.1 | 69.3 | 70.0 dBc | | extracted |
 | Midscale offset before calibration | 10 samples a corner | -9.80 | | +9.62 mV | printed | extracted |
-| Midscale error after calibration, calibration bench | 10 samples a corner | 0.03 | | 0.76 mV | at most 2 mV | extracted |
-| Midscale error after calibration by the logic | whole circuit, no mismatch | 0.348 | 0.364 | 0.407 mV | at most 2 mV | extracted |
+| Midscale error after calibration, calibration bench | 10 samples a corner, calibrated and read at the same corner | 0.03 | | 0.76 mV | at most 2 mV | extracted |
+| Midscale error after calibration by the logic | whole circuit, no mismatch, calibrated and read at the same corner | 0.348 | 0.364 | 0.407 mV | at most 2 mV | extracted |
 | Calibration time | rising CLK edges from RST_N to DONE | | 25 | | at most 64 | extracted, and the logic testbench |
 | Full-scale settling to 0.5 LSB | both directions, -40 and 105 C at each corner | 62.4 | 84.8, 86.1 | 112.4 ns | at most 150 ns | extracted |
 | Steepest full-scale slope over 1 ns | differential, -40 and 105 C at each corner | 57 | 155, 97 | 292 V/us | | extracted |
@@ -152,6 +152,8 @@ The supply current of the logic is not simulated on transistors, because the log
 ## Calibration
 
 Calibration runs once after every release of RST_N, and you need do nothing but wait for DONE. The logic holds code 512, connects the comparator straight across the outputs and runs a 5-bit successive-approximation search of the trim code. It then holds code 511, exchanges the comparator inputs, reads the decision as COMP XOR SWAP and repeats the search. Each search returns the largest trim code below its threshold, and the logic loads their midpoint T1 + T2 + 1 in half steps with the half-weight bit. This cancels the comparator's offset and the half-LSB step between the two codes and leaves at most half a trim step. The output stays at codes 511 and 512 until DONE rises.
+
+The trim code is found at the temperature and supply at which calibration runs, and the midscale figures of this datasheet hold there. The untrimmed offset moves with temperature, so a code found at 27 C and held while the chip cools to -40 C fails the 2 mV limit in some mismatch samples. Pull RST_N low and release it again to recalibrate after a large change of temperature or supply.
 
 | Phase | Rising CLK edges after RST_N rises |
 |---|---|
