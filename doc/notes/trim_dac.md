@@ -85,7 +85,7 @@ The specification asks for a span of at least +-20 mV (span_mv at least 20). The
 
     signoff sim signoff/ascr2r.toml trim --corner ss_n40C_1v62,ff_105C_1v98,tt_27C_1v80 --samples 30 --seed 7 -j 3
 
-A run takes three to four minutes for each corner and sample on one thread. At ss_n40C_1v62, `signoff sim signoff/ascr2r.toml trim --corner ss_n40C_1v62 -j 1` at commit 878b57a took 3.1 minutes without mismatch and 3.7, 3.8 and 3.4 minutes for samples 1 to 3, one after another. Each of those runs took gmin stepping at all 66 of its operating points. With eight runs side by side in CI, the ss runs passed 5 minutes, so the bench's time-out is 15 minutes.
+A run at ss_n40C_1v62 takes three to four minutes on one thread. `signoff sim signoff/ascr2r.toml trim --corner ss_n40C_1v62 -j 1` at commit 878b57a took 3.1 minutes without mismatch and 3.7, 3.8 and 3.4 minutes for samples 1 to 3, one after another. Each of those runs took gmin stepping at all 66 of its operating points. With eight runs side by side in CI, the ss runs passed 5 minutes, so the bench's time-out is 15 minutes.
 
 ## Results
 
