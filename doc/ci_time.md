@@ -4,7 +4,7 @@ The budget is 120 CPU-minutes for the sign-off with the planted faults, 20 minut
 
 The final run of the segmented release's work, of commit e90d439 (`.ci/run` in a fresh clone with an empty HOME, on 8 cores, timed with `time`, with nothing else running), took 18.4 minutes of wall time and 129.7 CPU-minutes (128.3 user, 1.4 system), over the 120 CPU-minute budget, which stands open on `signoff/pending`. The array's configuration ended SIGNOFF PASS and the DAC's SIGNOFF OPEN, with only rows on `signoff/pending` missed. Four runs of the same circuits, with the same figures in every row of the DAC's table, took 129.6 (commit 06aa5c7, with a 2 ns cap on the whole-circuit transient's step), 131.0 (5b96f02), 116.5 (676520b) and 129.7 CPU-minutes (e90d439). Only one of the four stayed inside the budget.
 
-A later run of commit 2120291, with the same circuits and benches, on the machine of a later session (`.ci/run` in a fresh clone with an empty HOME, on 8 cores, timed with `time`, with nothing else running), took 43.8 minutes of wall time and 323.9 CPU-minutes (321.9 user, 2.1 system), with the same verdicts. That machine ran the same work about 2.5 times slower. In its run of commit 878b57a the trim bench's four runs at ss_n40C_1v62 passed their 5-minute time-out, and the bench now has 15 minutes. In the run of 2120291 they took 4.7 to 6.3 minutes.
+A later run of commit 2120291, with the same circuits and benches, on the machine of a later session (`.ci/run` in a fresh clone with an empty HOME, on 8 cores, timed with `time`, with nothing else running), took 43.8 minutes of wall time and 323.9 CPU-minutes (321.9 user, 2.1 system), with the same verdicts. That machine ran the same work about 2.5 times slower. On it the trim bench's runs at ss_n40C_1v62 passed their former 5-minute time-out (trim DAC design note, Failures met and mended).
 
 The checks' seconds, as the run of 5b96f02 printed them:
 

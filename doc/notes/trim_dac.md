@@ -85,7 +85,7 @@ The specification asks for a span of at least +-20 mV (span_mv at least 20). The
 
     signoff sim signoff/ascr2r.toml trim --corner ss_n40C_1v62,ff_105C_1v98,tt_27C_1v80 --samples 30 --seed 7 -j 3
 
-A run at ss_n40C_1v62 takes three to four minutes on one thread. `signoff sim signoff/ascr2r.toml trim --corner ss_n40C_1v62 -j 1` at commit 878b57a took 3.1 minutes without mismatch and 3.7, 3.8 and 3.4 minutes for samples 1 to 3, one after another. Each of those runs took gmin stepping at all 66 of its operating points. With eight runs side by side in CI, the ss runs passed 5 minutes, so the bench's time-out is 15 minutes.
+A run at ss_n40C_1v62 takes three to four minutes on one thread, because each of its operating points needs gmin stepping.
 
 ## Results
 
@@ -155,6 +155,8 @@ A drive of 2 VDDA/33 on the smaller replica cut its offset share by half but com
 The remaining spread at ss is mostly outside this block (the bias block's IB_BUF and IB_TRIM mirrors and the buffer's 10:1 l=1 tail mirror), so the window cannot be widened much further here.
 
 ## Failures met and mended
+
+**Time-out at ss in CI.** In the CI run of commit 878b57a the bench's four runs at ss_n40C_1v62 had not finished after the 5 minutes that the bench then allowed, so the trim rows gave no value. Run alone one after another (`signoff sim signoff/ascr2r.toml trim --corner ss_n40C_1v62 -j 1`, same commit), they took 3.1 minutes without mismatch and 3.7, 3.8 and 3.4 minutes for samples 1 to 3, with gmin stepping at all 66 operating points of each, and with eight runs side by side they take longer. The time-out is now 15 minutes, and in the CI run of commit 2120291 the ss runs took 4.7 to 6.3 minutes. Why every operating point now needs gmin stepping, where the in-place stepping first gave 48 seconds at tt, has not been looked into.
 
 **Step spread from the fold-up mirror.** The first cut used nfet_01v8 w=2 l=4 throughout the NMOS mirror, with XMNY's drain straight on the unit gate. That drain sat 0.37 V above da at tt and 0.73 V at ff but level with it at ss, so the step per volt read 0.846 mV at ss and 0.872 mV at ff in a plain deck. The NMOS devices are now long, and the cascode XMNC holds XMNY's drain below da at every corner.
 
